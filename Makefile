@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all ctrl gmid size stimuli test signoff response clean
+
+all: ctrl
+
+# LOGIC
+ctrl: build/ctrl/ctrl.sp
+
+build/ctrl/ctrl.sp: rtl/ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_driver_map.v scripts/ctrl_netlist.py
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/ctrl.json $@
+
+# SIZING
+gmid:
+	$(PYTHON) tools/gmid.py build/gmid
+
+size: gmid
+	$(PYTHON) tools/size.py build/gmid
+
+# STIMULI
+# the generated sources are committed; this target rewrites them
+stimuli:
+	$(PYTHON) tools/stimulus.py benches/include
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	$(SIGNOFF) run signoff/truswap.toml
+
+# RESPONSE AT ONE CORNER
+response: ctrl
+	$(SIGNOFF) sim signoff/truswap.toml passband --corner $(CORNER)
+	$(SIGNOFF) sim signoff/truswap.toml stopband --corner $(CORNER)
+	$(PYTHON) tools/plot_response.py --corner $(CORNER) --out build/response_$(CORNER).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* signal source impedance
+Rsource iin vss 2meg
+Csource iin vss 0.5p

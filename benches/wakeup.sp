@@ -1,0 +1,18 @@
+wake-up from enable with zero input
+.options klu
+
+.include $ROOT/benches/include/harness.sp
+.include $ROOT/benches/include/phases.sp
+.param iref_on = 1
+isig vss iin 0
+ven en vss pwl(0 0 1u 0 1.002u {vdd})
+
+.control
+set num_threads=1
+* trtol=1 keeps a whole clock edge out of one time step, where the counter can skip
+option method=gear trtol=1
+save i(vmeas) v(ready)
+tran 10n 80u 0 50n
+wrdata wave.txt i(vmeas) v(ready)
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The readers worked concrete
+cases through it with the plan's own difference equations and reported only
+faults they could show. A second reading of the plan added three cases on
+sequencing, swapping and polarity. Each row below gives the failing case, how
+serious it is, what changed, and the run in this project that covers it. No
+limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Previous-sample terms switched onto held gates: a unit gate switched onto
+       a held 10.2-unit gate scales the sample by about 1 - 2k, giving 5.6 dB of
+       ripple.
+     - blocks
+     - Continuous part 2g on the present sample, swapped; switched part g + g on
+       the opposite polarity, never swapped. Held gates and track-and-hold nets
+       carry fixed connections only. The swapped gates read the node nets and
+       inverter outputs, which are always driven.
+     - ``hold`` bench (held-sample error of every memory), ``passband``
+   * - 2
+     - Polarity table against its text: c negative with the first signs puts a
+       pole at z = 1; d and 1/R3 of opposite sign kept nodes 1 and 3 apart.
+     - blocks
+     - Equations restated in sink form with node 3 inverted; one cell serves
+       nodes 1 and 3.
+     - ``tests/test_equations.py`` (response figures, and each transconductor
+       sign flipped makes the DC output ramp), ``function_rejection``
+   * - 3
+     - Wake-up misses on the source's DC draw at a 0.6 V pin (53 to 56 us).
+     - blocks
+     - Common-gate input holds the pin near 0.18 V at typical; enable edge
+       synchronised; bias and reset overlapped.
+     - ``wakeup`` at every corner
+   * - 4
+     - Modulation index of 0.89 to 0.93 with the source's DC included.
+     - risks THD
+     - ``tools/size.py`` checks the index with 1 uA plus the draw at a 0.3 V
+       pin: 0.58 at node 2.
+     - ``make size``, ``thd``
+   * - 5
+     - Sequencer cannot power down without a clock.
+     - blocks
+     - ``en`` low clears every flop asynchronously; only its rising edge is
+       synchronised.
+     - ``powerdown`` starts with the clock stopped and ``en`` low;
+       ``benches/ctrl_smoke.sp`` checks the outputs with the clock stopped
+   * - 6
+     - Flat gain losses (demodulator gaps, input 1/gm) missing from the model.
+     - risks model agreement
+     - The model takes the input, output and held-sample gains from block
+       benches at each corner.
+     - not built yet: the model is pending
+   * - 7
+     - One unit device for every node: a first budget of 85 uA.
+     - blocks supply
+     - 185 units at J = 0.25 uA plus overhead, s = 0.2.
+     - ``make size`` (unit check and estimate), ``supply``
+   * - 8
+     - Held-sample gain error has no budget; +0.2 % on every memory gives 1.2 dB
+       of ripple.
+     - risks ripple
+     - Each memory's held-sample error is printed at every corner; the
+       budget is 0.15 %.
+     - ``hold`` bench; still open, see the design notes
+   * - 9
+     - A 45 degree write loop rings and leaves 2.6 % at 400 ns.
+     - risks ripple
+     - Write loop designed for about 70 degrees; residue printed at 400 ns.
+     - ``memory`` (``memory_loop_stability``), ``hold`` (residue)
+   * - 10
+     - Settling at the signal trough at fast_hot.
+     - risks THD, ripple
+     - Time constant held at 0.3 of bias with swap kicks included.
+     - ``thd``; the trough bench at plus and minus 0.7 is not built yet
+   * - 11
+     - Swap gates' injection missing from the model.
+     - risks model agreement
+     - Held-sample gain per memory from the hold bench with the swap network
+       running.
+     - ``hold``; the model is pending
+   * - 12
+     - DC gain read from an operating point reads zero.
+     - risks ripple, stopband
+     - Two DC levels in the transient, each averaged over whole clock periods.
+     - ``tests/test_spectrum.py`` (two-level gain, sign kept), ``passband``
+   * - 13
+     - CI time undercounted.
+     - risks CI time
+     - Deck lengths cut to 405 us; one deck timed; run counts in the README.
+     - the timed ``signoff run`` recorded in the README
+   * - 14
+     - ``ready`` rises about 28 us before the output is valid, and the wake-up
+       row still passes.
+     - risks users
+     - ``ready`` waits 32 clock periods after reset release. The wake-up bench
+       prints the output error when ``ready`` rises, held by the project's own
+       row ``ready_output_valid`` (10 nA).
+     - ``wakeup``, row ``ready_output_valid``
+   * - 15
+     - No transistor bench shows that the swapping works, so a filter that
+       never swaps passes every row.
+     - risks matching
+     - A whole-filter bench with one device of each swapped pair and inverter
+       made 5 % wider, compared with the model with swapping on.
+     - not built yet: listed in ``signoff/pending`` with the model
+   * - 16
+     - Signal polarity neither defined nor checked: every row is a magnitude.
+     - risks users
+     - At DC, ``iout`` is 2 uA plus ``iin`` (positive into the pin). The
+       two-level DC gain keeps its sign and fails when it is not positive.
+     - ``tests/test_spectrum.py``, ``passband`` and ``stopband``

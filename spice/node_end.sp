@@ -1,0 +1,75 @@
+.subckt node_end vdd vss n y ga gb ta tb nm tma tmb gxa gxb p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
+* NODE BIAS
+* sum of every sink on s: 2 x 26.66 memory, 2 x 2 swapped, 4 x 1 switched, 2 x 4.095 C2 = 69.51 units
+XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=104.3 l=6 nf=70 ad=15.33 as=15.33 pd=126.3 ps=126.3
+XPC n pc pbs vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=10 ad=4.5 as=4.5 pd=38 ps=38
+* one cascode for every sink keeps the held memory's drain still
+XNC n nc s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+
+* MEMORY PAIR
+* a1 = 2 (C1 + C2) / D = 26.66 units, one finger a unit
+XMA s ga vss vss sky130_fd_pr__nfet_01v8 w=39.99 l=3 nf=27 ad=6.013 as=6.013 pd=49.59 ps=49.59
+XMB s gb vss vss sky130_fd_pr__nfet_01v8 w=39.99 l=3 nf=27 ad=6.013 as=6.013 pd=49.59 ps=49.59
+* write switches on their own phase lines, so a bench can open the loop
+* dummy at half the switch: with the sequencer's edges this leaves the least step on the held gate
+XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* VOLTAGE INVERTER
+* two 2-unit devices trade input and diode roles every phase
+* twice the unit so y drives the track-and-hold caps and swapped gates in about 20 ns
+XI1 sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XI2 sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XIC y nc sy vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 nf=4 ad=1.088 as=1.088 pd=8.72 ps=8.72
+XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XS1N n p1 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1Y y p2 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2N n p2 gi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2Y y p1 gi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* TRACK AND HOLD OF THE INVERTED SAMPLE
+* switch twice the dummy, so the dummy takes back the half charge left on the net
+XTA y p1 ta vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XTDA ta p1b ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB y p2 tb vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XTDB tb p2b tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold caps, about 75 fF, so injection leaves well under 1 mV
+XCTA ta vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCTB tb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* SWAPPED PAIR 1/R1-A (D-1/R3 AT NODE 3)
+* continuous parts, 2 units each, on the plain present samples of this node and node 2
+XRP s grp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XRQ s grq vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XRPN1 n p1 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPP1 n p1b grp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPN2 nm p2 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPP2 nm p2b grp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQN1 nm p1 grq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQP1 nm p1b grq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQN2 n p2 grq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQP2 n p2b grq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SWITCHED PARTS OF 1/R1 AND A
+* fixed unit pairs on the track-and-hold nets of this node and node 2, never swapped
+XGTA s ta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGTB s tb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAMA s tma vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAMB s tmb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* C2 CROSS PAIR
+* b = 2 C2 / D = 4.095 units on the far end node's memory gates
+XXA s gxa vss vss sky130_fd_pr__nfet_01v8 w=6.143 l=3 nf=4 ad=1.113 as=1.113 pd=9.128 ps=9.128
+XXB s gxb vss vss sky130_fd_pr__nfet_01v8 w=6.143 l=3 nf=4 ad=1.113 as=1.113 pd=9.128 ps=9.128
+* ESTIMATED WIRE LOAD
+CWN n vss 10f
+CWS s vss 10f
+CWY y vss 8f
+CWGA ga vss 5f
+CWGB gb vss 5f
+CWTA ta vss 5f
+CWTB tb vss 5f
+.ends node_end
