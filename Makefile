@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all ctrl gmid size stimuli test signoff response clean
+.PHONY: all ctrl gmid size stimuli test signoff check datasheet response clean
 
 all: ctrl
 
@@ -32,6 +32,12 @@ test:
 
 signoff: ctrl
 	$(SIGNOFF) run signoff/truswap.toml
+
+check: test signoff
+
+# the datasheet's table, from the last whole sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md
 
 # RESPONSE AT ONE CORNER
 response: ctrl

@@ -58,15 +58,17 @@ foreach node 1 2 3
   meas tran wb find @m.xn{$node}.xma.msky130_fd_pr__nfet_01v8[id] at=118.48u
   meas tran hb find @m.xn{$node}.xma.msky130_fd_pr__nfet_01v8[id] at=118.98u
   let err = 100*((hb - ha)/(wb - wa) - 1)
-  echo "hold_error_pct = $&err"
-  echo "node{$node}a_hold_error_pct = $&err"
+  let size = abs(err)
+  echo "hold_error_pct = $&size"
+  echo "node{$node}a_signed_hold_error_pct = $&err"
   meas tran wa find @m.xn{$node}.xmb.msky130_fd_pr__nfet_01v8[id] at=58.98u
   meas tran ha find @m.xn{$node}.xmb.msky130_fd_pr__nfet_01v8[id] at=59.48u
   meas tran wb find @m.xn{$node}.xmb.msky130_fd_pr__nfet_01v8[id] at=118.98u
   meas tran hb find @m.xn{$node}.xmb.msky130_fd_pr__nfet_01v8[id] at=119.48u
   let err = 100*((hb - ha)/(wb - wa) - 1)
-  echo "hold_error_pct = $&err"
-  echo "node{$node}b_hold_error_pct = $&err"
+  let size = abs(err)
+  echo "hold_error_pct = $&size"
+  echo "node{$node}b_signed_hold_error_pct = $&err"
 end
 
 * SETTLING RESIDUE AT 400 NS

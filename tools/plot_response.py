@@ -18,12 +18,12 @@ import equations  # noqa: E402
 import spectrum  # noqa: E402
 import stimulus  # noqa: E402
 
-RUNS = "build/signoff/truswap.sim.{bench}/spec/{bench}/{corner}/wave.txt"
+RUNS = "build/signoff/truswap.sim.{bench}/spec/{bench}/{corner}/wave.txt"  # signoff sim
 
 
-def measured(bench, corner):
+def measured(bench, corner, runs=RUNS):
     """DC gain and tone gains of one bench run, as (frequency in Hz, gain in dB) pairs."""
-    time, iin, iout = spectrum.read_wave(RUNS.format(bench=bench, corner=corner))
+    time, iin, iout = spectrum.read_wave(runs.format(bench=bench, corner=corner))
     first, second = ((start * 1e-6, stop * 1e-6) for start, stop in stimulus.DC_WINDOWS_US)
     dc = spectrum.dc_gain(time, iin, iout, first, second)
     record = tuple(edge * 1e-6 for edge in stimulus.SCHEDULES[bench].get("record_us", stimulus.RECORD_US))
@@ -38,6 +38,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--runs", default=RUNS, help="wave file path with {bench} and {corner}")
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -54,7 +55,7 @@ def main(argv=None):
     axis.plot(frequency / 1e3, ideal, color="0.6", label="difference equations")
     for bench, marker in (("passband", "o"), ("stopband", "s")):
         try:
-            points = measured(bench, arguments.corner)
+            points = measured(bench, arguments.corner, arguments.runs)
         except (spectrum.MeasurementError, OSError) as error:
             print(f"plot_response: {bench}: {error}", file=sys.stderr)
             return 1

@@ -1,0 +1,83 @@
+# Truswap
+
+Truswap is a third-order elliptic switched-current low-pass filter, a hard
+macro for SKY130. It conditions the current-mode input of a processor's
+power-telemetry channel: a bipolar current of up to 1 uA peak on `iin` comes
+out on `iout` with a 50 kHz passband and a 30 dB stopband, from a 1 MHz
+two-phase clock and a 1 uA reference. The filter simulates a doubly
+terminated LC ladder in component-simulation form, and its swapped pairs
+(1/R1-a, b-c, d-1/R3) and voltage inverters trade roles every phase, so
+their first-order mismatch moves to the 1 MHz image.
+
+```
+        ph1 ph2 en                                              ready
+          |   |  |                                                ^
+        +-------------------- ctrl (sequencer, phase drivers) ------+
+        |          |p1 p2            |p1 p2           |p1 p2       |ma mb
+iin -> input_modulator -> node_end (1) <=> node_mid (2) <=> node_end (3) -> output_modulator -> iout
+iref -> bias_tree (power-down clamps) -> pb pc nc to every block
+```
+
+Every analog block is a hand-written SPICE subcircuit under `spice/`, sized by
+`tools/size.py` from gm/ID tables. The sequencer is `rtl/ctrl.sv`,
+synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistors.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `iin` | current in | signal, positive into the pin, held near 0.18 V |
+| `iout` | current out | sourced into the load; at DC, `iout` = 2 uA + `iin` |
+| `iref` | current in | 1 uA into the pin |
+| `ph1`, `ph2` | in | non-overlapping 1 MHz phases, 480 ns each with 20 ns gaps |
+| `en` | in | high to run, low to power down (low while the supply ramps) |
+| `ready` | out | high 38 clock periods after the synchronised enable, once the output is valid |
+
+## Results
+
+Figures from `signoff sim` runs of the schematics (no layout yet), from the
+decks named in the last column. The datasheet in `doc/datasheet.md` gives
+every corner.
+
+| Row | Limit | tt | Run |
+|---|---|---|---|
+| Gain at 25 kHz (`function_gain`) | -2 to 0 dB | -1.13 dB | `main` |
+| Rejection 25 kHz over 150 kHz | at least 26 dB | 28.9 dB | `main` |
+| Supply current | at most 80 uA | 58.0 uA | `supply` |
+| Power-down current, fast_hot | at most 2 uA | 0.020 uA | `powerdown` |
+| Wake-up | at most 50 us | 39 us (slow_cold and fast_hot) | `wakeup` |
+| Write-loop phase margin | at least 45 degrees | 67 degrees | `memory` |
+
+Rows not yet met, and parts not yet built, are listed with their figures
+and reasons in `signoff/pending`.
+
+## Use
+
+The project needs the sign-off command `signoff`, installed on the design
+machines, with ngspice, Yosys and the SKY130 kit under `$PDK_ROOT`. Its last
+line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+On a fresh machine, run the whole filter at typical and draw its response
+(about 40 minutes of CPU in two decks) into `build/response_tt.png`:
+
+    make response
+
+Run every test, then sign off (what CI runs):
+
+    bash .ci/run
+
+The unit tests alone are `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file, and the top level `truswap.sp` |
+| `rtl/` | the sequencer |
+| `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli |
+| `tools/` | difference equations, gm/ID tables, sizing, stimuli, measurements and plots |
+| `tests/` | unit tests of the tools; `tests/cases/` holds their inputs |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review and design notes |
