@@ -40,16 +40,15 @@ Xsteer_m_dump dump mb path_m_high vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 
 Xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the mirror input device
 
 * BIAS SUBTRACTION, PATH M
-* 3.2 J from three units and a stack of five, at the cascode drain where there is headroom,
-* so the switches and the mirror input carry 0.2 uA plus the signal
+* 3.25 J from three units and a stack of four, at the cascode drain where there is headroom,
+* so the switches and the mirror input carry 0.19 uA plus the signal, 2.06 uA at iout
 Xsubtract_m_source1 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
 Xsubtract_m_source2 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
 Xsubtract_m_source3 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_m_stack1 subtract_m_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_m_stack2 subtract_m_stack2 pb subtract_m_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_m_stack3 subtract_m_stack3 pb subtract_m_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_m_stack4 subtract_m_stack4 pb subtract_m_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_m_stack5 subtract_m_mid pb subtract_m_stack4 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
+Xsubtract_m_stack1 subtract_m_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_m_stack2 subtract_m_stack2 pb subtract_m_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_m_stack3 subtract_m_stack3 pb subtract_m_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_m_stack4 subtract_m_mid pb subtract_m_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_m_cascode1 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 Xsubtract_m_cascode2 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 Xsubtract_m_cascode3 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
@@ -58,11 +57,10 @@ Xsubtract_m_cascode3 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W
 Xsubtract_p_source1 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
 Xsubtract_p_source2 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
 Xsubtract_p_source3 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_p_stack1 subtract_p_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_p_stack2 subtract_p_stack2 pb subtract_p_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_p_stack3 subtract_p_stack3 pb subtract_p_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_p_stack4 subtract_p_stack4 pb subtract_p_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xsubtract_p_stack5 subtract_p_mid pb subtract_p_stack4 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
+Xsubtract_p_stack1 subtract_p_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_p_stack2 subtract_p_stack2 pb subtract_p_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_p_stack3 subtract_p_stack3 pb subtract_p_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
+Xsubtract_p_stack4 subtract_p_mid pb subtract_p_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_p_cascode1 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 Xsubtract_p_cascode2 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 Xsubtract_p_cascode3 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
@@ -79,19 +77,21 @@ Xcascode_bias_sink_drop2 sink_drop1 cascode_gate sink_drop2 vss sky130_fd_pr__nf
 Xcascode_bias_sink_drop3 sink_drop2 cascode_gate sink_drop3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the cascode bias
 Xcascode_bias_sink_drop4 sink_drop3 cascode_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the cascode bias
 
-* mirror, gain 10
+* mirror, gain 11
+* one copy over 2/s makes up the demodulator's gap loss and the input's shortfall at typical
 Xmirror_input mirror_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, low Vsg keeps the path headroom at slow_cold
 Xmirror_input_cascode mirror_in mirror_cascode_gate mirror_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, weak inversion, low Vdsat
-Xmirror_output1 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output2 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output3 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output4 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output5 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output6 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output7 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output8 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output9 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
-Xmirror_output10 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten copies, gain 10
+Xmirror_output1 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output2 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output3 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output4 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output5 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output6 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output7 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output8 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output9 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output10 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
+Xmirror_output11 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
 Xmirror_output_cascode1 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
 Xmirror_output_cascode2 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
 Xmirror_output_cascode3 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
@@ -102,6 +102,7 @@ Xmirror_output_cascode7 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pf
 Xmirror_output_cascode8 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
 Xmirror_output_cascode9 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
 Xmirror_output_cascode10 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
+Xmirror_output_cascode11 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
 
 * WIRE LOAD
 * estimated routing capacitance on the long nets
