@@ -64,6 +64,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: stimulus.py FOLDER", file=sys.stderr)
         return 2
+    os.makedirs(argv[0], exist_ok=True)
     for name in SCHEDULES:
         path = os.path.join(argv[0], f"stimulus_{name}.sp")
         with open(path, "w") as handle:
