@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+RUN ?= the last whole signoff run of this tree
 
 .PHONY: all ctrl gmid size stimuli test signoff check datasheet response clean
 
@@ -37,12 +38,12 @@ check: test signoff
 
 # the datasheet's table, from the last whole sign-off run
 datasheet:
-	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md
+	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md --run "$(RUN)"
 
 # RESPONSE AT ONE CORNER
 response: ctrl
-	$(SIGNOFF) sim signoff/truswap.toml passband --corner $(CORNER)
-	$(SIGNOFF) sim signoff/truswap.toml stopband --corner $(CORNER)
+	$(SIGNOFF) sim signoff/truswap.toml passband --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim signoff/truswap.toml stopband --corner $(CORNER) --samples 0
 	$(PYTHON) tools/plot_response.py --corner $(CORNER) --out build/response_$(CORNER).png
 
 clean:

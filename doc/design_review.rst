@@ -96,8 +96,8 @@ limit of the specification was eased.
    * - 13
      - CI time undercounted.
      - risks CI time
-     - Deck lengths cut to 405 us; one deck timed; run counts in the README.
-     - the timed ``signoff run`` recorded in the README
+     - Response decks cut to 345 us; one deck timed; the whole CI run timed.
+     - the timed CI run recorded in the README and the design notes
    * - 14
      - ``ready`` rises about 28 us before the output is valid, and the wake-up
        row still passes.

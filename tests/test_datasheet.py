@@ -18,7 +18,7 @@ def test_corners_and_samples_land_in_their_columns(tmp_path):
     assert datasheet.main([values, "--out", str(out)]) == 0
     text = out.read_text()
     assert "| `thd` | dB | -51 |  | -48.5 |" in text
-    assert "| `ripple` | dB | 0.9 to 1.2 (2 samples) |  |  |" in text
+    assert "| `ripple` | dB | 0.9 to 1.2 (2 values) |  |  |" in text
 
 
 def test_missing_file_fails(tmp_path):

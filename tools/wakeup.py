@@ -20,13 +20,12 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spectrum import MeasurementError, average  # noqa: E402
+
 CLOCK_S = 1e-6
 TAIL_S = 20e-6
 TOLERANCE_A = 10e-9
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def read_wave(path):
@@ -64,10 +63,7 @@ def window_average(time, value, start, stop):
     """Exact average of a piecewise-linear waveform over [start, stop]."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the data")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, value)
-    return np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2) / (stop - start)
+    return average(time, value, start, stop)
 
 
 def wake_figures(time, iout, ready, enable_s, vdd):

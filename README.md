@@ -36,21 +36,32 @@ synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistors.
 
 ## Results
 
-Figures from `signoff sim` runs of the schematics (no layout yet), from the
-decks named in the last column. The datasheet in `doc/datasheet.md` gives
-every corner.
+Figures of the whole filter on transistors (schematics with estimated wire
+loads, no layout yet), from the CI run (`.ci/run` on a fresh clone) of commit
+c04f398 on 23 December 2026, worst corner unless noted. `doc/datasheet.md`
+gives every corner.
 
-| Row | Limit | tt | Run |
-|---|---|---|---|
-| Gain at 25 kHz (`function_gain`) | -2 to 0 dB | -1.13 dB | `main` |
-| Rejection 25 kHz over 150 kHz | at least 26 dB | 28.9 dB | `main` |
-| Supply current | at most 80 uA | 58.0 uA | `supply` |
-| Power-down current, fast_hot | at most 2 uA | 0.020 uA | `powerdown` |
-| Wake-up | at most 50 us | 39 us (slow_cold and fast_hot) | `wakeup` |
-| Write-loop phase margin | at least 45 degrees | 67 degrees | `memory` |
+| Row | Limit | Measured | Bench | State |
+|---|---|---|---|---|
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.90 dB at fast_hot (1.30 tt, 1.38 slow_cold) | `passband` | open |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.37 dB | `passband` | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 27.6 dB at fast_hot | `stopband` | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -48.1 dB at fast_hot | `thd` | met |
+| Supply current, tt | at most 80 uA | 58.1 uA | `supply` | met |
+| Power-down current, fast_hot | at most 2 uA | 0.019 uA | `powerdown` | met |
+| Wake-up | at most 50 us | 39.0 us | `wakeup` | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -1.45 dB | `main` | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 26.5 dB at fast_hot | `main` | met |
+| Write-loop phase margin | at least 45 degrees | 63 degrees at slow_cold | `memory` | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 4.2 nA at tt | `wakeup` | met |
+| Held-sample error (own row) | at most 0.15 % | 1.08 % at tt | `hold` | open |
+| Settling residue at 400 ns (own row) | at most 0.3 % | 0.038 % at fast_hot | `hold` | met |
 
-Rows not yet met, and parts not yet built, are listed with their figures
-and reasons in `signoff/pending`.
+The model rows, the logic rows, the drawn core and the planted faults are not
+built yet. They stand, with every row not met, in `signoff/pending`, which
+CI prints.
+
+![Measured tone gains over the ideal response at tt](doc/response_tt.png)
 
 ## Use
 
@@ -60,7 +71,7 @@ line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
-(about 40 minutes of CPU in two decks) into `build/response_tt.png`:
+(two decks of about 13 minutes each) into `build/response_tt.png`:
 
     make response
 
@@ -68,7 +79,8 @@ Run every test, then sign off (what CI runs):
 
     bash .ci/run
 
-The unit tests alone are `make test`.
+The unit tests alone are `make test`. A whole CI run took 32 minutes on 8
+cores and 217 CPU-minutes in all, so about 110 minutes on a 2-core machine.
 
 ## Layout of the repository
 

@@ -24,6 +24,26 @@ runs on the schematics at the corner named.
   now 0.1 to 0.5 % over the three corners against a budget of 0.15 %, so the
   item stays open. The next step is a larger memory gate capacitance or a
   memory in stronger inversion, traded against settling at the trough.
+- **Flat gain loss at the output.** The first whole-filter runs gave -2.27 dB
+  at 25 kHz at tt, 1.3 dB below the ideal, which misses the -2 dB bound of
+  `function_gain`. The demodulator's gaps cost 0.35 dB, the input copies 0.18
+  dB, and the rest was not traced yet. The output mirror now has eleven
+  copies instead of ten (2/s), which gives -1.45 dB at tt (`main`, signoff sim
+  of 23 December at 00:00), and its bias subtraction became 3.25 J so `iout`
+  stays near 2 uA.
+- **Passband edge at fast_hot.** At fast_hot the passband droops 1.87 dB at
+  50 kHz against 1.33 dB at tt. The measured held-sample errors explain the
+  shape at tt (the difference equations with those errors predict 1.03 dB)
+  but not the extra droop at fast_hot, so another element errs there. The
+  z-domain model with block-measured element errors is the tool to find it.
+  Delaying the modulators' steering by 3 ns after the write switches open
+  lowered node 1's held-sample error at fast_hot from 0.48 % to 0.29 % in
+  a development copy of the `hold` bench with delayed steering sources; it
+  is not in the sequencer yet.
+- **Node ports.** `node_end` has no input port of its own: the input
+  modulator drives node 1's net `n` directly, and node 3 leaves it to its
+  memories. The write switches have their own phase lines (`w1`, `w2`), tied
+  to `p1` and `p2` at the top level.
 - **Node 1 carries the input's quiescent current.** The input modulator
   delivers 0.4 uA into node 1 in every phase, and `node_end` serves nodes 1
   and 3 with the same bias, so node 1 runs 1.6 units over its bias. This
@@ -58,8 +78,18 @@ runs on the schematics at the corner named.
 
 ## CPU time
 
-One whole-filter deck runs at about 2.5 s of CPU per simulated microsecond
-(`main`, 265 us, 11 minutes on one thread, KLU, Gear, `trtol=1`). Of about 200
-time steps per clock period, 80 % fall within 10 ns of the four phase edges.
-The response decks were shortened by taking the second DC level over the
-tone record, where the tones average to nothing.
+One whole-filter deck runs at about 2.2 s of CPU per simulated microsecond
+(`passband`, 345 us, 760 s on one thread with KLU, Gear and `trtol=1`, in the
+whole `signoff run` of 22 December at 23:25). Of about 200 time steps per clock
+period, 80 % fall within 10 ns of the four phase edges. With `trtol=2` the same
+deck is about 30 % faster, but the counter skipped states at fast_hot, so
+every deck keeps `trtol=1`. The response decks were shortened by taking the
+second DC level over the tone record, where the tones average to nothing.
+
+That run's 28 simulations add up to 203 CPU-minutes, read from the run
+folders' file times: eight passband runs of 12 to 13 minutes, three stopband
+runs of 11, six THD and main runs of 9 to 10, and the short benches. The CI
+run of commit c04f398 (`.ci/run` on a fresh clone, 8 cores) took 32 minutes
+and 217 CPU-minutes, so a 2-core machine needs about 110 minutes, inside the
+120-minute limit with little to spare. A further deck must come with a cut
+elsewhere.
