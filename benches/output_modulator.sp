@@ -106,7 +106,7 @@ linearize
 
 * SAMPLES
 * Index k is time k*10 ns, and samples are taken at 470 ns (phase 1) and 970 ns (phase 2)
-* of each period. gain_dc is the change of iout per unit of a(), ideally -20.
+* of each period. gain_dc is the change of iout per unit of a(), ideally -22 (gain 11, twice for the output difference).
 let iout = i(vmeas)
 let quiet = (iout[947] + iout[997])/2
 let plus = (iout[1947] + iout[1997])/2

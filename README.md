@@ -38,7 +38,7 @@ synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistors.
 
 Figures of the whole filter on transistors (schematics with estimated wire
 loads, no layout yet), from the CI run (`.ci/run` on a fresh clone) of commit
-c04f398 on 23 December 2026, worst corner unless noted. `doc/datasheet.md`
+c64ae49 on 23 December 2026, worst corner unless noted. `doc/datasheet.md`
 gives every corner.
 
 | Row | Limit | Measured | Bench | State |
@@ -79,8 +79,8 @@ Run every test, then sign off (what CI runs):
 
     bash .ci/run
 
-The unit tests alone are `make test`. A whole CI run took 32 minutes on 8
-cores and 217 CPU-minutes in all, so about 110 minutes on a 2-core machine.
+The unit tests alone are `make test`. A whole CI run (commit c64ae49) took 29 minutes on
+8 cores and 190 CPU-minutes in all, so about 100 minutes on a 2-core machine.
 
 ## Layout of the repository
 

@@ -20,9 +20,11 @@ runs on the schematics at the corner named.
   included. With the large memory coefficients this moved the DC gain by
   up to 2 dB either way as the dummy switches were resized. The dummy is now
   half the write switch, tuned in the `hold` bench with the sequencer's edge
-  order (each complement one stage behind its phase). Held-sample errors are
-  now 0.1 to 0.5 % over the three corners against a budget of 0.15 %, so the
-  item stays open. The next step is a larger memory gate capacitance or a
+  order (each complement one stage behind its phase). In the CI runs of commits
+  c04f398 and c64ae49 the held-sample errors are 0.08 to 0.48 % over the memories and
+  corners, and 1.08 % for node 1's memory B at tt, which memory A of the same
+  node (0.34 %) does not share and which is not understood yet. The budget is
+  0.15 %, so the item stays open. The next step is a larger memory gate capacitance or a
   memory in stronger inversion, traded against settling at the trough.
 - **Flat gain loss at the output.** The first whole-filter runs gave -2.27 dB
   at 25 kHz at tt, 1.3 dB below the ideal, which misses the -2 dB bound of
@@ -89,7 +91,7 @@ second DC level over the tone record, where the tones average to nothing.
 That run's 28 simulations add up to 203 CPU-minutes, read from the run
 folders' file times: eight passband runs of 12 to 13 minutes, three stopband
 runs of 11, six THD and main runs of 9 to 10, and the short benches. The CI
-run of commit c04f398 (`.ci/run` on a fresh clone, 8 cores) took 32 minutes
-and 217 CPU-minutes, so a 2-core machine needs about 110 minutes, inside the
-120-minute limit with little to spare. A further deck must come with a cut
+runs of commits c04f398 and c64ae49 (`.ci/run` on a fresh clone, 8 cores)
+took 32 and 29 minutes and 217 and 190 CPU-minutes, so a 2-core machine needs
+about 100 to 110 minutes, inside the 120-minute limit with little to spare. A further deck must come with a cut
 elsewhere.
