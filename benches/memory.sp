@@ -1,5 +1,6 @@
 memory write loop phase margin, nodes 1 and 2
-* each node with its own write switches open; an identical switch outside closes memory A's loop
+* each node with its own write switches open; a copy of the cell's write switch outside closes memory A's loop
+.include $ROOT/spice/node_mid.sp
 vdd vdd vss {vdd}
 vss vss 0 0
 ven bias_en vss {vdd}
@@ -27,25 +28,64 @@ xsyv ystv ystv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.
 
 * LOOP BREAK AT MEMORY A'S GATE, NODE 2
 * the inductor closes the loop at DC; the return side is loaded with a replica of memory A's gate
-xnv vdd vss nv yv gav gbv tav tbv ystv ystv gstv gstv gstv gstv p1 p1b p2 p2b w wb w wb pb pc nc node_mid
+xnv vdd vss nv yv gav gbv tav tbv ystv ystv gstv gstv gstv gstv p1 p1b p2 p2b w wb w wb pb pc nc
++ vss vss vss vss vss vss vss vss node_mid
 vgbv gbv gstv 0
 vtbv tbv ystv 0
-xswv nv vdd swov vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xswv nv vdd swov vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 lbrk swov gav 1e6
 cinj ginj gav 1
 vinj ginj vss 0 ac 1
-xrep srep swov vss vss sky130_fd_pr__nfet_01v8 w=15.3 l=3 nf=10 ad=2.44 as=2.44 pd=20.02 ps=20.02
+* memory A's gate, ten units as in the core
+xrep1 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep2 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep3 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep4 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep5 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep6 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep7 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep8 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep9 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep10 srep swov vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vrep srep vss 0.25
 
 * LOOP BREAK AT MEMORY A'S GATE, NODE 1
-xne vdd vss nod1 ye gae gbe tae tbe gstv ystv ystv gstv gstv p1 p1b p2 p2b w wb w wb pb pc nc node_end
+xne vdd vss nod1 ye gae gbe tae tbe gstv ystv ystv gstv gstv p1 p1b p2 p2b w wb w wb pb pc nc
++ vss vss vss vss vss vss vss vss vss vss node_end
 vgbe gbe gstv 0
 vtbe tbe ystv 0
-xswe nod1 vdd swoe vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xswe nod1 vdd swoe vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 lbrke swoe gae 1e6
 cinje ginje gae 1
 vinje ginje vss 0 ac 1
-xrepe srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=39.99 l=3 nf=27 ad=6.013 as=6.013 pd=49.59 ps=49.59
+* memory A's gate, 27 units as in the cell
+xrepe1 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe2 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe3 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe4 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe5 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe6 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe7 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe8 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe9 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe10 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe11 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe12 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe13 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe14 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe15 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe16 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe17 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe18 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe19 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe20 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe21 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe22 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe23 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe24 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe25 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe26 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepe27 srepe swoe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vrepe srepe vss 0.25
 
 .control

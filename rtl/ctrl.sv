@@ -7,6 +7,10 @@ module ctrl #(
   input  logic ph1,
   input  logic ph2,
   input  logic en,
+  output logic w1,
+  output logic w1b,
+  output logic w2,
+  output logic w2b,
   output logic p1,
   output logic p1b,
   output logic p2,
@@ -27,6 +31,8 @@ module ctrl #(
   logic [WIDTH-1:0] count;
   logic             reset_hold;
   logic             ready_hold;
+  logic             ph1_late;
+  logic             ph2_late;
 
   // ENABLE SYNCHRONISER
   // Only the rising edge of en is synchronised. Its falling edge clears every
@@ -54,15 +60,24 @@ module ctrl #(
     end
   end
 
+  // EDGE ORDER
+  // The write and track-and-hold switches follow the phases directly. The swap
+  // gates, the inverter role switches and both modulators follow a delayed copy,
+  // so every held sample is isolated before anything that feeds a node moves.
+  ctrl_delay delay_ph1 (.a(ph1), .y(ph1_late));
+  ctrl_delay delay_ph2 (.a(ph2), .y(ph2_late));
+
   // OUTPUT DRIVERS
   // Every output leaves through an inverting driver that synthesis maps to a
   // strong cell. A phase and its complement share one pair driver, so both
   // edges come from the same gated phase and their skew stays small.
-  ctrl_pair_driver driver_p1 (.a(~(ph1 | reset_hold)), .y(p1), .y_n(p1b));
-  ctrl_pair_driver driver_p2 (.a(~(ph2 | reset_hold)), .y(p2), .y_n(p2b));
+  ctrl_pair_driver driver_w1 (.a(~(ph1 | reset_hold)), .y(w1), .y_n(w1b));
+  ctrl_pair_driver driver_w2 (.a(~(ph2 | reset_hold)), .y(w2), .y_n(w2b));
+  ctrl_pair_driver driver_p1 (.a(~(ph1_late | reset_hold)), .y(p1), .y_n(p1b));
+  ctrl_pair_driver driver_p2 (.a(~(ph2_late | reset_hold)), .y(p2), .y_n(p2b));
 
-  ctrl_driver driver_ma       (.a(ph2 & ~reset_hold), .y(ma));
-  ctrl_driver driver_mb       (.a(ph1 & ~reset_hold), .y(mb));
+  ctrl_driver driver_ma       (.a(ph2_late & ~reset_hold), .y(ma));
+  ctrl_driver driver_mb       (.a(ph1_late & ~reset_hold), .y(mb));
   ctrl_driver driver_rst      (.a(~reset_hold),       .y(rst));
   ctrl_driver driver_bias_en  (.a(~enable_sync),      .y(bias_en));
   ctrl_driver driver_bias_enb (.a(enable_sync),       .y(bias_enb));
@@ -87,5 +102,14 @@ module ctrl_pair_driver (
 
   assign y   = ~a;
   assign y_n = a;
+
+endmodule
+
+module ctrl_delay (
+  input  logic a,
+  output logic y
+);
+
+  assign y = a;  // a chain of kit delay cells once synthesised
 
 endmodule

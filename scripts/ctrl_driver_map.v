@@ -20,3 +20,22 @@ module ctrl_pair_driver (
   `DRIVER complement (.A(split), .Y(y_n));
 
 endmodule
+
+module ctrl_delay (
+  input  wire a,
+  output wire y
+);
+
+  wire [`DELAY_STAGES:0] stage;
+
+  assign stage[0] = a;
+  assign y = stage[`DELAY_STAGES];
+
+  genvar index;
+  generate
+    for (index = 0; index < `DELAY_STAGES; index = index + 1) begin : chain
+      `DELAY step (.A(stage[index]), .X(stage[index + 1]));
+    end
+  endgenerate
+
+endmodule

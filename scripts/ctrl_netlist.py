@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-PORTS = ["vdd", "vss", "ph1", "ph2", "en", "p1", "p1b", "p2", "p2b",
+PORTS = ["vdd", "vss", "ph1", "ph2", "en", "w1", "w1b", "w2", "w2b", "p1", "p1b", "p2", "p2b",
          "ma", "mb", "rst", "bias_en", "bias_enb", "ready"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -11,11 +11,16 @@ set out build/ctrl
 set driver sky130_fd_sc_hd__clkinv_2
 set splitter sky130_fd_sc_hd__clkinv_1
 
+# EDGE DELAY
+# Four delay gates put the late phases about 3 ns behind the early ones at tt.
+set delay sky130_fd_sc_hd__dlygate4sd3_1
+set delay_stages 4
+
 file mkdir $out
 
 # READ
 read_liberty -lib $liberty
-read_slang rtl/ctrl.sv --top ctrl --blackboxed-module ctrl_driver --blackboxed-module ctrl_pair_driver
+read_slang rtl/ctrl.sv --top ctrl --blackboxed-module ctrl_driver --blackboxed-module ctrl_pair_driver --blackboxed-module ctrl_delay
 hierarchy -check -top ctrl
 
 # SYNTHESIS
@@ -27,7 +32,7 @@ abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
 # OUTPUT DRIVERS
-techmap -map scripts/ctrl_driver_map.v -D DRIVER=$driver -D SPLITTER=$splitter
+techmap -map scripts/ctrl_driver_map.v -D DRIVER=$driver -D SPLITTER=$splitter -D DELAY=$delay -D DELAY_STAGES=$delay_stages
 hierarchy -check -top ctrl
 opt_clean -purge
 

@@ -10,6 +10,8 @@ iref_source vdd_ref iref {iref_on*1u}
 cref_source iref vss 1p
 
 * MACRO
+* node_mid is the drawn core's parent, so it is no sign-off leaf and comes in here
+.include $ROOT/spice/node_mid.sp
 .include $ROOT/spice/truswap.sp
 xdut vdd vss iin iout iref ph1 ph2 en ready truswap
 
