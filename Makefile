@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 
-.PHONY: all ctrl gmid size stimuli test signoff check datasheet response clean
+.PHONY: all ctrl gmid size stimuli test signoff check datasheet response crossings clean
 
 all: ctrl
 
@@ -45,6 +45,15 @@ response: ctrl
 	$(SIGNOFF) sim signoff/truswap.toml passband --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim signoff/truswap.toml stopband --corner $(CORNER) --samples 0
 	$(PYTHON) tools/plot_response.py --corner $(CORNER) --out build/response_$(CORNER).png
+
+# CROSSINGS OF THE RANGES
+# each block's shortest bench once, outside CI; the table goes into doc/crossings.md by hand with its run
+CROSSING_BENCHES ?= memory ctrl_edges
+CROSSING_CORNERS ?= slow_hot,fast_cold,fast_hot_low,slow_cold_high
+
+crossings: ctrl
+	$(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 4
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

@@ -56,8 +56,10 @@ vs3xa s3xa vss 0
 vs3xb s3xb vss 0
 
 * INPUT
-* two DC levels, the second at the THD tone's peak, so its troughs show the smallest memory current
-bsig vss iin i = (time < 70u) ? -0.3u : 1u
+* Two DC levels, the second at the THD tone's peak, so its troughs show the smallest
+* memory current. A held memory is compared with itself one phase earlier, so the
+* filter need not settle between the levels, only differ.
+bsig vss iin i = (time < 18u) ? -0.3u : 1u
 
 .control
 set num_threads=1
@@ -67,16 +69,16 @@ save i(vs1ma) i(vs1mb) i(vs1rp) i(vs1rq) i(vs1gta) i(vs1gtb) i(vs1ama) i(vs1amb)
 + i(vs2ma) i(vs2mb) i(vs2bp) i(vs2bq) i(vs2b1a) i(vs2b1b) i(vs2c3a) i(vs2c3b)
 + i(vs3ma) i(vs3mb) i(vs3rp) i(vs3rq) i(vs3gta) i(vs3gtb) i(vs3ama) i(vs3amb) i(vs3xa) i(vs3xb)
 + v(n1) v(n2) v(n3)
-tran 10n 131u 0 20n
+tran 10n 32u 0 20n
 
 * SAMPLE TIMES
-* phase 1 writes memory A and ends near 0.49 us into each period; levels end at 68.98 and 129.98 us
-let t1a = 68.48u
-let t1b = 68.98u
-let t1c = 69.48u
-let t2a = 128.48u
-let t2b = 128.98u
-let t2c = 129.48u
+* phase 1 writes memory A and ends near 0.49 us into each period; reset ends near 9 us
+let t1a = 16.48u
+let t1b = 16.98u
+let t1c = 17.48u
+let t2a = 25.48u
+let t2b = 25.98u
+let t2c = 26.48u
 
 * HELD-SAMPLE GAIN
 * written at the end of the memory's own phase, held at the end of the next; difference of the two levels
@@ -188,11 +190,11 @@ let err = 100*((qb - qa)/(rb - ra)/(4/27) - 1)
 echo "node3_xa_ratio_error_pct = $&err"
 
 * SMALLEST MEMORY CURRENT
-* over the last 10 us of the 1 uA level, where the modulated signal swings each memory to its trough
+* over the 1 uA level, where the modulated signal swings each memory to its trough
 foreach node 1 2 3
   foreach mem a b
-    meas tran low min i(vs{$node}m{$mem}) from=120u to=130u
-    meas tran mean avg i(vs{$node}m{$mem}) from=120u to=130u
+    meas tran low min i(vs{$node}m{$mem}) from=24u to=32u
+    meas tran mean avg i(vs{$node}m{$mem}) from=24u to=32u
     let low_ua = low*1e6
     let low_ratio = low/mean
     echo "node{$node}{$mem}_min_current_ua = $&low_ua"
@@ -203,9 +205,9 @@ end
 * SETTLING RESIDUE AT 400 NS
 * the node net's distance from its end-of-phase value, over its swing in that phase
 foreach node 1 2 3
-  meas tran vprev find v(n{$node}) at=128.98u
-  meas tran vmid find v(n{$node}) at=129.41u
-  meas tran vend find v(n{$node}) at=129.48u
+  meas tran vprev find v(n{$node}) at=24.98u
+  meas tran vmid find v(n{$node}) at=25.41u
+  meas tran vend find v(n{$node}) at=25.48u
   let res = 100*abs((vmid - vend)/(vend - vprev))
   echo "residue_pct = $&res"
   echo "node{$node}_residue_pct = $&res"

@@ -12,9 +12,9 @@ set driver sky130_fd_sc_hd__clkinv_2
 set splitter sky130_fd_sc_hd__clkinv_1
 
 # EDGE DELAY
-# Four delay gates put the late phases about 3 ns behind the early ones at tt.
+# Eight delay gates put the late phases about 3 ns behind the early ones at tt.
 set delay sky130_fd_sc_hd__dlygate4sd3_1
-set delay_stages 4
+set delay_stages 8
 
 file mkdir $out
 

@@ -16,6 +16,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import equations  # noqa: E402
@@ -32,6 +34,7 @@ PEAK_INPUT = 1e-6
 PIN_VOLTAGE = 0.3  # highest the input may hold the pin
 SOURCE_RESISTANCE = 2e6
 INDEX_LIMIT = 0.7
+ROUNDED_RIPPLE_DB = 1.1  # 1.0 ideal and a fifth of the error budget
 
 # SUPPLY BUDGET
 SUPPLY_LIMIT_UA = 80.0
@@ -54,19 +57,32 @@ def modulation_index(unit_current=UNIT_CURRENT):
 
 
 def element_sizes():
-    """Width and fingers of every element array, keyed by name."""
+    """Coefficient and unit count of every element array, keyed by name.
+
+    ngspice picks a BSIM4 bin by the whole W, not W/nf, so a multi-finger
+    device does not scale like its unit. Every element is a number of
+    one-finger units instead, and a coefficient is rounded to whole units.
+    """
     c = equations.coefficients()
-    sizes = {}
-    for name, units in (("a1", c["a1"]), ("aL", c["aL"]), ("b", c["b13"]), ("swap", 2.0), ("switched", 1.0)):
-        fingers = max(1, round(units))
-        sizes[name] = (units, UNIT_W * units, fingers)
-    return sizes
+    return {name: (value, max(1, round(value)))
+            for name, value in (("a1", c["a1"]), ("aL", c["aL"]), ("b", c["b13"]),
+                                ("swap", 2.0), ("switched", 1.0), ("inverter", 2.0))}
+
+
+def rounded_coefficients():
+    """The difference-equation coefficients with every element in whole units."""
+    c = dict(equations.coefficients())
+    sizes = element_sizes()
+    c["a1"] = c["a3"] = float(sizes["a1"][1])
+    c["aL"] = float(sizes["aL"][1])
+    c["b13"] = c["b31"] = float(sizes["b"][1])
+    return c
 
 
 def total_units():
-    c = equations.coefficients()
-    memories = 4 * c["a1"] + 2 * c["aL"]
-    cross = 2 * (c["b13"] + c["b31"])
+    sizes = element_sizes()
+    memories = 4 * sizes["a1"][1] + 2 * sizes["aL"][1]
+    cross = 4 * sizes["b"][1]
     return memories + cross + SWAP_UNITS + SWITCHED_UNITS + INVERTER_UNITS
 
 
@@ -75,30 +91,45 @@ def supply_estimate_ua(unit_current=UNIT_CURRENT):
     return total_units() * unit_current * 1e6 + OVERHEAD_UA
 
 
-def netlist_width(cell, device):
-    """W and nf of a device line in a cell's netlist."""
+def netlist_units(cell, prefix):
+    """Geometry of every device whose name is the prefix and a number, in a cell's netlist."""
     path = os.path.join(ROOT, "spice", f"{cell}.sp")
+    pattern = re.compile(rf"^{prefix}\d+$", re.IGNORECASE)
+    devices = []
     with open(path) as handle:
         for line in handle:
-            if line.split() and line.split()[0] == device:
-                width = re.search(r"\bw=([0-9.]+)", line)
-                fingers = re.search(r"\bnf=([0-9]+)", line)
-                return float(width.group(1)), int(fingers.group(1)) if fingers else 1
-    raise LookupError(f"{device} not found in {path}")
+            fields = line.split()
+            if fields and pattern.match(fields[0]):
+                width = re.search(r"\bw=([0-9.]+)", line, re.IGNORECASE)
+                length = re.search(r"\bl=([0-9.]+)", line, re.IGNORECASE)
+                fingers = re.search(r"\bnf=([0-9]+)", line, re.IGNORECASE)
+                devices.append((float(width.group(1)), float(length.group(1)),
+                                int(fingers.group(1)) if fingers else 1))
+    return devices
 
 
 def check_netlists(sizes):
-    """Element arrays in the netlists against the computed sizes."""
+    """Element arrays in the netlists against the unit counts."""
     failures = []
-    for cell, device, element in (("node_end", "XMA", "a1"), ("node_end", "XMB", "a1"),
-                                  ("node_mid", "XMA", "aL"), ("node_mid", "XMB", "aL"),
+    for cell, prefix, element in (("node_end", "XMA", "a1"), ("node_end", "XMB", "a1"),
+                                  ("node_mid_core", "XMA", "aL"), ("node_mid_core", "XMB", "aL"),
                                   ("node_end", "XXA", "b"), ("node_end", "XXB", "b"),
-                                  ("node_end", "XRP", "swap"), ("node_mid", "XBP", "swap"),
-                                  ("node_end", "XGTA", "switched"), ("node_mid", "XB1A", "switched")):
-        _, width, fingers = sizes[element]
-        drawn, drawn_fingers = netlist_width(cell, device)
-        if abs(drawn - width) > 0.005 * width or drawn_fingers != fingers:
-            failures.append(f"{cell} {device}: w={drawn} nf={drawn_fingers}, sized w={width:.4g} nf={fingers}")
+                                  ("node_end", "XRP", "swap"), ("node_end", "XRQ", "swap"),
+                                  ("node_mid_core", "XBP", "swap"), ("node_mid_core", "XBQ", "swap"),
+                                  ("node_end", "XIA", "inverter"), ("node_mid", "XIB", "inverter")):
+        units = sizes[element][1]
+        devices = netlist_units(cell, prefix)
+        if len(devices) != units:
+            failures.append(f"{cell} {prefix}: {len(devices)} devices, sized {units} units")
+        for width, length, fingers in devices:
+            if (width, length, fingers) != (UNIT_W, UNIT_L, 1):
+                failures.append(f"{cell} {prefix}: w={width} l={length} nf={fingers} is not the unit")
+    for cell, device in (("node_end", "XGTA"), ("node_mid", "XB1A")):
+        path = os.path.join(ROOT, "spice", f"{cell}.sp")
+        with open(path) as handle:
+            line = next((line for line in handle if line.split() and line.split()[0] == device), "")
+        if f"w={UNIT_W:g} l={UNIT_L:g} " not in line or "nf=" in line:
+            failures.append(f"{cell} {device}: not one unit")
     return failures
 
 
@@ -115,13 +146,21 @@ def main(argv=None):
     if max(index) > INDEX_LIMIT:
         failures.append(f"modulation index {max(index):.3f} over {INDEX_LIMIT}")
 
-    print("\nelement  units  W_um  nf  W_per_finger_um")
+    print("\nelement  coefficient  units  error_pct")
     sizes = element_sizes()
-    for name, (units, width, fingers) in sizes.items():
-        print(f"{name:8s} {units:6.3f} {width:6.3f} {fingers:3d} {width / fingers:6.3f}")
-        if not 1.0 <= width / fingers < 3.0:
-            failures.append(f"{name}: {width / fingers:.3f} um a finger leaves the unit's bin")
+    for name, (value, units) in sizes.items():
+        print(f"{name:8s} {value:11.3f} {units:6d} {100 * (units / value - 1):9.2f}")
     failures += check_netlists(sizes)
+
+    # rounding to whole units spends part of the 0.5 dB error budget of the ripple
+    rounded = rounded_coefficients()
+    band = np.linspace(0.0, equations.EDGE_HZ, 501)
+    gains = np.array([equations.response_db(frequency, rounded) for frequency in band])
+    ripple = gains.max() - gains.min()
+    _, attenuation = equations.stopband_worst(rounded)
+    print(f"\nwhole units: ripple {ripple:.3f} dB, stopband {attenuation:.2f} dB")
+    if ripple > ROUNDED_RIPPLE_DB:
+        failures.append(f"ripple {ripple:.3f} dB in whole units, over {ROUNDED_RIPPLE_DB}")
 
     supply = supply_estimate_ua()
     print(f"\nunits {total_units():.1f}, supply estimate {supply:.1f} uA (limit {SUPPLY_LIMIT_UA})")
