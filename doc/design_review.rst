@@ -52,8 +52,8 @@ limit of the specification was eased.
      - blocks
      - ``en`` low clears every flop asynchronously; only its rising edge is
        synchronised.
-     - ``powerdown`` starts with the clock stopped and ``en`` low;
-       ``benches/ctrl_smoke.sp`` checks the outputs with the clock stopped
+     - ``powerdown`` starts with the clock stopped and ``en`` low; the
+       Icarus reset test of the sequencer is not built yet
    * - 6
      - Flat gain losses (demodulator gaps, input 1/gm) missing from the model.
      - risks model agreement
@@ -119,3 +119,85 @@ limit of the specification was eased.
      - At DC, ``iout`` is 2 uA plus ``iin`` (positive into the pin). The
        two-level DC gain keeps its sign and fails when it is not positive.
      - ``tests/test_spectrum.py``, ``passband`` and ``stopband``
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut on transistors was read again with its netlists, benches, CI
+run and waveforms, and the revised plan was read against it. Every finding was
+accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ideal equations, driven by the passband deck's stimulus and read
+       with its windows, gave -0.09 to +0.10 dB a tone (1.13 dB of ripple
+       against 0.98 dB); stopband tones near 155 kHz read 0.15 dB low. The
+       record started 2.6 time constants after the level step.
+     - risks ripple
+     - RESPONSE_SCHEDULE_FIX
+     - RESPONSE_SCHEDULE_TEST
+   * - R2
+     - The band edge drooped 1.1 dB at fast_hot. Held memories returned 0.978
+       to 0.995 of their samples in the running filter, and every copy read up
+       to 3.9 % strong against the 27-finger memory.
+     - blocks ripple
+     - Held-sample error taken on the sequencer's own edges (R3). Every
+       ratioed NMOS is built from one-finger units, because ngspice bins a
+       multi-finger device by its whole width.
+     - ``make size`` (unit check), ``hold`` (held gain of every memory and
+       in-circuit gain of every term), ``passband``
+   * - R3
+     - The held-sample error moved with the edge order, and the hold bench
+       made its own edges from kit inverters.
+     - blocks ripple
+     - The sequencer gives early write and track-and-hold phases and late
+       swap, inverter and modulator phases. The hold bench is driven by the
+       synthesised sequencer.
+     - ``ctrl_edges`` (rows ``edge_order`` and ``edge_clearance``), ``hold``
+   * - R4
+     - Three decks ran in no configuration and included their sources by a
+       relative path; one was named as covering finding 5.
+     - risks coverage
+     - The sequencer deck is replaced by ``ctrl_edges``. The modulator decks
+       became their blocks' ratio benches.
+     - the main configuration
+   * - R5
+     - The write-loop replicas were 2/3 of the write switches, and a comment
+       called a 0.56 um switch twice its 0.42 um dummy.
+     - risks stability
+     - The replica is the cell's own switch and memory gate. Comments say
+       what the netlist holds.
+     - ``memory_loop_stability``, ``core_loop_stability``
+   * - R6
+     - CI took 29.7 minutes on 8 cores and 207 CPU-minutes, near the limit of
+       a 2-core machine.
+     - risks CI time
+     - CPU_FIX
+     - the timed CI run in the design notes
+   * - R7
+     - The THD deck and the hold bench read memory currents by device name,
+       which the extracted core renumbers.
+     - blocks thd
+     - Element sources are ports of the node cells and the core, tied to vss
+       at the top level and sensed through 0 V sources in the hold bench. The
+       smallest memory current moved from the THD deck to the hold bench.
+     - ``hold``, ``thd``
+   * - R8
+     - The model cannot read another bench's mismatch samples.
+     - risks model
+     - Arrays of independent copies in one deck, one deck a block.
+     - the ratio benches
+   * - R9
+     - ``make response`` ran its decks one after the other and then stopped
+       on a missing plotting package.
+     - risks users
+     - RESPONSE_COMMAND_FIX
+     - RESPONSE_COMMAND_TEST

@@ -1,4 +1,5 @@
 .subckt node_end vdd vss n y ga gb ta tb nm tma tmb gxa gxb p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc sma smb srp srq sgta sgtb sama samb sxa sxb
++ dummy_width=0.84
 * NODE BIAS
 * sum of every sink on s: 2 x 27 memory, 2 x 2 swapped, 4 x 1 switched, 2 x 4 C2 = 70 units
 XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=104.3 l=6 nf=70 ad=15.33 as=15.33 pd=126.3 ps=126.3
@@ -64,9 +65,9 @@ XMB26 s gb smb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 p
 XMB27 s gb smb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * write switches on their own phase lines, so a bench can open the loop
 XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the switch, takes back its gate-side charge
+XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*dummy_width+0.58} ps={2*dummy_width+0.58} $ trimmed a node on the hold bench
 XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the switch, takes back its gate-side charge
+XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*dummy_width+0.58} ps={2*dummy_width+0.58} $ trimmed a node on the hold bench
 
 * VOLTAGE INVERTER
 * two 2-unit devices trade input and diode roles every phase
@@ -86,10 +87,10 @@ XS2Y y p1 gi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 
 * TRACK AND HOLD OF THE INVERTED SAMPLE
 * on the early phases, with the write switches
-XTA y w1 ta vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XTDA ta w1b ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3/4 of the switch, tuned on the hold bench
-XTB y w2 tb vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XTDB tb w2b tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3/4 of the switch, tuned on the hold bench
+XTA y w1 ta vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the smallest dummy
+XTDA ta w1b ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, takes back its held-side charge
+XTB y w2 tb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the smallest dummy
+XTDB tb w2b tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, takes back its held-side charge
 * hold caps, about 75 fF, so injection leaves well under 1 mV
 XCTA ta vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCTB tb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6

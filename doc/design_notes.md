@@ -52,6 +52,35 @@ runs on the schematics at the corner named.
   only moves the node's DC level (about 3 % of J), but it is an asymmetry
   between nodes 1 and 3 that a later revision should remove.
 
+## Corners and mismatch
+
+- **Multi-finger devices did not scale like their unit.** The first cut built
+  each memory and pair as one device with `nf` fingers. In a DC check at the
+  unit current, a 27-finger memory carried 15 % more per finger than a
+  one-finger unit at tt and 10 % more at fast_hot, and a 10-finger one the
+  same, because ngspice picks a sky130 device's BSIM4 bin by its whole width
+  (a 40 um device takes the wide bin, a 6 um four-finger one a bin whose
+  `pclm` is negative at some corners). With `.option wnflag=1`, which bins by
+  W/nf, tt agrees within 0.01 % but fast_hot still reads 2.5 to 4.6 % low for
+  2 to 27 fingers. Every ratioed NMOS is now a number of one-finger units
+  (w = 1.5 um, l = 3 um) repeated as instances, so a coefficient is rounded to
+  whole units (a1 = 27, aL = 10, b = 4). `make size` checks the netlists and
+  prints the ideal response in whole units: 1.07 dB of ripple and 30.6 dB of
+  stopband, against 1.00 and 30.0 dB. In the `hold` bench at tt every mirror
+  term now reads within 0.06 % of its ratio (`signoff sim ... hold --corner
+  tt`, 23 December at 05:34, schematic).
+- **Edge order.** The sequencer now drives the write and track-and-hold
+  switches from the phases and the swap gates, the inverter role switches and
+  both modulators from a copy delayed by eight kit delay gates. The
+  `ctrl_edges` bench reads 2.9 ns from a write edge to the late edges at tt,
+  2.5 ns at slow_cold and 2.2 ns at fast_hot, with at least 18 ns left before
+  the next phase's early edge. Four gates gave only 1.1 to 1.4 ns, short of
+  the 3 ns that helped node 1 in the first cut, so the chain was doubled.
+- **Track-and-hold terms read 1.4 to 3.2 % strong.** The switched parts on
+  the track-and-hold nets (`gta`, `ama` in the hold bench) carry the
+  inverter's gain and the hold step of the 75 fF nets. Every mirror term on a
+  memory gate is within 0.06 %, so the error sits in the track-and-hold.
+
 ## Benches
 
 - **Loop gain with floating gates.** The first write-loop bench held both
