@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 
-.PHONY: all ctrl gmid size stimuli test signoff check datasheet response clean
+.PHONY: all ctrl gmid size stimuli ratio test signoff check datasheet response clean
 
 all: ctrl
 
@@ -26,6 +26,10 @@ size: gmid
 # the generated sources are committed; this target rewrites them
 stimuli:
 	$(PYTHON) tools/stimulus.py benches/include
+
+# the element-ratio and modulator gain decks are written from the cells' device lines
+ratio:
+	$(PYTHON) tools/ratio_benches.py
 
 # TESTS AND SIGN-OFF
 test:

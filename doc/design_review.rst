@@ -81,7 +81,8 @@ limit of the specification was eased.
      - Settling at the signal trough at fast_hot.
      - risks THD, ripple
      - Time constant held at 0.3 of bias with swap kicks included.
-     - ``thd``; the trough bench at plus and minus 0.7 is not built yet
+     - ``thd``, ``trough`` (``trough_settling``, nodes 1 and 2 at 0.3 and
+       1.7 of bias)
    * - 11
      - Swap gates' injection missing from the model.
      - risks model agreement

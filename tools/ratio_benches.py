@@ -482,32 +482,36 @@ def output_modulator_deck(cells):
     deck.add("* Sample k spans k*500 ns to (k+1)*500 ns, so even samples are written in phase 1.")
     deck.add(f"* The present sample is (-1)^k a per unit device, a = {SIGNAL_A * 1e9:g} nA to {LEVEL_S * 1e6:g} us and -a after.")
     deck.add("* Memory nets sit on copies of node 3's memory, inverted nets on copies of its inverter")
-    deck.add("* diode pair, each fed its share and held at the summing net's voltage.")
+    deck.add("* diode pair, each fed its share and held at the summing net's voltage, one set a copy.")
     deck.add(f".param unit={UNIT_A:g} signal={SIGNAL_A:g} level={LEVEL_S:g}")
     deck.add(".func present(k) {(1 - 2*(k - 2*floor(k/2)))*(k*500n < level ? signal : -signal)}")
     deck.add(".func even(t) {2*floor(t/1u)}")
     deck.add(".func odd(t) {2*floor((t - 500n)/1u) + 1}")
     deck.add("vsumming summing vss 0.25")
+    # in the cell's port order
     nets = [
         ("n3", memory, "present(floor(time/500n))", 1),
+        ("y3", diode, "present(floor(time/500n))", -1),
         ("g3a", memory, "present(even(time))", 1),
         ("g3b", memory, "present(odd(time))", 1),
-        ("y3", diode, "present(floor(time/500n))", -1),
         ("t3a", diode, "present(even(time))", -1),
         ("t3b", diode, "present(odd(time))", -1),
     ]
-    for net, names, value, sign in nets:
-        cell = "node_end"
-        gate = deck.reference(net, 1, cell, names, 0.0, "summing")
-        units = len(names)
-        deck.lines[-2] = f"b{net}_1 vdd {gate} i = {units}*(unit {'+' if sign > 0 else '-'} {value})"
-        deck.add(f"e{net} {net} vss {gate} vss 1")
     deck.add()
     deck.add("* COPIES")
-    deck.add("* each into its own load, a kit-transistor cascode mirror held near 0.9 V")
+    deck.add("* each with node 3's nets of its own and into its own load, a kit-transistor cascode")
+    deck.add("* mirror held near 0.9 V")
     deck.add("vload_supply load_supply 0 1.8")
     for copy in range(1, COPIES + 1):
-        deck.add(f"xout_{copy} vdd vss iout_{copy} n3 y3 g3a g3b t3a t3b ma mb pb pc output_modulator")
+        deck.add()
+        deck.add(f"* copy {copy}")
+        gates = []
+        for net, names, value, sign in nets:
+            gate = deck.reference(net, copy, "node_end", names, 0.0, "summing")
+            feed = f"{len(names)}*(unit {'+' if sign > 0 else '-'} {value})"
+            deck.lines[-2] = f"b{net}_{copy} vdd {gate} i = {feed}"
+            gates.append(gate)
+        deck.add(f"xout_{copy} vdd vss iout_{copy} {' '.join(gates)} ma mb pb pc output_modulator")
         deck.add(f"vmeas_{copy} iout_{copy} load_{copy} 0")
         deck.add(f"rload_{copy} load_supply load_{copy} 45k")
         deck.add(f"xload_top_{copy} load_{copy} load_{copy} load_mid_{copy} 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58")
