@@ -77,6 +77,35 @@ runs on the schematics at the corner named.
   its first DC window exactly at the step, where the interpolated input is
   between the levels, and the measurement refused the window as unsteady.
   Windows now end a microsecond before each change.
+- **Ratio benches measure the schematic's units, not the layout.** The
+  element-ratio decks put every element of a node on a copy of the net that
+  it copies, with its drain on a copy of the node's summing net (0.24 to
+  0.27 V over the corners). Without mismatch every unit on one gate and one
+  drain carries the same current, so the systematic errors only show the
+  drain difference between the summing net and the inverter's cascode source
+  (0.07 % at most). They guard the unit geometry, and the deck writer refuses
+  a multi-finger or multiplied element outright. The drawn core's extraction
+  will add errors of its own.
+- **Mismatch means over 16 copies are not limits.** A one-unit element against
+  a two-unit reference spreads by 2 to 6 % (sigma), so its mean over 16 copies
+  carries a standard error near 1.3 %, and two fixed-seed samples gave means
+  of up to 3.2 %. The rows hold the systematic part without mismatch. The
+  spreads are printed for the model, which runs the same decks with samples.
+- **Stand-in references need a start.** A first stand-in reference, a
+  high-gain voltage loop on the gate, settled with its gates near 1e9 V. The
+  current loop that replaced it (the drain held by a follower, the drain
+  current taken back out of the gate) failed its operating point in one
+  sample, and the transient start that followed left the summing nets near
+  vss. The decks now set a nodeset on every gate and summing net and count
+  every copy whose memory current or summing net is off, which voids the
+  summary figures.
+- **Trough settling needs tight tolerances.** With the default tolerances the
+  residue at 400 ns read 0.002 to 0.9 % and moved with every change, since it is
+  tens of nA on a current of ten microamps. At `reltol=1e-5` it reads below
+  0.02 % at every corner. The nodes also need the reset state first: from the
+  operating point with both write switches open, memory B of node 1 started
+  near zero and memory A near twice its bias, a mode of the lone node that
+  decays over about 14 phases.
 
 ## CPU time
 
