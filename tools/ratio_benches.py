@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the element-ratio testbenches of the node cells.
+"""Writes the element-ratio testbenches of the node cells and the modulators.
 
 Every device of a bench is a copy of a device line of the cells, found by its
 instance name, so a bench always measures the cells as they are drawn in the
@@ -28,7 +28,7 @@ class CellError(Exception):
 
 # NETLIST READING
 def read_cells(folder):
-    """Device lines of every cell, as {cell: {NAME: line}}."""
+    """Device lines of every cell, as {cell: {NAME: words}}."""
     cells = {}
     for cell in CELLS:
         path = os.path.join(folder, f"{cell}.sp")
@@ -105,6 +105,7 @@ class Deck:
         self.cells = cells
         self.lines = []
         self.gates = ["n", "ga"]
+        self.units = {}
 
     def add(self, text=""):
         self.lines.append(text)
@@ -116,7 +117,7 @@ class Deck:
     def sense(self, net):
         self.add(f"v{net} {net} vss 0")
 
-    def reference(self, label, copy, cell, names, current, hold):
+    def reference(self, label, copy, cell, names, hold, current):
         """A stand-in reference with its drain held at a net of the copy.
 
         A follower holds the drain and a current-controlled source takes the
@@ -128,12 +129,16 @@ class Deck:
         gate, source = f"g{label}_{copy}", f"s{label}_{copy}"
         for name in names:
             self.mosfet(cell, name, label, copy, drain, gate, source, "vss")
+        self.units[label] = len(names)
         if f"g{label}" not in self.gates:
             self.gates.append(f"g{label}")
         self.add(f"e{label}_{copy} {follower} vss {hold} vss 1")
         self.add(f"vd{label}_{copy} {follower} {drain} 0")
         self.add(f"f{label}_{copy} {gate} vss vd{label}_{copy} 1")
-        self.add(f"i{label}_{copy} vdd {gate} {current:.6g}")
+        if isinstance(current, str):
+            self.add(f"b{label}_{copy} vdd {gate} i = {current}")
+        else:
+            self.add(f"i{label}_{copy} vdd {gate} {current:.6g}")
         self.sense(source)
         return gate
 
@@ -170,6 +175,7 @@ def summing_net(deck, cell, node_cell, copy, memory):
     for name in memory:
         deck.mosfet(cell, name, "ma", copy, s, gate, f"sma_{copy}", "vss")
     deck.sense(f"sma_{copy}")
+    deck.units["ma"] = len(memory)
     return s, n, gate
 
 
@@ -182,6 +188,7 @@ def inverter(deck, node_cell, copy, gate):
         for half in ("A", "B"):
             deck.mosfet(node_cell, f"XI{pair}{half}", "i", copy, sy, gate, f"si{pair}_{copy}", "vss")
         deck.sense(f"si{pair}_{copy}")
+        deck.units[f"i{pair}"] = 2
     return sy
 
 
@@ -189,14 +196,16 @@ def elements(deck, cell, copy, names, gate, drain, label):
     for name in names:
         deck.mosfet(cell, name, label, copy, drain, gate, f"s{label}_{copy}", "vss")
     deck.sense(f"s{label}_{copy}")
+    deck.units[label] = len(names)
 
 
 # STATISTICS
-def statistics(deck, ratios, memory_units):
+def statistics(deck, ratios):
     """Ratio errors in percent for every copy, with their mean and spread.
 
-    ratios: (figure, numerator label, its units, denominator label, its units)
+    ratios: (figure, element label, reference label), each error taken per unit device
     """
+    memory_units = deck.units["ma"]
     deck.add("* START")
     deck.add("* Without a start the operating point can fall to a state with the summing nets near")
     deck.add("* vss, which the transient start hides.")
@@ -222,7 +231,8 @@ def statistics(deck, ratios, memory_units):
     deck.add("* RATIO ERRORS")
     deck.add("let worst_mean = 0")
     deck.add("let worst_sigma = 0")
-    for figure, top, top_units, bottom, bottom_units in ratios:
+    for figure, top, bottom in ratios:
+        top_units, bottom_units = deck.units[top], deck.units[bottom]
         deck.add(f"let r = vector({COPIES})")
         for copy in range(1, COPIES + 1):
             deck.add(
@@ -262,7 +272,6 @@ def node_end_deck(cells):
     memory_a = group(cells, "node_end", "XMA")
     memory_b = group(cells, "node_end", "XMB")
     mid_memory = group(cells, "node_mid_core", "XMA")
-    units = len(memory_a)
     deck.add()
     deck.add("* COPIES")
     deck.add("* Each copy is node 1's summing net: the writing memory diode-connected through its")
@@ -272,7 +281,7 @@ def node_end_deck(cells):
     for copy in range(1, COPIES + 1):
         deck.add()
         deck.add(f"* copy {copy}")
-        s, n, gate = summing_net(deck, "node_end", "node_end", copy, memory_a)
+        s, _, gate = summing_net(deck, "node_end", "node_end", copy, memory_a)
         elements(deck, "node_end", copy, memory_b, gate, s, "mb")
         elements(deck, "node_end", copy, memory_a[:1], gate, s, "unit")
         elements(deck, "node_end", copy, group(cells, "node_end", "XRP"), gate, s, "rp")
@@ -280,11 +289,11 @@ def node_end_deck(cells):
         elements(deck, "node_end", copy, group(cells, "node_end", "XXB"), gate, s, "xb")
         sy = inverter(deck, "node_end", copy, gate)
         # node 2's memory for the far half of the swapped pair
-        mid = deck.reference("m2", copy, "node_mid_core", mid_memory, len(mid_memory) * UNIT_A, s)
+        mid = deck.reference("m2", copy, "node_mid_core", mid_memory, s, len(mid_memory) * UNIT_A)
         elements(deck, "node_end", copy, group(cells, "node_end", "XRQ"), mid, s, "rq")
         # inverter outputs of nodes 1 and 2, tracked by the switched parts
-        own = deck.reference("y1", copy, "node_end", ["XI1A", "XI1B"], 2 * UNIT_A, sy)
-        far = deck.reference("y2", copy, "node_mid", ["XI1A", "XI1B"], 2 * UNIT_A, sy)
+        own = deck.reference("y1", copy, "node_end", ["XI1A", "XI1B"], sy, 2 * UNIT_A)
+        far = deck.reference("y2", copy, "node_mid", ["XI1A", "XI1B"], sy, 2 * UNIT_A)
         elements(deck, "node_end", copy, ["XGTA"], own, s, "gta")
         elements(deck, "node_end", copy, ["XGTB"], own, s, "gtb")
         elements(deck, "node_end", copy, ["XAMA"], far, s, "ama")
@@ -293,21 +302,20 @@ def node_end_deck(cells):
     statistics(
         deck,
         [
-            ("memory_b", "mb", units, "ma", units),
-            ("memory_a_unit", "ma", units, "unit", 1),
-            ("memory_b_unit", "mb", units, "unit", 1),
-            ("swapped_own", "rp", 2, "ma", units),
-            ("swapped_far", "rq", 2, "m2", len(mid_memory)),
-            ("switched_own_a", "gta", 1, "y1", 2),
-            ("switched_own_b", "gtb", 1, "y1", 2),
-            ("switched_far_a", "ama", 1, "y2", 2),
-            ("switched_far_b", "amb", 1, "y2", 2),
-            ("cross_a", "xa", 4, "ma", units),
-            ("cross_b", "xb", 4, "ma", units),
-            ("inverter_1", "i1", 2, "ma", units),
-            ("inverter_2", "i2", 2, "ma", units),
+            ("memory_b", "mb", "ma"),
+            ("memory_a_unit", "ma", "unit"),
+            ("memory_b_unit", "mb", "unit"),
+            ("swapped_own", "rp", "ma"),
+            ("swapped_far", "rq", "m2"),
+            ("switched_own_a", "gta", "y1"),
+            ("switched_own_b", "gtb", "y1"),
+            ("switched_far_a", "ama", "y2"),
+            ("switched_far_b", "amb", "y2"),
+            ("cross_a", "xa", "ma"),
+            ("cross_b", "xb", "ma"),
+            ("inverter_1", "i1", "ma"),
+            ("inverter_2", "i2", "ma"),
         ],
-        units,
     )
     return deck.text()
 
@@ -318,7 +326,6 @@ def node_mid_deck(cells):
     memory_a = group(cells, "node_mid_core", "XMA")
     memory_b = group(cells, "node_mid_core", "XMB")
     end_memory = group(cells, "node_end", "XMA")
-    units = len(memory_a)
     deck.add()
     deck.add("* COPIES")
     deck.add("* Each copy is node 2's summing net: the writing memory diode-connected through its")
@@ -328,37 +335,36 @@ def node_mid_deck(cells):
     for copy in range(1, COPIES + 1):
         deck.add()
         deck.add(f"* copy {copy}")
-        s, n, gate = summing_net(deck, "node_mid_core", "node_mid", copy, memory_a)
+        s, _, gate = summing_net(deck, "node_mid_core", "node_mid", copy, memory_a)
         elements(deck, "node_mid_core", copy, memory_b, gate, s, "mb")
         elements(deck, "node_mid_core", copy, memory_a[:1], gate, s, "unit")
         sy = inverter(deck, "node_mid", copy, gate)
         # node 1's memory for the switched parts of b, node 3's for those of c
-        end = deck.reference("m1", copy, "node_end", end_memory, len(end_memory) * UNIT_A, s)
+        end = deck.reference("m1", copy, "node_end", end_memory, s, len(end_memory) * UNIT_A)
         elements(deck, "node_mid", copy, ["XB1A"], end, s, "b1a")
         elements(deck, "node_mid", copy, ["XB1B"], end, s, "b1b")
         elements(deck, "node_mid", copy, ["XC3A"], end, s, "c3a")
         elements(deck, "node_mid", copy, ["XC3B"], end, s, "c3b")
         # inverter output of nodes 1 and 3 for the swapped pair b-c
-        outer = deck.reference("y1", copy, "node_end", ["XI1A", "XI1B"], 2 * UNIT_A, sy)
+        outer = deck.reference("y1", copy, "node_end", ["XI1A", "XI1B"], sy, 2 * UNIT_A)
         elements(deck, "node_mid_core", copy, group(cells, "node_mid_core", "XBP"), outer, s, "bp")
         elements(deck, "node_mid_core", copy, group(cells, "node_mid_core", "XBQ"), outer, s, "bq")
     deck.add()
     statistics(
         deck,
         [
-            ("memory_b", "mb", units, "ma", units),
-            ("memory_a_unit", "ma", units, "unit", 1),
-            ("memory_b_unit", "mb", units, "unit", 1),
-            ("swapped_b", "bp", 2, "y1", 2),
-            ("swapped_c", "bq", 2, "y1", 2),
-            ("switched_b_a", "b1a", 1, "m1", len(end_memory)),
-            ("switched_b_b", "b1b", 1, "m1", len(end_memory)),
-            ("switched_c_a", "c3a", 1, "m1", len(end_memory)),
-            ("switched_c_b", "c3b", 1, "m1", len(end_memory)),
-            ("inverter_1", "i1", 2, "ma", units),
-            ("inverter_2", "i2", 2, "ma", units),
+            ("memory_b", "mb", "ma"),
+            ("memory_a_unit", "ma", "unit"),
+            ("memory_b_unit", "mb", "unit"),
+            ("swapped_b", "bp", "y1"),
+            ("swapped_c", "bq", "y1"),
+            ("switched_b_a", "b1a", "m1"),
+            ("switched_b_b", "b1b", "m1"),
+            ("switched_c_a", "c3a", "m1"),
+            ("switched_c_b", "c3b", "m1"),
+            ("inverter_1", "i1", "ma"),
+            ("inverter_2", "i2", "ma"),
         ],
-        units,
     )
     return deck.text()
 
@@ -419,7 +425,7 @@ def input_modulator_deck(cells):
     deck.add("* the summing net's voltage, gives the level, which a follower holds on every copy.")
     memory = group(cells, "node_end", "XMA")
     deck.add("vsumming summing vss 0.25")
-    gate = deck.reference("node", 1, "node_end", memory, len(memory) * UNIT_A, "summing")
+    gate = deck.reference("node", 1, "node_end", memory, "summing", len(memory) * UNIT_A)
     deck.add(f"enode node vss {gate} vss 1")
     deck.add()
     deck.add("* COPIES")
@@ -507,10 +513,8 @@ def output_modulator_deck(cells):
         deck.add(f"* copy {copy}")
         gates = []
         for net, names, value, sign in nets:
-            gate = deck.reference(net, copy, "node_end", names, 0.0, "summing")
             feed = f"{len(names)}*(unit {'+' if sign > 0 else '-'} {value})"
-            deck.lines[-2] = f"b{net}_{copy} vdd {gate} i = {feed}"
-            gates.append(gate)
+            gates.append(deck.reference(net, copy, "node_end", names, "summing", feed))
         deck.add(f"xout_{copy} vdd vss iout_{copy} {' '.join(gates)} ma mb pb pc output_modulator")
         deck.add(f"vmeas_{copy} iout_{copy} load_{copy} 0")
         deck.add(f"rload_{copy} load_supply load_{copy} 45k")
