@@ -79,7 +79,10 @@ Run every test, then sign off (what CI runs):
 
     bash .ci/run
 
-The unit tests alone are `make test`. A whole CI run (commit c64ae49) took 29 minutes on
+The unit tests alone are `make test`. The element-ratio and modulator gain
+decks (`benches/ratio_*.sp`) are written from the cells' device lines by
+`make ratio`, and a test fails when the committed decks differ from freshly
+written ones. A whole CI run (commit c64ae49) took 29 minutes on
 8 cores and 190 CPU-minutes in all, so about 100 minutes on a 2-core machine.
 
 ## Layout of the repository
