@@ -112,20 +112,21 @@ runs on the schematics at the corner named.
 Spreads below are over the 16 copies of one fixed-seed sample, from `signoff
 sim` runs of the ratio decks with two samples at each corner on 23 December.
 
-- **Unit elements.** One unit against a 27-unit memory spreads by 3.3 to
-  4.6 % (sigma), a one-unit switched part against the two-unit inverter pair
+- **Unit elements.** One unit against a 10- or 27-unit memory spreads by
+  3.1 to 4.7 % (sigma), a one-unit switched part against the two-unit inverter pair
   by 2.3 to 6.5 %, the two-unit swapped parts by 1.7 to 4.6 %, and memory B
   against memory A by 0.9 to 1.3 % (node 1) and 1.4 to 1.9 % (node 2).
 - **Input switch quad at slow_cold.** With mismatch at slow_cold, 4 of 16
-  input modulator copies in one sample and 1 of 16 in the other lose most of
-  the quiescent current at `out` (0.07 to 0.12 uA against 0.4 uA) and half
-  their gain, so the gain spreads by 12 to 19 % against 1 to 2 % at the other
-  corners. In a failing copy `path_a` sits at 1.57 V with its sources in
-  triode, so the minimum NMOS switch to `out`, at 0.65 V with 1.62 V on its
-  gate, no longer passes path A's current. A trial with the four quad
-  switches three times as wide, in a copy of the cell, brought that sample's
-  spread to 1.9 %.
-- **Output mirror.** The output gain spreads by 8 to 15 % at every corner.
+  input modulator copies in one sample and 1 of 16 in the other lose a
+  quarter to a half of their gain, two of them with most of the quiescent
+  current at `out` gone (0.07 and 0.12 uA against 0.4 uA), so the gain
+  spreads by 12 to 19 % against 1 to 2 % at the other corners. In the worst
+  copy `path_a` sits at 1.57 V with its sources in triode, which points at
+  the minimum NMOS switch to `out` (at 0.65 V, 1.62 V on its gate) no longer
+  passing path A's current. A trial with the four quad switches three times
+  as wide, in a copy of the cell, brought that sample's spread to 1.9 % and
+  its mean error to -2.6 %.
+- **Output mirror.** The output gain spreads by 8 to 12 % at every corner.
   Most of it is the minimum-length mirror: a trial with the twelve mirror
   devices four times as long and wide, in a copy of the cell, gave 3.4 %
   at tt, but lost 9 % of gain there, which points at headroom.
