@@ -106,6 +106,59 @@ runs on the schematics at the corner named.
   its first DC window exactly at the step, where the interpolated input is
   between the levels, and the measurement refused the window as unsteady.
   Windows now end a microsecond before each change.
+- **Ratio benches measure the schematic's units, not the layout.** The
+  element-ratio decks put every element of a node on a copy of the net that
+  it copies, with its drain on a copy of the node's summing net (0.24 to
+  0.27 V over the corners). Without mismatch every unit on one gate and one
+  drain carries the same current, so the systematic errors only show the
+  drain difference between the summing net and the inverter's cascode source
+  (0.07 % at most). They guard the unit geometry, and the deck writer refuses
+  a multi-finger or multiplied element outright. The drawn core's extraction
+  will add errors of its own.
+- **Mismatch means over 16 copies are not limits.** A one-unit element against
+  a two-unit reference spreads by 2 to 6 % (sigma), so its mean over 16 copies
+  carries a standard error near 1.3 %, and two fixed-seed samples gave means
+  of up to 3.2 %. The rows hold the systematic part without mismatch. The
+  spreads are printed for the model, which runs the same decks with samples.
+- **Stand-in references need a start.** A first stand-in reference, a
+  high-gain voltage loop on the gate, settled with its gates near 1e9 V. The
+  current loop that replaced it (the drain held by a follower, the drain
+  current taken back out of the gate) failed its operating point in one
+  sample, and the transient start that followed left the summing nets near
+  vss. The decks now set a nodeset on every gate and summing net and count
+  every copy whose memory current or summing net is off, which voids the
+  summary figures.
+- **Trough settling needs tight tolerances.** With the default tolerances the
+  residue at 400 ns read 0.002 to 0.9 % and moved with every change, since it is
+  tens of nA on a current of ten microamps. At `reltol=1e-5` it reads below
+  0.02 % at every corner. The nodes also need the reset state first: from the
+  operating point with both write switches open, memory B of node 1 started
+  near zero and memory A near twice its bias, a mode of the lone node that
+  decays over about 14 phases.
+
+## Matching
+
+Spreads below are over the 16 copies of one fixed-seed sample, from `signoff
+sim` runs of the ratio decks with two samples at each corner on 23 December.
+
+- **Unit elements.** One unit against a 10- or 27-unit memory spreads by
+  3.1 to 4.7 % (sigma), a one-unit switched part against the two-unit inverter pair
+  by 2.3 to 6.5 %, the two-unit swapped parts by 1.7 to 4.6 %, and memory B
+  against memory A by 0.9 to 1.3 % (node 1) and 1.4 to 1.9 % (node 2).
+- **Input switch quad at slow_cold.** With mismatch at slow_cold, 4 of 16
+  input modulator copies in one sample and 1 of 16 in the other lose a
+  quarter to a half of their gain, two of them with most of the quiescent
+  current at `out` gone (0.07 and 0.12 uA against 0.4 uA), so the gain
+  spreads by 12 to 19 % against 1 to 2 % at the other corners. In the worst
+  copy `path_a` sits at 1.57 V with its sources in triode, which points at
+  the minimum NMOS switch to `out` (at 0.65 V, 1.62 V on its gate) no longer
+  passing path A's current. A trial with the four quad switches three times
+  as wide, in a copy of the cell, brought that sample's spread to 1.9 % and
+  its mean error to -2.6 %.
+- **Output mirror.** The output gain spreads by 8 to 12 % at every corner.
+  Most of it is the minimum-length mirror: a trial with the twelve mirror
+  devices four times as long and wide, in a copy of the cell, gave 3.4 %
+  at tt, but lost 9 % of gain there, which points at headroom.
 
 ## CPU time
 
