@@ -28,7 +28,7 @@ tran 5n 12u
 let half = v(vdd)[0]/2
 
 * PHASE 1 END, AFTER RESET
-* the write switch opens first; the swap gates and the steering follow
+* the write switch opens first; the swap gates and the steering follow, and rise with it
 meas tran w1_down when v(w1)=$&half fall=1 td=10u
 meas tran w1b_up when v(w1b)=$&half rise=1 td=10u
 meas tran p1_down when v(p1)=$&half fall=1 td=10u
@@ -43,20 +43,20 @@ meas tran w2_down when v(w2)=$&half fall=1 td=10.5u
 meas tran p2_down when v(p2)=$&half fall=1 td=10.5u
 meas tran ma_up when v(ma)=$&half rise=1 td=10.5u
 
-compose delays values 0 0 0 0 0 0
+compose delays values 0 0 0 0
 let delays[0] = p1_down - w1_down
 let delays[1] = mb_up - w1_down
 let delays[2] = p2_down - w2_down
 let delays[3] = ma_up - w2_down
-let delays[4] = p2_up - w2_up
-let delays[5] = ma_down - w2_up
 let early_to_late_ns = 1e9*vecmin(delays)
 let early_to_late_max_ns = 1e9*vecmax(delays)
+let rise_skew_ns = 1e9*max(abs(p2_up - w2_up), abs(ma_down - w2_up))
 let gap_ns = 1e9*(w2_up - p1_down)
 let skew_ns = 1e9*abs(w1b_up - w1_down)
 echo "early_to_late_ns = $&early_to_late_ns"
 echo "early_to_late_max_ns = $&early_to_late_max_ns"
 echo "late_to_next_early_ns = $&gap_ns"
 echo "write_pair_skew_ns = $&skew_ns"
+echo "rise_skew_ns = $&rise_skew_ns"
 .endc
 .end

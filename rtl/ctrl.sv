@@ -31,6 +31,8 @@ module ctrl #(
   logic [WIDTH-1:0] count;
   logic             reset_hold;
   logic             ready_hold;
+  logic             ph1_delayed;
+  logic             ph2_delayed;
   logic             ph1_late;
   logic             ph2_late;
 
@@ -61,11 +63,14 @@ module ctrl #(
   end
 
   // EDGE ORDER
-  // The write and track-and-hold switches follow the phases directly. The swap
-  // gates, the inverter role switches and both modulators follow a delayed copy,
-  // so every held sample is isolated before anything that feeds a node moves.
-  ctrl_delay delay_ph1 (.a(ph1), .y(ph1_late));
-  ctrl_delay delay_ph2 (.a(ph2), .y(ph2_late));
+  // The write and track-and-hold switches follow the phases. The swap gates, the
+  // inverter role switches and both modulators rise with them but fall a chain of
+  // delay gates later, so every held sample is isolated before anything that
+  // feeds a node moves, and the rising edges share one cluster of time steps.
+  ctrl_delay delay_ph1 (.a(ph1), .y(ph1_delayed));
+  ctrl_delay delay_ph2 (.a(ph2), .y(ph2_delayed));
+  assign ph1_late = ph1 | ph1_delayed;
+  assign ph2_late = ph2 | ph2_delayed;
 
   // OUTPUT DRIVERS
   // Every output leaves through an inverting driver that synthesis maps to a

@@ -81,6 +81,27 @@ runs on the schematics at the corner named.
   inverter's gain and the hold step of the 75 fF nets. Every mirror term on a
   memory gate is within 0.06 %, so the error sits in the track-and-hold.
 
+- **Held-sample error on the sequencer's edges.** Each attempt below is a
+  `hold` run on the schematics (`signoff sim signoff/truswap.toml hold`) at
+  the corner named; the limit is 0.15 %.
+  1. Unit geometry and ordered edges, the first cut's dummies (half the write
+     switch, 3/4 of the track-and-hold switch). Node 1 read +0.29 and +0.18 %
+     at tt and +0.05 and -0.08 % at fast_hot, nodes 2 and 3 -0.16 to -0.26 %
+     at tt and -0.38 to -0.42 % at fast_hot (runs of 23 December at 05:08,
+     131 us deck). The track-and-hold terms read 1.4 to 3.2 % strong, because
+     a 0.42 um dummy over-cancels a 0.56 um switch.
+  2. Track-and-hold switches widened to 0.84 um, twice their dummies. Node 2's
+     dummies trimmed to 0.455 um. Nodes 1 and 3 share `node_end` but erred
+     0.5 % apart, so the cell takes its dummy width as a parameter, 0.79 um at
+     node 1 and 0.98 um at node 3. Worst 0.18 % at tt, 0.31 % at slow_cold and
+     0.21 % at fast_hot, all at node 1; nodes 2 and 3 within 0.15 % at every
+     corner, the track-and-hold terms within -0.1 to -1.0 % (runs of 05:52 on
+     the 32 us deck). Node 1 moves 0.5 % between slow_cold and fast_hot where
+     node 3 moves 0.1 %. Its node net takes the input modulator's switch quad,
+     whose steering edge follows the write switch by 2 to 3 ns, and in a
+     waveform at fast_hot node 1's net rises 34 mV as its write switch opens
+     where node 3's falls 17 mV.
+
 ## Benches
 
 - **Loop gain with floating gates.** The first write-loop bench held both
