@@ -14,7 +14,7 @@ save @bsig[i] i(vmeas)
 + @m.xdut.xn1.xma.msky130_fd_pr__nfet_01v8[id] @m.xdut.xn1.xmb.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xn2.xma.msky130_fd_pr__nfet_01v8[id] @m.xdut.xn2.xmb.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xn3.xma.msky130_fd_pr__nfet_01v8[id] @m.xdut.xn3.xmb.msky130_fd_pr__nfet_01v8[id]
-tran 10n 255u 0 50n
+tran 10n 190u 0 50n
 wrdata wave.txt @bsig[i] i(vmeas)
 
 * SMALLEST MEMORY CURRENT

@@ -8,8 +8,9 @@ when the deck sets wr_singlescale. The first line may be the header that
 wr_vecnames adds. Time is in seconds and need not be uniform, iin is the
 signal source current into the iin pin and iout the output current, in A.
 
-Every tone is a multiple of 5 kHz and every record a whole number of 200 us
-periods, so the Fourier integral is coherent. It is taken exactly over the
+Every record is a whole number of periods of its group's bin, the greatest
+common divisor of its tones (5 kHz for the passband and stopband, 10 kHz for
+THD and 25 kHz for the main function), so the Fourier integral is coherent. It is taken exactly over the
 piecewise-linear waveform, with no resampling. The stopband, THD and main
 groups were chosen so that no harmonic (2nd, 3rd) and no 2nd- or 3rd-order
 product of two tones of a group (f1 +- f2, 2 f1 +- f2) falls on a tone of the
@@ -66,6 +67,11 @@ class MeasurementError(Exception):
 def tone_plan(measurement):
     """Tone groups of a measurement in Hz, one group for each record."""
     return [[1e3 * khz for khz in group] for group in PLANS[measurement]]
+
+
+def bin_hz(tones):
+    """The coarsest bin on which every tone of a group falls, in Hz."""
+    return float(functools.reduce(math.gcd, (int(round(tone / BASE_HZ)) for tone in tones)) * BASE_HZ)
 
 
 def intermodulation_hits(tones):
@@ -314,12 +320,13 @@ def tone_gains(time, iin, iout, record, tones):
     """Output over input as complex numbers, one for each tone of the record."""
     start, stop = record
     _check_span(time, start, stop, "record")
-    periods = (stop - start) / PERIOD_S
-    if periods < 0.5 or abs(periods - round(periods)) > 1e-5:
-        raise MeasurementError(f"the record lasts {(stop - start) * 1e6:g} us, not a whole number of 200 us periods")
     for tone in tones:
         if abs(tone / BASE_HZ - round(tone / BASE_HZ)) > 1e-9:
             raise MeasurementError(f"{tone / 1e3:g} kHz is not a multiple of 5 kHz")
+    period = 1 / bin_hz(tones)
+    periods = (stop - start) / period
+    if periods < 0.5 or abs(periods - round(periods)) > 1e-5:
+        raise MeasurementError(f"the record lasts {(stop - start) * 1e6:g} us, not a whole number of {period * 1e6:g} us periods")
 
     inputs = fourier(time, iin, start, stop, tones)
     outputs = fourier(time, iout, start, stop, tones)
