@@ -41,9 +41,10 @@ datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md --run "$(RUN)"
 
 # RESPONSE AT ONE CORNER
+# both decks side by side, then the plot; the plot needs numpy and matplotlib
 response: ctrl
-	$(SIGNOFF) sim signoff/truswap.toml passband --corner $(CORNER) --samples 0
-	$(SIGNOFF) sim signoff/truswap.toml stopband --corner $(CORNER) --samples 0
+	$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib
+	$(SIGNOFF) sim signoff/truswap.toml passband stopband --corner $(CORNER) --samples 0 -j 2 --out build/response
 	$(PYTHON) tools/plot_response.py --corner $(CORNER) --out build/response_$(CORNER).png
 
 clean:

@@ -3,7 +3,8 @@
 
 Reads the wave files that `signoff sim` left for the passband and stopband
 benches at one corner, measures them with spectrum.py, and draws them over
-the z-domain response of the difference equations, scaled to 0 dB at DC.
+the z-domain response of the difference equations. Both are scaled to 0 dB
+at DC.
 """
 
 import argparse
@@ -18,19 +19,18 @@ import equations  # noqa: E402
 import spectrum  # noqa: E402
 import stimulus  # noqa: E402
 
-RUNS = "build/signoff/truswap.sim.{bench}/spec/{bench}/{corner}/wave.txt"  # signoff sim
+RUNS = "build/response/spec/{bench}/{corner}/wave.txt"  # signoff sim --out build/response
 
 
 def measured(bench, corner, runs=RUNS):
-    """DC gain and tone gains of one bench run, as (frequency in Hz, gain in dB) pairs."""
+    """Tone gains of one bench run over its DC gain, as (frequency in Hz, gain in dB) pairs."""
     time, iin, iout = spectrum.read_wave(runs.format(bench=bench, corner=corner))
-    first, second = ((start * 1e-6, stop * 1e-6) for start, stop in stimulus.DC_WINDOWS_US)
-    dc = spectrum.dc_gain(time, iin, iout, first, second)
-    record = tuple(edge * 1e-6 for edge in stimulus.SCHEDULES[bench].get("record_us", stimulus.RECORD_US))
-    (tones,) = spectrum.tone_plan(bench)
+    windows = spectrum.parse_arguments(stimulus.windows(bench))
+    dc = spectrum.dc_gain(time, iin, iout, *windows.dc)
+    (record,), (tones,) = windows.record, spectrum.tone_plan(bench)
     gains = spectrum.tone_gains(time, iin, iout, record, tones)
-    points = [(0.0, spectrum.decibels(dc))]
-    points += [(tone, spectrum.decibels(gain)) for tone, gain in zip(tones, gains)]
+    points = [(0.0, 0.0)]
+    points += [(tone, spectrum.decibels(gain / dc)) for tone, gain in zip(tones, gains)]
     return points
 
 
@@ -39,6 +39,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
     parser.add_argument("--runs", default=RUNS, help="wave file path with {bench} and {corner}")
+    parser.add_argument("--source", default="schematic", help="what the waves come from, for the legend")
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -59,13 +60,13 @@ def main(argv=None):
         except (spectrum.MeasurementError, OSError) as error:
             print(f"plot_response: {bench}: {error}", file=sys.stderr)
             return 1
-        axis.plot([f / 1e3 for f, _ in points], [g for _, g in points], marker, label=f"{bench}, schematic")
+        axis.plot([f / 1e3 for f, _ in points], [g for _, g in points], marker, label=f"{bench}, {arguments.source}")
     axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("iout / iin (dB)")
+    axis.set_ylabel("iout / iin over DC (dB)")
     axis.set_ylim(-60, 5)
     axis.grid(True, color="0.9")
     axis.legend(loc="lower left", fontsize=8)
-    axis.set_title(f"Truswap response, transistors at {arguments.corner}")
+    axis.set_title(f"Truswap response, {arguments.source} at {arguments.corner}")
     figure.tight_layout()
     figure.savefig(arguments.out)
     return 0
