@@ -11,8 +11,14 @@ ven en vss pwl(0 0 1u 0 1.002u {vdd})
 set num_threads=1
 * trtol=1 keeps a whole clock edge out of one time step, where the counter can skip
 option method=gear trtol=1
-save i(vmeas) v(ready)
+save i(vmeas) v(ready) v(xdut.rst)
 tran 10n 80u 0 50n
 wrdata wave.txt i(vmeas) v(ready)
+
+* RESET RELEASE
+* the sixth rising edge of ph1 after the synchroniser, 8.01 us; ready follows 32 edges later
+meas tran release_s when v(xdut.rst)=0.9 fall=1
+let reset_release_us = release_s*1e6
+echo "reset_release_us = $&reset_release_us"
 .endc
 .end
