@@ -10,6 +10,8 @@ TOOL = ROOT / "tools" / "plot_response.py"
 CASE = "tests/cases/response/{bench}/{corner}/wave.txt"
 
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
+import make_response_case  # noqa: E402
 import plot_response  # noqa: E402
 
 
@@ -24,6 +26,13 @@ def test_committed_case_is_plotted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert out.stat().st_size > 10000
+
+
+def test_case_follows_the_committed_stimuli(tmp_path):
+    make_response_case.main([str(tmp_path)])
+    for bench in ("passband", "stopband"):
+        made = (tmp_path / bench / "tt" / "wave.txt").read_bytes()
+        assert made == (ROOT / CASE.format(bench=bench, corner="tt")).read_bytes()
 
 
 def test_case_reads_the_ideal_response():
