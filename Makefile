@@ -53,11 +53,11 @@ response: ctrl
 
 # CROSSINGS OF THE RANGES
 # each block's shortest bench once, outside CI; the table goes into doc/crossings.md by hand with its run
-CROSSING_BENCHES ?= memory ctrl_edges
+CROSSING_BENCHES ?= memory ctrl_edges trough ratio_node_end ratio_node_mid ratio_input_modulator ratio_output_modulator
 CROSSING_CORNERS ?= slow_hot,fast_cold,fast_hot_low,slow_cold_high
 
 crossings: ctrl
-	$(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 4
+	$(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2
 	cat build/crossings/spec/table.md
 
 clean:

@@ -80,10 +80,10 @@ Xpath_a_sink2b path_a_sink2 flip_gate vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 
 
 * SWITCH QUAD
 * polarity: with ma high alone, out = I0 + s*iin, iin positive into the pin
-Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, so path A stays out of triode at slow_cold with mismatch
-Xswitch_b_dump path_b ma dump vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, so path A stays out of triode at slow_cold with mismatch
-Xswitch_b_out path_b mb out vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, so path A stays out of triode at slow_cold with mismatch
-Xswitch_a_dump path_a mb dump vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum, so path A stays out of triode at slow_cold with mismatch
+Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+Xswitch_b_dump path_b ma dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+Xswitch_b_out path_b mb out vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+Xswitch_a_dump path_a mb dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
 
 * DUMP
 Xdump dump dump vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1.6 units, at out's voltage at I0
