@@ -102,6 +102,16 @@ runs on the schematics at the corner named.
      waveform at fast_hot node 1's net rises 34 mV as its write switch opens
      where node 3's falls 17 mV.
 
+- **Input switch quad in triode at slow_cold with mismatch.** The input
+  modulator's gain bench, with mismatch at slow_cold, lost a quarter to a half
+  of the gain in one to four of 16 copies, where path A's cascode left its
+  source in triode behind the minimum switch (sigma 11.9 and 18.5 % over two
+  samples). Switches three times as wide cured that corner but lost 19 % of
+  the gain at tt and 30 % at fast_hot without mismatch, and twice as wide lost
+  9 % in one fast_hot sample, so the quad is back at minimum width and the row
+  `input_gain_spread` stays open (runs of `ratio_input_modulator`, 23 December
+  06:30 to 06:35, schematic).
+
 ## Benches
 
 - **Loop gain with floating gates.** The first write-loop bench held both
