@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 
-.PHONY: all ctrl gmid size stimuli test signoff check datasheet response clean
+.PHONY: all ctrl core gmid size stimuli test signoff check datasheet response clean
 
 all: ctrl
 
@@ -14,6 +14,12 @@ build/ctrl/ctrl.sp: rtl/ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_driver_map.v
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/ctrl.json $@
+
+# LAYOUT
+core: build/gds/node_mid_core.gds
+
+build/gds/node_mid_core.gds: tools/layout_core.py
+	$(PYTHON) tools/layout_core.py --out $@
 
 # SIZING
 gmid:

@@ -1,0 +1,376 @@
+"""Draw node 2's core, node_mid_core, as a GDS file for sky130."""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# DEVICE SIZES (um)
+# One line a device kind; the drawing follows this table only.
+SIZES = {
+    "unit": (1.5, 3.0),         # memory, b-c and end dummy fingers
+    "switch": (0.84, 0.15),     # write switches
+    "switch_dummy": (0.42, 0.15),
+    "gate": (0.42, 0.15),       # transmission-gate devices, both types
+}
+TAP_HEIGHT = 1.0
+
+# LAYERS (GDS layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+MET1_LABEL = (68, 5)
+MET2_LABEL = (69, 5)
+
+# DRAWING RULES (um)
+# Most are a little above the kit's minimum to leave room for grid snapping.
+CUT = 0.17                  # licon and mcon
+VIA = 0.15
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+CONTACT_GAP = 0.5           # diffusion between two gates, or beyond the last one
+STRIP_SPACE = 1.0           # between diffusion islands of a row
+ENDCAP = 0.2
+PAD_GAP = 0.3               # diffusion edge to gate pad
+PAD = 0.37
+IMPLANT = 0.125
+LI_WIDTH = 0.23
+STUB = 0.26
+BUS = 0.4
+BUS_PITCH = 0.7
+CHANNEL_MARGIN = 0.6
+STRAP = 0.4
+STRAP_PITCH = 0.8
+RING = 0.6
+RING_MARGIN = 1.2
+WELL_MARGIN = 0.4
+
+PORTS = ["vdd", "vss", "s", "n", "ga", "gb", "y1", "y3", "p1", "p1b", "p2", "p2b",
+         "w1", "w1b", "w2", "w2b", "sma", "smb", "sbp", "sbq"]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+    def cuts(self, layer, x0, x1, y0, y1, pitch):
+        """Centre as many cuts as fit in the box, in a grid of the given pitch."""
+        count_x = max(1, int((x1 - x0 - CUT) / pitch + 1e-6) + 1)
+        count_y = max(1, int((y1 - y0 - CUT) / pitch + 1e-6) + 1)
+        start_x = (x0 + x1) / 2 - ((count_x - 1) * pitch) / 2
+        start_y = (y0 + y1) / 2 - ((count_y - 1) * pitch) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                cx = snap(start_x + i * pitch)
+                cy = snap(start_y + j * pitch)
+                self.rect(layer, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+
+
+# ARRANGEMENT
+# A strip is one diffusion island: contact nets left to right with a gate net between each pair.
+def strip(kind, size, contacts, gates):
+    width, length = SIZES[size] if size else (TAP_HEIGHT, 0)
+    return {"kind": kind, "w": width, "l": length, "contacts": contacts, "gates": gates}
+
+
+def dummy():
+    return strip("n", "unit", ["vss", "vss"], ["vss"])
+
+
+def tap():
+    return strip("ptap", None, ["vss"], [])
+
+
+def with_taps(strips):
+    """A substrate tap at each end of a row keeps every n-diffusion near one."""
+    return [tap()] + strips + [tap()]
+
+
+def memory_row(pattern):
+    """Dummies at both ends, and a tap in the middle that splits the row on a shared drain."""
+    source = {"A": "sma", "B": "smb"}
+    gate = {"A": "ga", "B": "gb"}
+    contacts = [source[pattern[0]]]
+    for index, finger in enumerate(pattern):
+        contacts.append("s" if index % 2 == 0 else source[finger])
+    gates = [gate[finger] for finger in pattern]
+    half = len(pattern) // 2
+    return with_taps([
+        dummy(),
+        strip("n", "unit", contacts[:half + 1], gates[:half]),
+        tap(),
+        strip("n", "unit", contacts[half:], gates[half:]),
+        dummy(),
+    ])
+
+
+# Memory A and B interleave ABBA in one row and BAAB in the next, so both centroids sit
+# on the array's centre; the b-c pair is PQQP around its two shared drains.
+ROWS = [
+    {"pads": "down", "strips": with_taps([
+        strip("n", "switch", ["n", "ga"], ["w1"]),
+        strip("n", "switch_dummy", ["ga", "ga"], ["w1b"]),
+        strip("n", "switch_dummy", ["gb", "gb"], ["w2b"]),
+        strip("n", "switch", ["n", "gb"], ["w2"]),
+    ])},
+    {"pads": "up", "strips": memory_row("ABBAABBAAB")},
+    {"pads": "down", "strips": memory_row("BAABBAABBA")},
+    {"pads": "up", "strips": with_taps([
+        dummy(),
+        strip("n", "unit", ["sbp", "s", "sbq", "s", "sbp"], ["gbp", "gbq", "gbq", "gbp"]),
+        dummy(),
+    ])},
+    {"pads": "up", "strips": with_taps([
+        strip("n", "gate", ["y1", "gbp"], ["p1"]),
+        strip("n", "gate", ["y3", "gbp"], ["p2"]),
+        strip("n", "gate", ["y3", "gbq"], ["p1"]),
+        strip("n", "gate", ["y1", "gbq"], ["p2"]),
+    ])},
+    {"pads": "down", "strips": [
+        strip("p", "gate", ["y1", "gbp"], ["p1b"]),
+        strip("p", "gate", ["y3", "gbp"], ["p2b"]),
+        strip("p", "gate", ["y3", "gbq"], ["p1b"]),
+        strip("p", "gate", ["y1", "gbq"], ["p2b"]),
+        strip("ntap", None, ["vdd"], []),
+    ]},
+]
+
+# Bus order in each channel, bottom to top. Row i sits between channel i and channel i + 1.
+# Every memory gate bus has a vss line on each side and shares no channel with a phase.
+CHANNELS = [
+    ["w1", "w1b", "w2b", "w2"],
+    ["n", "vss", "ga", "vss", "gb", "vss", "s", "sma", "smb"],
+    ["vss", "ga", "vss", "gb", "vss", "ga", "vss", "gb", "vss"],
+    ["vss", "s", "sma", "smb", "s", "sbp", "sbq", "vss"],
+    ["gbp", "gbq", "vss", "gbp", "gbq", "y1", "y3", "vss"],
+    ["p1", "p2", "p1b", "p2b"],
+    ["y1", "y3", "gbp", "gbq", "vdd"],
+]
+
+
+# DEVICES
+def place_strip(drawing, item, x, base, pads):
+    """Draw one strip; return its width and the terminals as (net, x0, x1, y0, y1, side)."""
+    width, length = item["w"], item["l"]
+    contact_count = len(item["contacts"])
+    total = contact_count * CONTACT_GAP + len(item["gates"]) * length
+    is_tap = item["kind"] in ("ntap", "ptap")
+    if is_tap:
+        total = 0.5
+    top, bottom = base + width, base
+    drawing.rect(TAP if is_tap else DIFF, x, bottom, x + total, top)
+    implant = PSDM if item["kind"] in ("p", "ptap") else NSDM
+    drawing.rect(implant, x - IMPLANT, bottom - IMPLANT, x + total + IMPLANT, top + IMPLANT)
+
+    terminals = []
+    contact_side = "down" if pads == "up" else "up"
+    for index, net in enumerate(item["contacts"]):
+        if is_tap:
+            center = x + total / 2
+        else:
+            center = x + index * (CONTACT_GAP + length) + CONTACT_GAP / 2
+        drawing.cuts(LICON, center, center, bottom + 0.08, top - 0.08, LICON_PITCH)
+        cut_rows = max(1, int((width - 0.16 - CUT) / LICON_PITCH + 1e-6) + 1)
+        span = (cut_rows - 1) * LICON_PITCH + CUT
+        li_bottom = bottom + width / 2 - span / 2 - 0.08
+        li_top = bottom + width / 2 + span / 2 + 0.08
+        drawing.rect(LI, center - LI_WIDTH / 2, li_bottom, center + LI_WIDTH / 2, li_top)
+        drawing.cuts(MCON, center, center, li_bottom, li_top, MCON_PITCH)
+        terminals.append((net, center - STUB / 2, center + STUB / 2, li_bottom - 0.03, li_top + 0.03,
+                          contact_side))
+
+    for index, net in enumerate(item["gates"]):
+        gate_left = x + (index + 1) * CONTACT_GAP + index * length
+        gate_right = gate_left + length
+        middle = (gate_left + gate_right) / 2
+        pad_width = max(length, PAD)
+        if pads == "up":
+            pad_bottom = top + PAD_GAP
+            pad_top = pad_bottom + PAD
+            drawing.rect(POLY, gate_left, bottom - ENDCAP, gate_right, pad_top)
+        else:
+            pad_top = bottom - PAD_GAP
+            pad_bottom = pad_top - PAD
+            drawing.rect(POLY, gate_left, pad_bottom, gate_right, top + ENDCAP)
+        drawing.rect(POLY, middle - pad_width / 2, pad_bottom, middle + pad_width / 2, pad_top)
+        cut_left = middle - pad_width / 2 + 0.1
+        cut_right = middle + pad_width / 2 - 0.1
+        center_y = (pad_bottom + pad_top) / 2
+        drawing.cuts(LICON, cut_left, cut_right, center_y, center_y, LICON_PITCH)
+        drawing.rect(NPC, cut_left - 0.1, pad_bottom, cut_right + 0.1, pad_top)
+        drawing.rect(LI, cut_left - 0.08, center_y - 0.125, cut_right + 0.08, center_y + 0.125)
+        # one narrow stub a gate, so a stub crossing the other memory's bus adds little
+        drawing.cuts(MCON, middle, middle, center_y, center_y, MCON_PITCH)
+        terminals.append((net, middle - STUB / 2, middle + STUB / 2, center_y - 0.145, center_y + 0.145, pads))
+    return total, terminals
+
+
+def row_extent(row):
+    """Height of a row's diffusion and of its pad side beyond it."""
+    height = max(item["w"] for item in row["strips"])
+    has_gates = any(item["gates"] for item in row["strips"])
+    pad_side = PAD_GAP + PAD if has_gates else 0
+    return height, pad_side
+
+
+# ASSEMBLY
+def draw(name):
+    drawing = Drawing(name)
+    buses = []          # (net, y, channel index)
+    terminals = []      # (net, x0, x1, y0, y1, channel index)
+    y = 0.0
+    row_boxes = []
+    wells = []
+
+    for index, row in enumerate(ROWS):
+        channel = CHANNELS[index]
+        bus_y = [y + BUS / 2 + k * BUS_PITCH for k in range(len(channel))]
+        buses.extend((net, bus_y[k], index) for k, net in enumerate(channel))
+        y = bus_y[-1] + BUS / 2 + CHANNEL_MARGIN
+        height, pad_side = row_extent(row)
+        base = y + (pad_side if row["pads"] == "down" else ENDCAP)
+        x = 0.0
+        for item in row["strips"]:
+            width, found = place_strip(drawing, item, x, base, row["pads"])
+            if item["kind"] in ("p", "ntap"):
+                wells.append((x, base, x + width, base + item["w"]))
+            for net, x0, x1, y0, y1, side in found:
+                terminals.append((net, x0, x1, y0, y1, index + (1 if side == "up" else 0)))
+            x += width + STRIP_SPACE
+        row_boxes.append((row, base, base + height, x - STRIP_SPACE))
+        y = base + height + (pad_side if row["pads"] == "up" else ENDCAP) + CHANNEL_MARGIN
+    channel = CHANNELS[len(ROWS)]
+    bus_y = [y + BUS / 2 + k * BUS_PITCH for k in range(len(channel))]
+    buses.extend((net, bus_y[k], len(ROWS)) for k, net in enumerate(channel))
+    top = bus_y[-1] + BUS / 2
+    width = max(box[3] for box in row_boxes)
+
+    # STUBS
+    # Each terminal runs on metal 1 to the nearest bus of its net in its channel.
+    reach = {}
+    for net, x0, x1, y0, y1, channel_index in terminals:
+        candidates = [b for b in buses if b[0] == net and b[2] == channel_index]
+        if not candidates:
+            raise SystemExit(f"no bus for {net} in channel {channel_index}")
+        target = min(candidates, key=lambda b: min(abs(b[1] - y0), abs(b[1] - y1)))
+        stub_y0 = min(y0, target[1] - BUS / 2)
+        stub_y1 = max(y1, target[1] + BUS / 2)
+        drawing.rect(MET1, x0, stub_y0, x1, stub_y1)
+        middle = (x0 + x1) / 2
+        drawing.rect(VIA1, middle - VIA / 2, target[1] - VIA / 2, middle + VIA / 2, target[1] + VIA / 2)
+        key = (net, target[1])
+        reach[key] = max(reach.get(key, 0), x1)
+
+    # STRAPS AND RING
+    # Nets with buses in several channels are joined by metal 1 straps left of the array;
+    # every vss bus ends on the ring.
+    nets = list(dict.fromkeys(b[0] for b in buses))
+    strapped = [net for net in nets if net != "vss" and sum(b[0] == net for b in buses) > 1]
+    strap_x = {net: -1.0 - STRAP / 2 - k * STRAP_PITCH for k, net in enumerate(strapped)}
+    ring_inner_left = min(strap_x.values(), default=-1.0) - STRAP / 2 - RING_MARGIN
+
+    ring_inner = (ring_inner_left, -RING_MARGIN, width + RING_MARGIN, top + RING_MARGIN)
+
+    for net, bus_center, _ in buses:
+        if net == "vss":
+            right = width
+        elif (net, bus_center) in reach:
+            right = reach[(net, bus_center)] + 0.2
+        else:
+            raise SystemExit(f"bus {net} at {bus_center:.2f} reaches no terminal")
+        if net == "vss":
+            left = ring_inner[0] - RING / 2 - VIA / 2 - 0.125
+            via_x = ring_inner[0] - RING / 2
+        elif net in strap_x:
+            left = strap_x[net] - STRAP / 2
+            via_x = strap_x[net]
+        else:
+            left, via_x = -0.6, None
+        drawing.rect(MET2, left, bus_center - BUS / 2, right, bus_center + BUS / 2)
+        if via_x is not None:
+            drawing.rect(VIA1, via_x - VIA / 2, bus_center - VIA / 2, via_x + VIA / 2, bus_center + VIA / 2)
+    for net, x in strap_x.items():
+        levels = [b[1] for b in buses if b[0] == net]
+        drawing.rect(MET1, x - STRAP / 2, min(levels) - BUS / 2, x + STRAP / 2, max(levels) + BUS / 2)
+
+    draw_ring(drawing, ring_inner)
+
+    # N-WELL
+    # The p-type devices and their tap share one well, tied to vdd.
+    if wells:
+        drawing.rect(NWELL, min(w[0] for w in wells) - WELL_MARGIN, min(w[1] for w in wells) - WELL_MARGIN,
+                     max(w[2] for w in wells) + WELL_MARGIN, max(w[3] for w in wells) + WELL_MARGIN)
+
+    # PORT LABELS
+    for net in PORTS:
+        if net == "vss":
+            drawing.label(MET1_LABEL, net, ring_inner[0] - RING / 2, (ring_inner[1] + ring_inner[3]) / 2)
+            continue
+        found = [b for b in buses if b[0] == net]
+        if not found:
+            raise SystemExit(f"port {net} has no bus")
+        bus_center = found[0][1]
+        drawing.label(MET2_LABEL, net, reach[(net, bus_center)] - 0.1, bus_center)
+    return drawing.cell
+
+
+def draw_ring(drawing, inner):
+    x0, y0, x1, y1 = inner
+
+    def frame(layer, inset):
+        outer = (x0 - RING + inset, y0 - RING + inset, x1 + RING - inset, y1 + RING - inset)
+        hole = (x0 - inset, y0 - inset, x1 + inset, y1 + inset)
+        drawing.rect(layer, outer[0], outer[1], outer[2], hole[1])
+        drawing.rect(layer, outer[0], hole[3], outer[2], outer[3])
+        drawing.rect(layer, outer[0], outer[1], hole[0], outer[3])
+        drawing.rect(layer, hole[2], outer[1], outer[2], outer[3])
+
+    frame(TAP, 0)
+    frame(PSDM, -IMPLANT)
+    frame(LI, 0.1)
+    frame(MET1, 0.05)
+    # contacts along each side, clear of the corners so none doubles up
+    middle_x0, middle_x1 = x0 - RING / 2, x1 + RING / 2
+    middle_y0, middle_y1 = y0 - RING / 2, y1 + RING / 2
+    for layer, pitch in ((LICON, 0.5), (MCON, 0.5)):
+        drawing.cuts(layer, middle_x0, middle_x1, middle_y0, middle_y0, pitch)
+        drawing.cuts(layer, middle_x0, middle_x1, middle_y1, middle_y1, pitch)
+        drawing.cuts(layer, middle_x0, middle_x0, middle_y0 + pitch, middle_y1 - pitch, pitch)
+        drawing.cuts(layer, middle_x1, middle_x1, middle_y0 + pitch, middle_y1 - pitch, pitch)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/node_mid_core.gds")
+    args = parser.parse_args()
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(draw("node_mid_core"))
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
