@@ -111,7 +111,8 @@ def with_taps(strips):
 def memory_row(pattern):
     """Dummies at both ends, and a tap in the middle that splits the row on a shared drain."""
     source = {"A": "sma", "B": "smb"}
-    gate = {"A": "ga", "B": "gb"}
+    # memory B's pads face away from the shared gate channel of memory A
+    gate = {"A": "ga", "B": ("gb", "flip")}
     contacts = [source[pattern[0]]]
     for index, finger in enumerate(pattern):
         contacts.append("s" if index % 2 == 0 else source[finger])
@@ -133,7 +134,7 @@ ROWS = [
         strip("n", "switch", ["n", "ga"], ["w1"]),
         strip("n", "switch_dummy", ["ga", "ga"], ["w1b"]),
         strip("n", "switch_dummy", ["gb", "gb"], ["w2b"]),
-        strip("n", "switch", ["n", "gb"], ["w2"]),
+        strip("n", "switch", ["gb", "n"], ["w2"]),
     ])},
     {"pads": "up", "strips": memory_row("ABBAABBAAB")},
     {"pads": "down", "strips": memory_row("BAABBAABBA")},
@@ -158,19 +159,28 @@ ROWS = [
 ]
 
 # Bus order in each channel, bottom to top. Row i sits between channel i and channel i + 1.
-# Every memory gate bus has a vss line on each side and shares no channel with a phase.
+# A pair is one track split in two, the first net on the left. Every memory gate bus has a
+# vss line on each side, shares no channel with a phase and crosses no bus of the other
+# memory's gate.
 CHANNELS = [
     ["w1", "w1b", "w2b", "w2"],
-    ["n", "vss", "ga", "vss", "gb", "vss", "s", "sma", "smb"],
-    ["vss", "ga", "vss", "gb", "vss", "ga", "vss", "gb", "vss"],
-    ["vss", "s", "sma", "smb", "s", "sbp", "sbq", "vss"],
+    ["n", "vss", ("ga", "gb"), "vss", "s", "sma", "smb", "vss", "gb", "vss"],
+    ["vss", "ga", "vss"],
+    ["vss", "gb", "vss", "s", "sma", "smb", "vss", "s", "sbp", "sbq", "vss"],
     ["gbp", "gbq", "vss", "gbp", "gbq", "y1", "y3", "vss"],
     ["p1", "p2", "p1b", "p2b"],
     ["y1", "y3", "gbp", "gbq", "vdd"],
 ]
 
+# memory B's gate is strapped on the right, so no bus of either memory crosses the other's strap
+RIGHT_STRAPS = {"gb"}
+
 
 # DEVICES
+def flip(side):
+    return "down" if side == "up" else "up"
+
+
 def place_strip(drawing, item, x, base, pads):
     """Draw one strip; return its width and the terminals as (net, x0, x1, y0, y1, side)."""
     width, length = item["w"], item["l"]
@@ -185,7 +195,6 @@ def place_strip(drawing, item, x, base, pads):
     drawing.rect(implant, x - IMPLANT, bottom - IMPLANT, x + total + IMPLANT, top + IMPLANT)
 
     terminals = []
-    contact_side = "down" if pads == "up" else "up"
     for index, net in enumerate(item["contacts"]):
         if is_tap:
             center = x + total / 2
@@ -199,14 +208,15 @@ def place_strip(drawing, item, x, base, pads):
         drawing.rect(LI, center - LI_WIDTH / 2, li_bottom, center + LI_WIDTH / 2, li_top)
         drawing.cuts(MCON, center, center, li_bottom, li_top, MCON_PITCH)
         terminals.append((net, center - STUB / 2, center + STUB / 2, li_bottom - 0.03, li_top + 0.03,
-                          contact_side))
+                          flip(pads)))
 
-    for index, net in enumerate(item["gates"]):
+    for index, spec in enumerate(item["gates"]):
+        net, side = (spec[0], flip(pads)) if isinstance(spec, tuple) else (spec, pads)
         gate_left = x + (index + 1) * CONTACT_GAP + index * length
         gate_right = gate_left + length
         middle = (gate_left + gate_right) / 2
         pad_width = max(length, PAD)
-        if pads == "up":
+        if side == "up":
             pad_bottom = top + PAD_GAP
             pad_top = pad_bottom + PAD
             drawing.rect(POLY, gate_left, bottom - ENDCAP, gate_right, pad_top)
@@ -221,36 +231,47 @@ def place_strip(drawing, item, x, base, pads):
         drawing.cuts(LICON, cut_left, cut_right, center_y, center_y, LICON_PITCH)
         drawing.rect(NPC, cut_left - 0.1, pad_bottom, cut_right + 0.1, pad_top)
         drawing.rect(LI, cut_left - 0.08, center_y - 0.125, cut_right + 0.08, center_y + 0.125)
-        # one narrow stub a gate, so a stub crossing the other memory's bus adds little
+        # one narrow stub a gate, so a stub crossing another bus adds little
         drawing.cuts(MCON, middle, middle, center_y, center_y, MCON_PITCH)
-        terminals.append((net, middle - STUB / 2, middle + STUB / 2, center_y - 0.145, center_y + 0.145, pads))
+        terminals.append((net, middle - STUB / 2, middle + STUB / 2, center_y - 0.145, center_y + 0.145, side))
     return total, terminals
 
 
 def row_extent(row):
-    """Height of a row's diffusion and of its pad side beyond it."""
+    """Height of a row's diffusion, and how far it reaches below and above it."""
     height = max(item["w"] for item in row["strips"])
-    has_gates = any(item["gates"] for item in row["strips"])
-    pad_side = PAD_GAP + PAD if has_gates else 0
-    return height, pad_side
+    sides = set()
+    for item in row["strips"]:
+        for spec in item["gates"]:
+            sides.add(flip(row["pads"]) if isinstance(spec, tuple) else row["pads"])
+    below = PAD_GAP + PAD if "down" in sides else ENDCAP
+    above = PAD_GAP + PAD if "up" in sides else ENDCAP
+    return height, below, above
 
 
 # ASSEMBLY
 def draw(name):
     drawing = Drawing(name)
-    buses = []          # (net, y, channel index)
+    buses = []          # (net, y, channel index, part of a split track or None)
     terminals = []      # (net, x0, x1, y0, y1, channel index)
-    y = 0.0
-    row_boxes = []
     wells = []
+    row_right = []
 
+    def add_channel(index, y):
+        for k, entry in enumerate(CHANNELS[index]):
+            center = y + BUS / 2 + k * BUS_PITCH
+            if isinstance(entry, tuple):
+                buses.append((entry[0], center, index, "left"))
+                buses.append((entry[1], center, index, "right"))
+            else:
+                buses.append((entry, center, index, None))
+        return y + len(CHANNELS[index]) * BUS_PITCH - (BUS_PITCH - BUS)
+
+    y = 0.0
     for index, row in enumerate(ROWS):
-        channel = CHANNELS[index]
-        bus_y = [y + BUS / 2 + k * BUS_PITCH for k in range(len(channel))]
-        buses.extend((net, bus_y[k], index) for k, net in enumerate(channel))
-        y = bus_y[-1] + BUS / 2 + CHANNEL_MARGIN
-        height, pad_side = row_extent(row)
-        base = y + (pad_side if row["pads"] == "down" else ENDCAP)
+        y = add_channel(index, y) + CHANNEL_MARGIN
+        height, below, above = row_extent(row)
+        base = y + below
         x = 0.0
         for item in row["strips"]:
             width, found = place_strip(drawing, item, x, base, row["pads"])
@@ -259,13 +280,10 @@ def draw(name):
             for net, x0, x1, y0, y1, side in found:
                 terminals.append((net, x0, x1, y0, y1, index + (1 if side == "up" else 0)))
             x += width + STRIP_SPACE
-        row_boxes.append((row, base, base + height, x - STRIP_SPACE))
-        y = base + height + (pad_side if row["pads"] == "up" else ENDCAP) + CHANNEL_MARGIN
-    channel = CHANNELS[len(ROWS)]
-    bus_y = [y + BUS / 2 + k * BUS_PITCH for k in range(len(channel))]
-    buses.extend((net, bus_y[k], len(ROWS)) for k, net in enumerate(channel))
-    top = bus_y[-1] + BUS / 2
-    width = max(box[3] for box in row_boxes)
+        row_right.append(x - STRIP_SPACE)
+        y = base + height + above + CHANNEL_MARGIN
+    top = add_channel(len(ROWS), y)
+    width = max(row_right)
 
     # STUBS
     # Each terminal runs on metal 1 to the nearest bus of its net in its channel.
@@ -275,45 +293,51 @@ def draw(name):
         if not candidates:
             raise SystemExit(f"no bus for {net} in channel {channel_index}")
         target = min(candidates, key=lambda b: min(abs(b[1] - y0), abs(b[1] - y1)))
-        stub_y0 = min(y0, target[1] - BUS / 2)
-        stub_y1 = max(y1, target[1] + BUS / 2)
-        drawing.rect(MET1, x0, stub_y0, x1, stub_y1)
+        drawing.rect(MET1, x0, min(y0, target[1] - BUS / 2), x1, max(y1, target[1] + BUS / 2))
         middle = (x0 + x1) / 2
         drawing.rect(VIA1, middle - VIA / 2, target[1] - VIA / 2, middle + VIA / 2, target[1] + VIA / 2)
-        key = (net, target[1])
-        reach[key] = max(reach.get(key, 0), x1)
+        low, high = reach.get(target, (x0, x1))
+        reach[target] = (min(low, x0), max(high, x1))
 
     # STRAPS AND RING
-    # Nets with buses in several channels are joined by metal 1 straps left of the array;
-    # every vss bus ends on the ring.
+    # Nets with more than one bus are joined by metal 1 straps beside the array; every vss
+    # bus ends on the ring.
     nets = list(dict.fromkeys(b[0] for b in buses))
     strapped = [net for net in nets if net != "vss" and sum(b[0] == net for b in buses) > 1]
-    strap_x = {net: -1.0 - STRAP / 2 - k * STRAP_PITCH for k, net in enumerate(strapped)}
-    ring_inner_left = min(strap_x.values(), default=-1.0) - STRAP / 2 - RING_MARGIN
+    left = [net for net in strapped if net not in RIGHT_STRAPS]
+    right = [net for net in strapped if net in RIGHT_STRAPS]
+    strap_x = {net: -1.0 - STRAP / 2 - k * STRAP_PITCH for k, net in enumerate(left)}
+    strap_x.update({net: width + 1.0 + STRAP / 2 + k * STRAP_PITCH for k, net in enumerate(right)})
+    ring_inner = (min(strap_x.values(), default=-1.0) - STRAP / 2 - RING_MARGIN, -RING_MARGIN,
+                  max(strap_x.values(), default=width) + STRAP / 2 + RING_MARGIN, top + RING_MARGIN)
 
-    ring_inner = (ring_inner_left, -RING_MARGIN, width + RING_MARGIN, top + RING_MARGIN)
-
-    for net, bus_center, _ in buses:
+    ends = {}
+    for bus in buses:
+        net, center = bus[0], bus[1]
         if net == "vss":
-            right = width
-        elif (net, bus_center) in reach:
-            right = reach[(net, bus_center)] + 0.2
+            x0, x1 = ring_inner[0] - RING / 2 - VIA / 2 - 0.125, width
+            drawing.rect(VIA1, ring_inner[0] - RING / 2 - VIA / 2, center - VIA / 2,
+                         ring_inner[0] - RING / 2 + VIA / 2, center + VIA / 2)
+        elif bus not in reach:
+            raise SystemExit(f"bus {net} at {center:.2f} reaches no terminal")
         else:
-            raise SystemExit(f"bus {net} at {bus_center:.2f} reaches no terminal")
-        if net == "vss":
-            left = ring_inner[0] - RING / 2 - VIA / 2 - 0.125
-            via_x = ring_inner[0] - RING / 2
-        elif net in strap_x:
-            left = strap_x[net] - STRAP / 2
-            via_x = strap_x[net]
-        else:
-            left, via_x = -0.6, None
-        drawing.rect(MET2, left, bus_center - BUS / 2, right, bus_center + BUS / 2)
-        if via_x is not None:
-            drawing.rect(VIA1, via_x - VIA / 2, bus_center - VIA / 2, via_x + VIA / 2, bus_center + VIA / 2)
+            x0, x1 = reach[bus][0] - 0.2, reach[bus][1] + 0.2
+            if net in strap_x:
+                x0 = min(x0, strap_x[net] - STRAP / 2)
+                x1 = max(x1, strap_x[net] + STRAP / 2)
+                drawing.rect(VIA1, strap_x[net] - VIA / 2, center - VIA / 2, strap_x[net] + VIA / 2, center + VIA / 2)
+        drawing.rect(MET2, x0, center - BUS / 2, x1, center + BUS / 2)
+        ends[bus] = (x0, x1)
     for net, x in strap_x.items():
         levels = [b[1] for b in buses if b[0] == net]
         drawing.rect(MET1, x - STRAP / 2, min(levels) - BUS / 2, x + STRAP / 2, max(levels) + BUS / 2)
+
+    # the two halves of a split track must stay apart
+    for bus in buses:
+        if bus[3] == "left":
+            partner = next(b for b in buses if b[1] == bus[1] and b[2] == bus[2] and b[3] == "right")
+            if ends[bus][1] + 0.3 > ends[partner][0]:
+                raise SystemExit(f"split track {bus[0]}/{partner[0]} overlaps")
 
     draw_ring(drawing, ring_inner)
 
@@ -331,8 +355,7 @@ def draw(name):
         found = [b for b in buses if b[0] == net]
         if not found:
             raise SystemExit(f"port {net} has no bus")
-        bus_center = found[0][1]
-        drawing.label(MET2_LABEL, net, reach[(net, bus_center)] - 0.1, bus_center)
+        drawing.label(MET2_LABEL, net, ends[found[0]][1] - 0.2, found[0][1])
     return drawing.cell
 
 
