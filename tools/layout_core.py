@@ -91,8 +91,12 @@ class Drawing:
 # ARRANGEMENT
 # A strip is one diffusion island: contact nets left to right with a gate net between each pair.
 def strip(kind, size, contacts, gates):
-    width, length = SIZES[size] if size else (TAP_HEIGHT, 0)
-    return {"kind": kind, "w": width, "l": length, "contacts": contacts, "gates": gates}
+    return {"kind": kind, "size": size, "contacts": contacts, "gates": gates}
+
+
+def dimensions(item):
+    """Width and length from the size table, read when drawn."""
+    return SIZES[item["size"]] if item["size"] else (TAP_HEIGHT, 0)
 
 
 def dummy():
@@ -183,7 +187,7 @@ def flip(side):
 
 def place_strip(drawing, item, x, base, pads):
     """Draw one strip; return its width and the terminals as (net, x0, x1, y0, y1, side)."""
-    width, length = item["w"], item["l"]
+    width, length = dimensions(item)
     contact_count = len(item["contacts"])
     total = contact_count * CONTACT_GAP + len(item["gates"]) * length
     is_tap = item["kind"] in ("ntap", "ptap")
@@ -239,7 +243,7 @@ def place_strip(drawing, item, x, base, pads):
 
 def row_extent(row):
     """Height of a row's diffusion, and how far it reaches below and above it."""
-    height = max(item["w"] for item in row["strips"])
+    height = max(dimensions(item)[0] for item in row["strips"])
     sides = set()
     for item in row["strips"]:
         for spec in item["gates"]:
@@ -276,7 +280,7 @@ def draw(name):
         for item in row["strips"]:
             width, found = place_strip(drawing, item, x, base, row["pads"])
             if item["kind"] in ("p", "ntap"):
-                wells.append((x, base, x + width, base + item["w"]))
+                wells.append((x, base, x + width, base + dimensions(item)[0]))
             for net, x0, x1, y0, y1, side in found:
                 terminals.append((net, x0, x1, y0, y1, index + (1 if side == "up" else 0)))
             x += width + STRIP_SPACE
