@@ -169,7 +169,7 @@ ROWS = [
 CHANNELS = [
     ["w1", "w1b", "w2b", "w2"],
     ["n", "vss", ("ga", "gb"), "vss", "s", "sma", "smb", "vss", "gb", "vss"],
-    ["vss", "ga", "vss"],
+    ["vss", "ga", "vss", "ga", "vss"],
     ["vss", "gb", "vss", "s", "sma", "smb", "vss", "s", "sbp", "sbq", "vss"],
     ["gbp", "gbq", "vss", "gbp", "gbq", "y1", "y3", "vss"],
     ["p1", "p2", "p1b", "p2b"],
