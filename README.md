@@ -89,7 +89,7 @@ The unit tests alone are `make test`. A whole CI run (commit c64ae49) took 29 mi
 | `spice/` | one block a file, and the top level `truswap.sp` |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli |
-| `tools/` | difference equations, gm/ID tables, sizing, stimuli, measurements and plots |
-| `tests/` | unit tests of the tools; `tests/cases/` holds their inputs |
+| `tools/` | difference equations, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
+| `tests/` | unit tests of the tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |

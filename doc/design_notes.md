@@ -78,6 +78,54 @@ runs on the schematics at the corner named.
   between the levels, and the measurement refused the window as unsteady.
   Windows now end a microsecond before each change.
 
+## Drawn core
+
+`tools/layout_core.py` draws `node_mid_core` with gdstk (`make core`). Every
+row is a line of diffusion strips, with the gate pads on one side and the
+drain and source stubs on the other, and every net runs on metal 2 buses in
+the channels between rows. Nets with buses in more than one channel are
+joined by metal 1 straps beside the array. All device sizes sit in one table
+at the top of the script, so a new write-switch or dummy width is a one-line
+edit.
+
+| Row, bottom to top | Devices |
+|---|---|
+| write switches | `w1` and `w2` switches with their half-size dummies |
+| memory, first row | ABBAABBAAB, end dummies, tap in the middle |
+| memory, second row | BAABBAABBA, end dummies, tap in the middle |
+| b-c pair | PQQP around two shared drains, end dummies |
+| swap gates, n-type | four 0.42/0.15 devices |
+| swap gates, p-type | four 0.42/0.15 devices and the n-well tap |
+
+The two memory rows place both centroids on the centre of the array. The end
+dummies have gate, drain and source on vss, and a p-tap guard ring with a
+metal 1 ring carries vss around the cell.
+
+- **Latch-up distance.** The first drawing had taps only in the guard ring,
+  and Magic's LU.2 rule found n-diffusion more than 15 um from a p-tap in
+  the middle of the rows. Each row now has a tap at both ends, and each
+  memory row has one in the middle, where the row splits on a shared drain.
+  Both halves hold equal numbers of A and B fingers over the two rows, so the
+  split keeps the common centroid.
+- **Coupling between the held gates.** In the first drawing, memory A's and
+  B's gate buses were neighbours, and the extraction gave 13.2 fF from `ga`
+  to `gb`. That is a few percent of a memory's gate capacitance, enough to move
+  a held sample while the other memory is written. Every memory gate bus now has a vss line on
+  each side. Memory A's pads face a channel of its own between the two rows,
+  and memory B's face outwards, so no gate stub crosses the other memory's
+  bus. The two write switches share one track, split in the middle, and
+  `gb` is strapped on the right, away from `ga`. The coupling is now 0.59 fF.
+- **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
+  was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
+  which gives 34 fF against 43 fF. The rest of the difference comes from
+  drain and source stubs crossing memory B's buses.
+
+With the core extracted, the write-loop phase margin is 66.0 degrees at tt,
+64.4 at slow_cold and 67.0 at fast_hot, 2.6 to 2.8 degrees below the
+schematic. The cell is 63.8 by 55.5 um.
+
+![node_mid_core](node_mid_core.png)
+
 ## CPU time
 
 One whole-filter deck runs at about 2.2 s of CPU per simulated microsecond
