@@ -34,6 +34,7 @@ def test_drawing_follows_size_table(monkeypatch):
     sizes["switch_dummy"] = (0.49, 0.15)
     monkeypatch.setattr(layout_core, "SIZES", sizes)
     heights = diffusion_heights(layout_core.draw("node_mid_core"))
-    assert heights.count(0.98) == 2
-    assert heights.count(0.49) == 2
+    strips = [item["size"] for row in layout_core.ROWS for item in row["strips"]]
+    assert heights.count(0.98) == strips.count("switch") > 0
+    assert heights.count(0.49) == strips.count("switch_dummy") > 0
     assert 0.84 not in heights

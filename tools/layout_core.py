@@ -90,8 +90,10 @@ class Drawing:
 
 # ARRANGEMENT
 # A strip is one diffusion island: contact nets left to right with a gate net between each pair.
-def strip(kind, size, contacts, gates):
-    return {"kind": kind, "size": size, "contacts": contacts, "gates": gates}
+def strip(kind, size, contacts, gates, gaps=None):
+    """gaps: width of each contact region, CONTACT_GAP unless given."""
+    return {"kind": kind, "size": size, "contacts": contacts, "gates": gates,
+            "gaps": gaps or [CONTACT_GAP] * len(contacts)}
 
 
 def dimensions(item):
@@ -134,11 +136,14 @@ def memory_row(pattern):
 # Memory A and B interleave ABBA in one row and BAAB in the next, so both centroids sit
 # on the array's centre; the b-c pair is PQQP around its two shared drains.
 ROWS = [
+    # The two write switches share the node contact, so the short n bus lies between the
+    # memory gates' stubs and crosses none of them. The node contact is wide to keep n
+    # away from the held gates: 0.38 fF from n to each gate cost node 2's memories 0.28
+    # and 0.35 % of held-sample error at tt.
     {"pads": "down", "strips": with_taps([
-        strip("n", "switch", ["n", "ga"], ["w1"]),
         strip("n", "switch_dummy", ["ga", "ga"], ["w1b"]),
+        strip("n", "switch", ["ga", "n", "gb"], ["w1", "w2"], gaps=[CONTACT_GAP, 2.0, CONTACT_GAP]),
         strip("n", "switch_dummy", ["gb", "gb"], ["w2b"]),
-        strip("n", "switch", ["gb", "n"], ["w2"]),
     ])},
     {"pads": "up", "strips": memory_row("ABBAABBAAB")},
     {"pads": "down", "strips": memory_row("BAABBAABBA")},
@@ -167,7 +172,7 @@ ROWS = [
 # vss line on each side, shares no channel with a phase and crosses no bus of the other
 # memory's gate.
 CHANNELS = [
-    ["w1", "w1b", "w2b", "w2"],
+    ["w1b", "w1", "w2", "w2b"],
     ["n", "vss", ("ga", "gb"), "vss", "s", "sma", "smb", "vss", "gb", "vss"],
     ["vss", "ga", "vss", "ga", "vss"],
     ["vss", "gb", "vss", "s", "sma", "smb", "vss", "s", "sbp", "sbq", "vss"],
@@ -188,8 +193,8 @@ def flip(side):
 def place_strip(drawing, item, x, base, pads):
     """Draw one strip; return its width and the terminals as (net, x0, x1, y0, y1, side)."""
     width, length = dimensions(item)
-    contact_count = len(item["contacts"])
-    total = contact_count * CONTACT_GAP + len(item["gates"]) * length
+    gaps = item["gaps"]
+    total = sum(gaps) + len(item["gates"]) * length
     is_tap = item["kind"] in ("ntap", "ptap")
     if is_tap:
         total = 0.5
@@ -203,7 +208,7 @@ def place_strip(drawing, item, x, base, pads):
         if is_tap:
             center = x + total / 2
         else:
-            center = x + index * (CONTACT_GAP + length) + CONTACT_GAP / 2
+            center = x + sum(gaps[:index]) + index * length + gaps[index] / 2
         drawing.cuts(LICON, center, center, bottom + 0.08, top - 0.08, LICON_PITCH)
         cut_rows = max(1, int((width - 0.16 - CUT) / LICON_PITCH + 1e-6) + 1)
         span = (cut_rows - 1) * LICON_PITCH + CUT
@@ -216,7 +221,7 @@ def place_strip(drawing, item, x, base, pads):
 
     for index, spec in enumerate(item["gates"]):
         net, side = (spec[0], flip(pads)) if isinstance(spec, tuple) else (spec, pads)
-        gate_left = x + (index + 1) * CONTACT_GAP + index * length
+        gate_left = x + sum(gaps[:index + 1]) + index * length
         gate_right = gate_left + length
         middle = (gate_left + gate_right) / 2
         pad_width = max(length, PAD)
