@@ -5,7 +5,7 @@ RUN ?= the last whole signoff run of this tree
 
 .PHONY: all ctrl core gmid size stimuli test signoff check datasheet response clean
 
-all: ctrl
+all: ctrl core
 
 # LOGIC
 ctrl: build/ctrl/ctrl.sp
@@ -37,7 +37,7 @@ stimuli:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl core
 	$(SIGNOFF) run signoff/truswap.toml
 
 check: test signoff
