@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 
-.PHONY: all ctrl gmid size stimuli ratio test signoff check datasheet response crossings clean
+.PHONY: all ctrl core gmid size stimuli ratio test signoff check datasheet response crossings clean
 
-all: ctrl
+all: ctrl core
 
 # LOGIC
 ctrl: build/ctrl/ctrl.sp
@@ -14,6 +14,12 @@ build/ctrl/ctrl.sp: rtl/ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_driver_map.v
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/ctrl.json $@
+
+# LAYOUT
+core: build/gds/node_mid_core.gds
+
+build/gds/node_mid_core.gds: tools/layout_core.py
+	$(PYTHON) tools/layout_core.py --out $@
 
 # SIZING
 gmid:
@@ -35,7 +41,7 @@ ratio:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl core
 	$(SIGNOFF) run signoff/truswap.toml
 
 check: test signoff

@@ -44,12 +44,10 @@ XC3A s g3a sc3a vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 
 XC3B s g3b sc3b vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ESTIMATED WIRE LOAD
-* nets between the core and the rest of the node; the core's own come from its extraction
+* nets between the core and the rest of the node; the memory gates are wholly in the core, whose extraction carries them
 CWN n vss 10f
 CWS s vss 10f
 CWY y vss 8f
-CWGA ga vss 5f
-CWGB gb vss 5f
 CWTA ta vss 5f
 CWTB tb vss 5f
 .ends node_mid
