@@ -12,9 +12,11 @@ set driver sky130_fd_sc_hd__clkinv_2
 set splitter sky130_fd_sc_hd__clkinv_1
 
 # EDGE DELAY
-# Eight delay gates put the late phases about 3 ns behind the early ones at tt.
+# Four delay gates put the late falls 1.1 to 1.4 ns behind the early ones. Eight
+# gave 3 ns but each gate adds slow internal edges, and the chain cost a whole-filter
+# deck 40 % more CPU.
 set delay sky130_fd_sc_hd__dlygate4sd3_1
-set delay_stages 8
+set delay_stages 4
 
 file mkdir $out
 

@@ -70,12 +70,16 @@ runs on the schematics at the corner named.
   term now reads within 0.06 % of its ratio (`signoff sim ... hold --corner
   tt`, 23 December at 05:34, schematic).
 - **Edge order.** The sequencer now drives the write and track-and-hold
-  switches from the phases and the swap gates, the inverter role switches and
-  both modulators from a copy delayed by eight kit delay gates. The
-  `ctrl_edges` bench reads 2.9 ns from a write edge to the late edges at tt,
-  2.5 ns at slow_cold and 2.2 ns at fast_hot, with at least 18 ns left before
-  the next phase's early edge. Four gates gave only 1.1 to 1.4 ns, short of
-  the 3 ns that helped node 1 in the first cut, so the chain was doubled.
+  switches from the phases, and the swap gates, the inverter role switches and
+  both modulators from a copy whose falling edge comes later through kit delay
+  gates, while its rising edge stays with the phase. Eight gates gave 2.2 to
+  2.9 ns, but each gate's slow internal edges add time steps: on a 20 us
+  whole-filter deck at tt, eight gates took 250 s of CPU, four 179 s and a
+  single buffer 92 s (`signoff sim ... wakeup`, 23 December at 07:08, the
+  three run side by side). Four gates are kept. The `ctrl_edges` bench reads
+  1.43 ns from a write edge to the late edges at tt, 1.28 ns at slow_cold and
+  1.07 ns at fast_hot (row `edge_order`, at least 1 ns), with 19.6 ns or more
+  before the next phase's early edge.
 - **Track-and-hold terms read 1.4 to 3.2 % strong.** The switched parts on
   the track-and-hold nets (`gta`, `ama` in the hold bench) carry the
   inverter's gain and the hold step of the 75 fF nets. Every mirror term on a
