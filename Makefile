@@ -52,8 +52,9 @@ datasheet:
 
 # RESPONSE AT ONE CORNER
 # both decks side by side, then the plot; the plot needs numpy and matplotlib
-response: ctrl
-	$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib
+response:
+	$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib gdstk
+	$(MAKE) ctrl core
 	$(SIGNOFF) sim signoff/truswap.toml passband stopband --corner $(CORNER) --samples 0 -j 2 --out build/response
 	$(PYTHON) tools/plot_response.py --corner $(CORNER) --out build/response_$(CORNER).png
 
@@ -62,9 +63,10 @@ response: ctrl
 CROSSING_BENCHES ?= memory ctrl_edges trough ratio_node_end ratio_node_mid ratio_input_modulator ratio_output_modulator
 CROSSING_CORNERS ?= slow_hot,fast_cold,fast_hot_low,slow_cold_high
 
-crossings: ctrl
+crossings: ctrl core
 	$(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2
-	cat build/crossings/spec/table.md
+	$(SIGNOFF) sim benches/crossings/core.toml core_loop --corner $(CROSSING_CORNERS) --out build/crossings_core -j 2
+	cat build/crossings/spec/table.md build/crossings_core/spec/table.md
 
 clean:
 	rm -rf build

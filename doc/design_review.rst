@@ -143,8 +143,11 @@ accepted.
        against 0.98 dB); stopband tones near 155 kHz read 0.15 dB low. The
        record started 2.6 time constants after the level step.
      - risks ripple
-     - RESPONSE_SCHEDULE_FIX
-     - RESPONSE_SCHEDULE_TEST
+     - The DC level changes along a raised cosine and every record starts at
+       least 65 us after the last change of the input; the function and THD
+       records take their own 25 kHz and 10 kHz bins.
+     - ``tests/test_schedule.py`` (the ideal equations through each deck's
+       committed stimulus and post windows)
    * - R2
      - The band edge drooped 1.1 dB at fast_hot. Held memories returned 0.978
        to 0.995 of their samples in the running filter, and every copy read up
@@ -181,7 +184,10 @@ accepted.
      - CI took 29.7 minutes on 8 cores and 207 CPU-minutes, near the limit of
        a 2-core machine.
      - risks CI time
-     - CPU_FIX
+     - Shorter function and THD decks, four delay gates in place of eight.
+       The extra unit devices and the edge clusters of the ordered phases
+       still cost more than the schedules saved, so the target is missed; the
+       design notes record where the time goes.
      - the timed CI run in the design notes
    * - R7
      - The THD deck and the hold bench read memory currents by device name,
@@ -200,5 +206,6 @@ accepted.
      - ``make response`` ran its decks one after the other and then stopped
        on a missing plotting package.
      - risks users
-     - RESPONSE_COMMAND_FIX
-     - RESPONSE_COMMAND_TEST
+     - ``make response`` installs the plotting package and runs both decks
+       side by side.
+     - ``tests/test_plot_response.py`` (the plot script on a committed case)
