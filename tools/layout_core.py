@@ -136,14 +136,13 @@ def memory_row(pattern):
 # Memory A and B interleave ABBA in one row and BAAB in the next, so both centroids sit
 # on the array's centre; the b-c pair is PQQP around its two shared drains.
 ROWS = [
-    # The two write switches share the node contact, so the short n bus lies between the
-    # memory gates' stubs and crosses none of them. The node contact is wide to keep n
-    # away from the held gates: 0.38 fF from n to each gate cost node 2's memories 0.28
-    # and 0.35 % of held-sample error at tt.
+    # A shared or widened node contact keeps n off the memory gates' stubs, but made the
+    # transient decks several times slower in ngspice, so the switches stay apart for now.
     {"pads": "down", "strips": with_taps([
+        strip("n", "switch", ["n", "ga"], ["w1"]),
         strip("n", "switch_dummy", ["ga", "ga"], ["w1b"]),
-        strip("n", "switch", ["ga", "n", "gb"], ["w1", "w2"], gaps=[CONTACT_GAP, 2.0, CONTACT_GAP]),
         strip("n", "switch_dummy", ["gb", "gb"], ["w2b"]),
+        strip("n", "switch", ["gb", "n"], ["w2"]),
     ])},
     {"pads": "up", "strips": memory_row("ABBAABBAAB")},
     {"pads": "down", "strips": memory_row("BAABBAABBA")},
@@ -172,7 +171,7 @@ ROWS = [
 # vss line on each side, shares no channel with a phase and crosses no bus of the other
 # memory's gate.
 CHANNELS = [
-    ["w1b", "w1", "w2", "w2b"],
+    ["w1", "w1b", "w2b", "w2"],
     ["n", "vss", ("ga", "gb"), "vss", "s", "sma", "smb", "vss", "gb", "vss"],
     ["vss", "ga", "vss", "ga", "vss"],
     ["vss", "gb", "vss", "s", "sma", "smb", "vss", "s", "sbp", "sbq", "vss"],

@@ -115,25 +115,28 @@ metal 1 ring carries vss around the cell.
   own between the two rows, and memory B's face outwards, so no gate stub
   crosses the other memory's bus. The write switches' gate buses share one
   track, split in the middle, and `gb` is strapped on the right, away from
-  `ga`. The coupling is now 0.48 fF.
+  `ga`. The coupling is now 0.59 fF.
 - **Node net next to the held gates.** In the hold bench at tt with the core
   extracted, node 2's held-sample errors were -0.448 % (A) and -0.390 % (B),
-  against -0.219 % and -0.183 % on the schematic. The cause was 0.38 fF
-  from `n` to each memory gate, where the gate stubs crossed the `n` bus.
-  The schematic with only these two capacitors added gives -0.569 % and
-  -0.461 %, so the rest of the wiring, mostly capacitance to vss, takes back
-  part of it. `n` swings between the two memories' samples every phase,
-  which have opposite signs in the modulated domain. The two write switches
-  now share one node contact, 2 um wide, in the middle of their strip, so
-  the short `n` bus crosses no gate stub. The coupling is 0.11 fF to each
-  gate.
+  against -0.219 % and -0.183 % on the schematic. The cause is 0.38 fF from
+  `n` to each memory gate, where the gate stubs of the write switches cross
+  the `n` bus. The schematic with only these two capacitors added gives
+  -0.569 % and -0.461 %, so the rest of the wiring, mostly capacitance to
+  vss, takes back part of it. `n` swings between the two memories' samples
+  every phase, and these have opposite signs in the modulated domain.
+  Switches that share one wide node contact, or face each other with wide
+  node contacts, bring the coupling down to 0.11 to 0.12 fF. With either
+  drawing, however, the first 10 us of the hold deck at fast_hot ran for
+  over 370 s against 102 s for the schematic, and whole hold runs did not
+  finish within 60 minutes. The cause is not found yet, so the switches keep
+  the drawing above, and the coupling is still 0.38 fF.
 - **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
   was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
   which gives 34 fF against 43 fF. The rest of the difference comes from
   drain and source stubs crossing memory B's buses.
 
-With the core extracted, the write-loop phase margin is 65.9 degrees at tt,
-64.4 at slow_cold and 66.9 at fast_hot, 2.6 to 2.8 degrees below the
+With the core extracted, the write-loop phase margin is 66.0 degrees at tt,
+64.4 at slow_cold and 67.0 at fast_hot, 2.6 to 2.8 degrees below the
 schematic. The cell is 63.8 by 55.5 um.
 
 ![node_mid_core](node_mid_core.png)
