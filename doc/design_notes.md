@@ -125,11 +125,13 @@ metal 1 ring carries vss around the cell.
   vss, takes back part of it. `n` swings between the two memories' samples
   every phase, and these have opposite signs in the modulated domain.
   Switches that share one wide node contact, or face each other with wide
-  node contacts, bring the coupling down to 0.11 to 0.12 fF. With either
-  drawing, however, the first 10 us of the hold deck at fast_hot ran for
-  over 370 s against 102 s for the schematic, and whole hold runs did not
-  finish within 60 minutes. The cause is not found yet, so the switches keep
-  the drawing above, and the coupling is still 0.38 fF.
+  node contacts, bring the coupling down to 0.11 to 0.12 fF. But the first
+  10 us of the hold deck at fast_hot, which take 102 s with the schematic or
+  with the drawing above, had not finished after 370 s with the shared
+  contact or after 190 s with the facing ones, and a whole hold run at tt
+  with the shared contact did not finish within 60 minutes. The cause is not
+  found yet, so the switches keep the drawing above, and the coupling is
+  still 0.38 fF.
 - **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
   was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
   which gives 34 fF against 43 fF. The rest of the difference comes from
