@@ -226,12 +226,29 @@ metal 1 ring carries vss around the cell.
   split keeps the common centroid.
 - **Coupling between the held gates.** In the first drawing, memory A's and
   B's gate buses were neighbours, and the extraction gave 13.2 fF from `ga`
-  to `gb`. That is a few percent of a memory's gate capacitance, enough to move
-  a held sample while the other memory is written. Every memory gate bus now has a vss line on
-  each side. Memory A's pads face a channel of its own between the two rows,
-  and memory B's face outwards, so no gate stub crosses the other memory's
-  bus. The two write switches share one track, split in the middle, and
-  `gb` is strapped on the right, away from `ga`. The coupling is now 0.59 fF.
+  to `gb`. That is a few percent of a memory's gate capacitance, enough to
+  move a held sample while the other memory is written. Every memory gate
+  bus now has a vss line on each side. Memory A's pads face a channel of its
+  own between the two rows, and memory B's face outwards, so no gate stub
+  crosses the other memory's bus. The write switches' gate buses share one
+  track, split in the middle, and `gb` is strapped on the right, away from
+  `ga`. The coupling is now 0.59 fF.
+- **Node net next to the held gates.** In the hold bench at tt with the core
+  extracted, node 2's held-sample errors were -0.448 % (A) and -0.390 % (B),
+  against -0.219 % and -0.183 % on the schematic. The cause is 0.38 fF from
+  `n` to each memory gate, where the gate stubs of the write switches cross
+  the `n` bus. The schematic with only these two capacitors added gives
+  -0.569 % and -0.461 %, so the rest of the wiring, mostly capacitance to
+  vss, takes back part of it. `n` swings between the two memories' samples
+  every phase, and these have opposite signs in the modulated domain.
+  Switches that share one wide node contact, or face each other with wide
+  node contacts, bring the coupling down to 0.11 to 0.12 fF. But the first
+  10 us of the hold deck at fast_hot, which take 102 s with the schematic or
+  with the drawing above, had not finished after 370 s with the shared
+  contact or after 190 s with the facing ones, and a whole hold run at tt
+  with the shared contact did not finish within 60 minutes. The cause is not
+  found yet, so the switches keep the drawing above, and the coupling is
+  still 0.38 fF.
 - **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
   was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
   which gives 34 fF against 43 fF. The rest of the difference comes from
