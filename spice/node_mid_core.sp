@@ -25,9 +25,9 @@ XMB10 s gb smb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 p
 * WRITE SWITCHES AND DUMMIES
 * each dummy's complement comes from its own switch's pair driver
 XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1407 as=0.1407 pd=1.55 ps=1.55 $ trimmed on the hold bench with the core extracted; half the switch is 0.42
+XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ trimmed on the hold bench with the core extracted, on the 10 nm grid; half the switch is 0.42
 XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1407 as=0.1407 pd=1.55 ps=1.55 $ trimmed on the hold bench with the core extracted; half the switch is 0.42
+XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ trimmed on the hold bench with the core extracted, on the 10 nm grid; half the switch is 0.42
 
 * SWAPPED PAIR B-C
 * continuous parts, 2 units each, on the inverted present samples of nodes 1 and 3

@@ -262,18 +262,38 @@ schematic. The cell is 63.8 by 55.5 um.
 
 ## CPU time
 
-One whole-filter deck runs at about 2.2 s of CPU per simulated microsecond
-(`passband`, 345 us, 760 s on one thread with KLU, Gear and `trtol=1`, in the
-whole `signoff run` of 22 December at 23:25). Of about 200 time steps per clock
-period, 80 % fall within 10 ns of the four phase edges. With `trtol=2` the same
-deck is about 30 % faster, but the counter skipped states at fast_hot, so
-every deck keeps `trtol=1`. The response decks were shortened by taking the
-second DC level over the tone record, where the tones average to nothing.
+One whole-filter deck takes 443 time steps per clock period on the netlist of
+commit b9e2d44, against about 200 for the first cut, and about 360 of them
+fall within 2.5 ns of the four phase edges. A step costs about 15 ms of CPU
+(`passband` at tt, 2346 s for 152,922 steps, the least loaded run of 23
+December), so a deck's CPU time scales with its simulated time. The one-finger
+units added about 150 transistors to 900, and the delay chain and the ordered
+edges add time steps at every phase end.
 
-That run's 28 simulations add up to 203 CPU-minutes, read from the run
-folders' file times: eight passband runs of 12 to 13 minutes, three stopband
-runs of 11, six THD and main runs of 9 to 10, and the short benches. The CI
-runs of commits c04f398 and c64ae49 (`.ci/run` on a fresh clone, 8 cores)
-took 32 and 29 minutes and 217 and 190 CPU-minutes, so a 2-core machine needs
-about 100 to 110 minutes, inside the 120-minute limit with little to spare. A further deck must come with a cut
-elsewhere.
+| Deck | Simulated us, before and after | CPU s at tt, before and after | Runs a CI | CPU-min a CI, before and after |
+|---|---|---|---|---|
+| passband | 345, 365 | 2346, 2483 | 8 | 313, 331 |
+| stopband | 345, 365 | about 2346, 2483 | 3 | 117, 124 |
+| thd | 255, 190 | about 1734, 1295 | 3 | 87, 65 |
+| main | 255, 125 | about 1734, 851 | 3 | 87, 43 |
+| wakeup | 80, 80 | 507 | 3 | 25, 25 |
+
+The "after" figures are scaled from the step count, since machine load raised
+the measured ones by up to 30 %. Hold, supply, the block benches and the
+drawn core add about 50 CPU-minutes. Eight passband runs alone, five of them
+from the locked mismatch row, are about 330 CPU-minutes, so the 160
+CPU-minutes of the architecture's budget cannot be reached by the benches'
+schedules. The remaining levers are in the circuit's edges, which the next
+revision must take up.
+
+- **`trtol=1` and the counter.** With a looser tolerance, at fast_hot the
+  counter stuck at 1 and reset was never released: the whole rise of `ph1`
+  and the flop's output change fell in one time step of about 0.25 ns, and the
+  counter's next-state feedback reached D within that same step. A dummy pulse
+  source with 0.2 ns edges beside the `ph1` edge makes the counter count right
+  at `trtol=7` at every corner, but the analog accuracy suffers: the wake-up
+  deck's ready error went from 0.14 to 9.14 nA (limit 10), and at `trtol=2`
+  the main deck's 150 kHz gain moved 0.20 dB. Every deck keeps `trtol=1`.
+- **Delay gates.** Eight delay gates took 250 s of CPU on a 20 us deck, four
+  took 179 s and one buffer 92 s (the edge order above), so the chain is four
+  gates long.
