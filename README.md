@@ -13,14 +13,22 @@ their first-order mismatch moves to the 1 MHz image.
         ph1 ph2 en                                              ready
           |   |  |                                                ^
         +-------------------- ctrl (sequencer, phase drivers) ------+
-        |          |p1 p2            |p1 p2           |p1 p2       |ma mb
+        |          |w p              |w p             |w p         |ma mb
 iin -> input_modulator -> node_end (1) <=> node_mid (2) <=> node_end (3) -> output_modulator -> iout
+                                           [node_mid_core, drawn]
 iref -> bias_tree (power-down clamps) -> pb pc nc to every block
 ```
 
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized by
-`tools/size.py` from gm/ID tables. The sequencer is `rtl/ctrl.sv`,
-synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistors.
+`tools/size.py` from gm/ID tables. Every ratioed NMOS is a number of
+one-finger unit devices (1.5 by 3 um), because ngspice bins a multi-finger
+device by its whole width. Node 2's memory pair and its b-c pair form the
+leaf `node_mid_core`, drawn in common centroid by `tools/layout_core.py`
+(`make core`), and every whole-filter deck simulates its extracted netlist.
+The sequencer is `rtl/ctrl.sv`, synthesised to sky130_fd_sc_hd cells and
+simulated as the kit's transistors. It opens the write and track-and-hold
+switches (`w`) before the swap gates, the inverter role switches (`p`) and
+the modulators (`ma`, `mb`) move.
 
 ## Pins
 
@@ -71,7 +79,8 @@ line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
-(two decks of about 13 minutes each) into `build/response_tt.png`:
+into `build/response_tt.png`. The command installs the Python packages it
+plots with, and runs its two decks side by side, about 40 CPU-minutes each:
 
     make response
 
@@ -91,8 +100,8 @@ written ones. A whole CI run (commit c64ae49) took 29 minutes on
 |---|---|
 | `spice/` | one block a file, and the top level `truswap.sp` |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli |
+| `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli, `benches/crossings/` the configurations of `make crossings` |
 | `tools/` | difference equations, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
 | `tests/` | unit tests of the tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes, the crossings' record and the core's layout plot |

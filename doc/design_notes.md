@@ -1,8 +1,9 @@
 # Design notes
 
-Failures met while building the first transistor-level filter, each with its
-cause and the fix or the state it is left in. Figures come from `signoff sim`
-runs on the schematics at the corner named.
+Failures met while building the transistor-level filter, each with its cause
+and the fix or the state it is left in. Figures come from `signoff sim` runs
+at the corner named, on the schematics unless a note says that node 2's core
+was extracted.
 
 ## Filter response
 
@@ -40,12 +41,12 @@ runs on the schematics at the corner named.
   z-domain model with block-measured element errors is the tool to find it.
   Delaying the modulators' steering by 3 ns after the write switches open
   lowered node 1's held-sample error at fast_hot from 0.48 % to 0.29 % in
-  a development copy of the `hold` bench with delayed steering sources; it
-  is not in the sequencer yet.
+  a development copy of the `hold` bench with delayed steering sources. The
+  sequencer now orders its edges (corners and mismatch, below).
 - **Node ports.** `node_end` has no input port of its own: the input
   modulator drives node 1's net `n` directly, and node 3 leaves it to its
-  memories. The write switches have their own phase lines (`w1`, `w2`), tied
-  to `p1` and `p2` at the top level.
+  memories. The write switches have their own phase lines (`w1`, `w2`), which
+  the sequencer drives apart from `p1` and `p2`.
 - **Node 1 carries the input's quiescent current.** The input modulator
   delivers 0.4 uA into node 1 in every phase, and `node_end` serves nodes 1
   and 3 with the same bias, so node 1 runs 1.6 units over its bias. This
@@ -105,6 +106,16 @@ runs on the schematics at the corner named.
      whose steering edge follows the write switch by 2 to 3 ns, and in a
      waveform at fast_hot node 1's net rises 34 mV as its write switch opens
      where node 3's falls 17 mV.
+  3. Node 1's dummy at 0.77 um to centre its corners, with the sequencer's
+     four delay gates, the input quad at minimum width and node 2's core
+     extracted. The extraction couples the node net into node 2's held gates
+     (drawn core, below), which moved node 2 by about -0.25 %, so its dummies
+     were trimmed again, to 0.485 um and then to 0.49 um on the 10 nm grid.
+     Worst 0.26 %: node 1 +0.26 % at slow_cold and -0.25 % at fast_hot,
+     node 2's memory A -0.25 % at fast_hot, every other memory within 0.15 %
+     at every corner (runs of 07:24 with 0.485 um). The row stays open with
+     this figure, and node 1's dependence on the corner is the next thing to
+     find.
 
 - **Input switch quad in triode at slow_cold with mismatch.** The input
   modulator's gain bench, with mismatch at slow_cold, lost a quarter to a half
@@ -121,9 +132,8 @@ runs on the schematics at the corner named.
 - **Loop gain with floating gates.** The first write-loop bench held both
   phases low, so the swapped transconductor gates floated, the operating
   point put node 2 at 40 mV and the loop gain read 0 dB. The write switches
-  now have their own phase lines (`w1`, `w2`, tied to `p1`, `p2` at the top
-  level), so the bench can open them alone and keep the swap network and
-  inverter in phase 1.
+  have their own phase lines (`w1`, `w2`), so the bench can open them alone
+  and keep the swap network and inverter in phase 1.
 - **Shared stand-ins coupled two probe copies.** A double-injection probe in
   two copies of node 2 shared its neighbour stand-ins, and the current
   injection leaked into the voltage copy. The bench now breaks the loop at
@@ -153,8 +163,10 @@ runs on the schematics at the corner named.
 - **Mismatch means over 16 copies are not limits.** A one-unit element against
   a two-unit reference spreads by 2 to 6 % (sigma), so its mean over 16 copies
   carries a standard error near 1.3 %, and two fixed-seed samples gave means
-  of up to 3.2 %. The rows hold the systematic part without mismatch. The
-  spreads are printed for the model, which runs the same decks with samples.
+  of up to 3.2 %. The mean rows hold the systematic part without mismatch.
+  The spread rows run two fixed-seed samples at every corner and hold the
+  largest sigma to 10 %, twice what one unit of 4.5 um2 is expected to
+  spread, so an element drawn small or wired to the wrong gate shows.
 - **Stand-in references need a start.** A first stand-in reference, a
   high-gain voltage loop on the gate, settled with its gates near 1e9 V. The
   current loop that replaced it (the drain held by a follower, the drain
