@@ -266,18 +266,22 @@ def statistics(deck, ratios):
     deck.add(".end")
 
 
+def copies_comment(deck, node):
+    deck.add()
+    deck.add("* COPIES")
+    deck.add(f"* Each copy is node {node}'s summing net: the writing memory diode-connected through its")
+    deck.add("* cascode, fed by the node's own source, and every sink of the node with its drain on")
+    deck.add("* the summing net. A sink on a neighbour's net sits on a stand-in copy of the device")
+    deck.add("* that sets that net, held at the summing net's drain voltage.")
+
+
 def node_end_deck(cells):
     deck = Deck(cells)
     header(deck, "node_end")
     memory_a = group(cells, "node_end", "XMA")
     memory_b = group(cells, "node_end", "XMB")
     mid_memory = group(cells, "node_mid_core", "XMA")
-    deck.add()
-    deck.add("* COPIES")
-    deck.add("* Each copy is node 1's summing net: the writing memory diode-connected through its")
-    deck.add("* cascode, fed by the node's own source, and every sink of the node with its drain on")
-    deck.add("* the summing net. A sink on a neighbour's net sits on a stand-in copy of the device")
-    deck.add("* that sets that net, held at the summing net's drain voltage.")
+    copies_comment(deck, "1")
     for copy in range(1, COPIES + 1):
         deck.add()
         deck.add(f"* copy {copy}")
@@ -326,12 +330,7 @@ def node_mid_deck(cells):
     memory_a = group(cells, "node_mid_core", "XMA")
     memory_b = group(cells, "node_mid_core", "XMB")
     end_memory = group(cells, "node_end", "XMA")
-    deck.add()
-    deck.add("* COPIES")
-    deck.add("* Each copy is node 2's summing net: the writing memory diode-connected through its")
-    deck.add("* cascode, fed by the node's own source, and every sink of the node with its drain on")
-    deck.add("* the summing net. A sink on a neighbour's net sits on a stand-in copy of the device")
-    deck.add("* that sets that net, held at the summing net's drain voltage.")
+    copies_comment(deck, "2")
     for copy in range(1, COPIES + 1):
         deck.add()
         deck.add(f"* copy {copy}")
