@@ -39,7 +39,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
     parser.add_argument("--runs", default=RUNS, help="wave file path with {bench} and {corner}")
-    parser.add_argument("--source", default="schematic", help="what the waves come from, for the legend")
+    parser.add_argument("--source", default="transistors", help="what the waves come from, for the legend")
     arguments = parser.parse_args(argv)
 
     import matplotlib
