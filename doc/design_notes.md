@@ -117,6 +117,14 @@ was extracted.
      this figure, and node 1's dependence on the corner is the next thing to
      find.
 
+- **Settling residue at the +1 uA level.** The hold bench's second level is
+  now +1 uA, the THD tone's peak, and its residue is read 7.5 us after the
+  step. In the CI run of commit ee7d317 node 2 read 2.0 % and node 3 1.19 %
+  at slow_cold (0.27 % at tt, 0.013 % at fast_hot), against 0.3 %, where the
+  first cut read 0.04 % at +0.3 uA after 60 us. The one-node trough bench reads
+  0.018 % at slow_cold, so the filter's own ringing after the step is not yet
+  separated from the write loop's settling. The row stands open with this
+  figure.
 - **Input switch quad in triode at slow_cold with mismatch.** The input
   modulator's gain bench, with mismatch at slow_cold, lost a quarter to a half
   of the gain in one to four of 16 copies, where path A's cascode left its
