@@ -1,4 +1,4 @@
-sequencer edge order: early write phases against the late swap and modulator phases
+sequencer edge order: write phases against the swap and modulator phases
 .include $ROOT/benches/include/phases.sp
 
 * SUPPLY AND ENABLE
@@ -28,35 +28,58 @@ tran 5n 12u
 let half = v(vdd)[0]/2
 
 * PHASE 1 END, AFTER RESET
-* the write switch opens first; the swap gates and the steering follow, and rise with it
+* the write switch and its complement open at the phase's end
 meas tran w1_down when v(w1)=$&half fall=1 td=10u
 meas tran w1b_up when v(w1b)=$&half rise=1 td=10u
+
+* PHASE 2 START
+* the swap gates and the steering change over with the next write: the falling
+* late phase first, then the rising one
+meas tran w2_up when v(w2)=$&half rise=1 td=10u
 meas tran p1_down when v(p1)=$&half fall=1 td=10u
 meas tran p1b_up when v(p1b)=$&half rise=1 td=10u
-meas tran mb_up when v(mb)=$&half rise=1 td=10u
-meas tran w2_up when v(w2)=$&half rise=1 td=10u
-meas tran p2_up when v(p2)=$&half rise=1 td=10u
 meas tran ma_down when v(ma)=$&half fall=1 td=10u
+meas tran p2_up when v(p2)=$&half rise=1 td=10u
+meas tran p2b_down when v(p2b)=$&half fall=1 td=10u
+meas tran mb_up when v(mb)=$&half rise=1 td=10u
 
-* PHASE 2 END
+* PHASE 2 END AND PHASE 1 START
 meas tran w2_down when v(w2)=$&half fall=1 td=10.5u
+meas tran w1_up when v(w1)=$&half rise=1 td=10.5u
 meas tran p2_down when v(p2)=$&half fall=1 td=10.5u
+meas tran p2b_up when v(p2b)=$&half rise=1 td=10.5u
+meas tran mb_down when v(mb)=$&half fall=1 td=10.5u
+meas tran p1_up when v(p1)=$&half rise=1 td=10.5u
+meas tran p1b_down when v(p1b)=$&half fall=1 td=10.5u
 meas tran ma_up when v(ma)=$&half rise=1 td=10.5u
 
+* from a write switch's opening to the first late edge after it
 compose delays values 0 0 0 0
 let delays[0] = p1_down - w1_down
-let delays[1] = mb_up - w1_down
+let delays[1] = ma_down - w1_down
 let delays[2] = p2_down - w2_down
-let delays[3] = ma_up - w2_down
+let delays[3] = mb_down - w2_down
+* the swap gates break before they make, gate and complement both
+compose overlaps values 0 0 0 0
+let overlaps[0] = p2_up - p1_down
+let overlaps[1] = p2b_down - p1b_up
+let overlaps[2] = p1_up - p2_down
+let overlaps[3] = p1b_down - p2b_up
+* the modulators make before they break, so the steered currents always have a path
+compose steering values 0 0
+let steering[0] = ma_down - mb_up
+let steering[1] = mb_down - ma_up
 let early_to_late_ns = 1e9*vecmin(delays)
 let early_to_late_max_ns = 1e9*vecmax(delays)
-let rise_skew_ns = 1e9*max(abs(p2_up - w2_up), abs(ma_down - w2_up))
-let gap_ns = 1e9*(w2_up - p1_down)
+let break_before_make_ps = 1e12*vecmin(overlaps)
+let make_before_break_ps = 1e12*vecmin(steering)
+let late_to_write_ns = 1e9*max(abs(p1_down - w2_up), abs(p2_down - w1_up))
 let skew_ns = 1e9*abs(w1b_up - w1_down)
 echo "early_to_late_ns = $&early_to_late_ns"
 echo "early_to_late_max_ns = $&early_to_late_max_ns"
-echo "late_to_next_early_ns = $&gap_ns"
+echo "break_before_make_ps = $&break_before_make_ps"
+echo "make_before_break_ps = $&make_before_break_ps"
+echo "late_to_write_ns = $&late_to_write_ns"
 echo "write_pair_skew_ns = $&skew_ns"
-echo "rise_skew_ns = $&rise_skew_ns"
 .endc
 .end

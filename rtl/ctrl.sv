@@ -31,8 +31,6 @@ module ctrl #(
   logic [WIDTH-1:0] count;
   logic             reset_hold;
   logic             ready_hold;
-  logic             ph1_delayed;
-  logic             ph2_delayed;
   logic             ph1_late;
   logic             ph2_late;
 
@@ -63,14 +61,19 @@ module ctrl #(
   end
 
   // EDGE ORDER
-  // The write and track-and-hold switches follow the phases. The swap gates, the
-  // inverter role switches and both modulators rise with them but fall a chain of
-  // delay gates later, so every held sample is isolated before anything that
-  // feeds a node moves, and the rising edges share one cluster of time steps.
-  ctrl_delay delay_ph1 (.a(ph1), .y(ph1_delayed));
-  ctrl_delay delay_ph2 (.a(ph2), .y(ph2_delayed));
-  assign ph1_late = ph1 | ph1_delayed;
-  assign ph2_late = ph2 | ph2_delayed;
+  // The write and track-and-hold switches follow the phases, so they open at the
+  // end of a phase. The swap gates, the inverter role switches and both modulators
+  // hold their state through the non-overlap gap and change over at the start of
+  // the next phase, from a set-reset latch set by one phase and reset by the other.
+  // Every held sample is isolated 20 ns before anything that feeds a node moves,
+  // the nodes keep the inflow that their memories absorbed while nothing writes,
+  // and the change-over shares the next phase's cluster of time steps. The latch
+  // reads the driven swap gates back, so a swap phase rises only once the other
+  // has fallen at its pins: the swap gates break before they make, and the
+  // modulators, driven the other way up, make before they break.
+  ctrl_phase_latch order (
+    .set1(ph1), .set2(ph2), .hold1(p1), .hold2(p2), .q1(ph1_late), .q2(ph2_late)
+  );
 
   // OUTPUT DRIVERS
   // Every output leaves through an inverting driver that synthesis maps to a
@@ -110,11 +113,17 @@ module ctrl_pair_driver (
 
 endmodule
 
-module ctrl_delay (
-  input  logic a,
-  output logic y
+module ctrl_phase_latch (
+  input  logic set1,
+  input  logic set2,
+  input  logic hold1,
+  input  logic hold2,
+  output logic q1,
+  output logic q2
 );
 
-  assign y = a;  // a chain of kit delay cells once synthesised
+  // two cross-coupled NOR gates, each fed back from the other side's driven phase
+  assign q1 = ~(set2 | hold2);
+  assign q2 = ~(set1 | hold1);
 
 endmodule

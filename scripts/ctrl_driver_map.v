@@ -21,21 +21,16 @@ module ctrl_pair_driver (
 
 endmodule
 
-module ctrl_delay (
-  input  wire a,
-  output wire y
+module ctrl_phase_latch (
+  input  wire set1,
+  input  wire set2,
+  input  wire hold1,
+  input  wire hold2,
+  output wire q1,
+  output wire q2
 );
 
-  wire [`DELAY_STAGES:0] stage;
-
-  assign stage[0] = a;
-  assign y = stage[`DELAY_STAGES];
-
-  genvar index;
-  generate
-    for (index = 0; index < `DELAY_STAGES; index = index + 1) begin : chain
-      `DELAY step (.A(stage[index]), .X(stage[index + 1]));
-    end
-  endgenerate
+  `LATCH_GATE first (.A(set2), .B(hold2), .Y(q1));
+  `LATCH_GATE second (.A(set1), .B(hold1), .Y(q2));
 
 endmodule

@@ -11,18 +11,18 @@ set out build/ctrl
 set driver sky130_fd_sc_hd__clkinv_2
 set splitter sky130_fd_sc_hd__clkinv_1
 
-# EDGE DELAY
-# Four delay gates put the late falls 1.1 to 1.4 ns behind the early ones. Eight
-# gave 3 ns but each gate adds slow internal edges, and the chain cost a whole-filter
-# deck 40 % more CPU.
-set delay sky130_fd_sc_hd__dlygate4sd3_1
-set delay_stages 4
+# EDGE ORDER
+# The late phases come from a set-reset latch of two cross-coupled NOR gates,
+# set by one phase and reset by the other. A chain of four delay gates, which put
+# the late falls 1.1 to 1.4 ns behind the early ones, cost a whole-filter deck
+# twice the time steps of no delay at all.
+set latch_gate sky130_fd_sc_hd__nor2_1
 
 file mkdir $out
 
 # READ
 read_liberty -lib $liberty
-read_slang rtl/ctrl.sv --top ctrl --blackboxed-module ctrl_driver --blackboxed-module ctrl_pair_driver --blackboxed-module ctrl_delay
+read_slang rtl/ctrl.sv --top ctrl --blackboxed-module ctrl_driver --blackboxed-module ctrl_pair_driver --blackboxed-module ctrl_phase_latch
 hierarchy -check -top ctrl
 
 # SYNTHESIS
@@ -34,7 +34,7 @@ abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
 # OUTPUT DRIVERS
-techmap -map scripts/ctrl_driver_map.v -D DRIVER=$driver -D SPLITTER=$splitter -D DELAY=$delay -D DELAY_STAGES=$delay_stages
+techmap -map scripts/ctrl_driver_map.v -D DRIVER=$driver -D SPLITTER=$splitter -D LATCH_GATE=$latch_gate
 hierarchy -check -top ctrl
 opt_clean -purge
 

@@ -64,10 +64,29 @@ def parse_subcircuit(text, cell, path):
             inside = False
             continue
         if inside and keyword[0] == "x":
-            devices[words[0].upper()] = words
+            for name, unit in units(words, path):
+                devices[name] = unit
     if not devices:
         raise CellError(f"{path}: no subcircuit {cell} with devices")
     return devices
+
+
+def units(words, path):
+    """A device line as its unit instances: NAME with m=N gives NAME1 to NAMEN.
+
+    A repeated unit must carry mult equal to m, which scales the kit's mismatch
+    to the average of that many units.
+    """
+    parameters = {word.split("=")[0].lower(): word.split("=", 1)[1] for word in words[1:] if "=" in word}
+    count = parameters.get("m")
+    if count is None:
+        if "mult" in parameters:
+            raise CellError(f"{path}: {words[0]} has mult without m")
+        return [(words[0].upper(), words)]
+    if not count.isdigit() or parameters.get("mult") != count:
+        raise CellError(f"{path}: {words[0]} has m={count} but mult={parameters.get('mult')}")
+    unit = [word for word in words if word.split("=")[0].lower() not in ("m", "mult")]
+    return [(f"{words[0].upper()}{index}", [f"{unit[0]}{index}"] + unit[1:]) for index in range(1, int(count) + 1)]
 
 
 def device(cells, cell, name, ratioed=True):
@@ -373,13 +392,14 @@ def node_mid_deck(cells):
 def clock(deck):
     """The modulator phases as the sequencer gives them, from kit inverters.
 
-    ma is low while the late copy of ph2 is high and mb while that of ph1 is,
-    a few nanoseconds after the phases, so both are high in the gaps.
+    ma is low while the late copy of ph2 is high and mb while that of ph1 is.
+    The late copies change over at the start of each phase, the falling one
+    about 1 ns ahead, so both modulator phases are high during the change-over.
     """
     deck.add("* MODULATOR PHASES")
     deck.add("vclk_supply vdd_clk 0 {vdd}")
-    deck.add("vph1_late ph1_late_source 0 pulse(0 {vdd} 15n 2n 2n 476n 1u)")
-    deck.add("vph2_late ph2_late_source 0 pulse(0 {vdd} 515n 2n 2n 476n 1u)")
+    deck.add("vph1_late ph1_late_source 0 pulse(0 {vdd} 11n 0.2n 0.2n 498.8n 1u)")
+    deck.add("vph2_late ph2_late_source 0 pulse(0 {vdd} 511n 0.2n 0.2n 498.8n 1u)")
     for phase, out in (("ph1", "mb"), ("ph2", "ma")):
         deck.add(f"x{phase}_first {phase}_late_source 0 0 vdd_clk vdd_clk {phase}_bar sky130_fd_sc_hd__inv_2")
         deck.add(f"x{phase}_second {phase}_bar 0 0 vdd_clk vdd_clk {phase}_late sky130_fd_sc_hd__inv_2")

@@ -4,8 +4,8 @@
 .param clock_on = 1
 vclk_supply vdd_clk 0 {vdd}
 
-vph1_source ph1_source 0 pulse(0 {clock_on*vdd} 10n 2n 2n 476n 1u)
-vph2_source ph2_source 0 pulse(0 {clock_on*vdd} 510n 2n 2n 476n 1u)
+vph1_source ph1_source 0 pulse(0 {clock_on*vdd} 10n 0.2n 0.2n 477.8n 1u)
+vph2_source ph2_source 0 pulse(0 {clock_on*vdd} 510n 0.2n 0.2n 477.8n 1u)
 
 * kit buffers give the phases real drive and edges
 xph1_first ph1_source 0 0 vdd_clk vdd_clk ph1_bar sky130_fd_sc_hd__inv_2
