@@ -17,35 +17,17 @@ Xgate_diode cg_gate cg_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 * INPUT STAGE
 * The input devices run in weak inversion, so their Vgs difference to the long
 * diode holds the pin near 0.2 V and tracks over the corners.
-Xinput1 cg_drain cg_gate iin vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, low input resistance
-Xinput2 cg_drain cg_gate iin vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, low input resistance
-Xinput3 cg_drain cg_gate iin vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, low input resistance
-Xinput4 cg_drain cg_gate iin vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, low input resistance
+Xinput cg_drain cg_gate iin vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ wide, low input resistance
 
 * sink, 1.9 uA so that the source's 0.1 uA draw makes 2 uA
 * The two-by-two reference diode runs about 2 % weaker than a unit, so the sink
 * devices are 2 % narrow. Their drain at 0.2 V takes another 5 % off.
-Xsink1 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink2 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink3 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink4 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink5 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink6 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink7 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
-Xsink8 iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ unit family, eight of them
+Xsink iin sink_gate vss vss sky130_fd_pr__nfet_01v8 W=1.47 L=3 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 m=8 mult=8 $ unit family, eight of them
 
 * SIGNAL MIRROR
 * input side, five cells with a low-voltage cascode
-Xmirror1 mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
-Xmirror2 mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
-Xmirror3 mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
-Xmirror4 mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
-Xmirror5 mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
-Xmirror_cascode1 cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit cascode density at 0.4 uA
-Xmirror_cascode2 cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit cascode density at 0.4 uA
-Xmirror_cascode3 cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit cascode density at 0.4 uA
-Xmirror_cascode4 cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit cascode density at 0.4 uA
-Xmirror_cascode5 cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit cascode density at 0.4 uA
+Xmirror mirror_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5 mult=5 $ 12 um2 for matching, leaves the input stage 0.26 V at slow_cold
+Xmirror_cascode cg_drain pc mirror_mid vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=5 mult=5 $ unit cascode density at 0.4 uA
 
 * path B copy, one cell
 Xcopy_b b_mid cg_drain vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one of five, s = 0.2
@@ -62,17 +44,13 @@ Xflip_diode2b flip_diode2 flip_gate vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad
 * PATH A
 * 2 I0 = 3.2 J from three units and a stack of five, less the complementary copy.
 * Wider sources carry far less current per width, so units are repeated instead.
-Xpath_a_source1 a_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xpath_a_source2 a_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xpath_a_source3 a_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
+Xpath_a_source a_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit source, J
 Xpath_a_stack1 a_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
 Xpath_a_stack2 a_stack2 pb a_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
 Xpath_a_stack3 a_stack3 pb a_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
 Xpath_a_stack4 a_stack4 pb a_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
 Xpath_a_stack5 a_mid pb a_stack4 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ five in series, J/5
-Xpath_a_cascode1 path_a pc a_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xpath_a_cascode2 path_a pc a_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xpath_a_cascode3 path_a pc a_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
+Xpath_a_cascode path_a pc a_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit cascode
 Xpath_a_sink1a path_a flip_gate path_a_sink1 vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches the flip diode
 Xpath_a_sink1b path_a_sink1 flip_gate vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches the flip diode
 Xpath_a_sink2a path_a flip_gate path_a_sink2 vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches the flip diode

@@ -13,10 +13,8 @@ XCORE vdd vss s n ga gb y1 y3 p1 p1b p2 p2b w1 w1b w2 w2b sma smb sbp sbq node_m
 * VOLTAGE INVERTER
 * two 2-unit devices trade input and diode roles every phase
 * twice the unit so y drives the track-and-hold caps and swapped gates in about 20 ns
-XIA1 sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XIA2 sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XIB1 sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XIB2 sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XIA sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+XIB sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 XIC y nc sy vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 nf=4 ad=1.088 as=1.088 pd=8.72 ps=8.72
 XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37

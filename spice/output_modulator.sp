@@ -13,16 +13,14 @@ Xbias_drop4 bias_drop3 cascode_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 a
 
 * PATH M
 * -(x3 - p3): two units on y3, one on each memory gate
-Xpath_m_unit1 path_m_low y3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
-Xpath_m_unit2 path_m_low y3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xpath_m_unit path_m_low y3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ unit
 Xpath_m_unit3 path_m_low g3a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xpath_m_unit4 path_m_low g3b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xpath_m_cascode path_m_high cascode_gate path_m_low vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.83 uA/um, the node cascode's density
 
 * PATH P
 * +(x3 - p3): two units on n3, one on each track-and-hold net
-Xpath_p_unit1 path_p_low n3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
-Xpath_p_unit2 path_p_low n3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xpath_p_unit path_p_low n3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ unit
 Xpath_p_unit3 path_p_low t3a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xpath_p_unit4 path_p_low t3b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xpath_p_cascode path_p_high cascode_gate path_p_low vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.83 uA/um, the node cascode's density
@@ -42,28 +40,20 @@ Xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.
 * BIAS SUBTRACTION, PATH M
 * 3.25 J from three units and a stack of four, at the cascode drain where there is headroom,
 * so the switches and the mirror input carry 0.19 uA plus the signal, 2.06 uA at iout
-Xsubtract_m_source1 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_m_source2 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_m_source3 subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
+Xsubtract_m_source subtract_m_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit source, J
 Xsubtract_m_stack1 subtract_m_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_m_stack2 subtract_m_stack2 pb subtract_m_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_m_stack3 subtract_m_stack3 pb subtract_m_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_m_stack4 subtract_m_mid pb subtract_m_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
-Xsubtract_m_cascode1 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xsubtract_m_cascode2 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xsubtract_m_cascode3 path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
+Xsubtract_m_cascode path_m_high pc subtract_m_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit cascode
 
 * BIAS SUBTRACTION, PATH P
-Xsubtract_p_source1 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_p_source2 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
-Xsubtract_p_source3 subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source, J
+Xsubtract_p_source subtract_p_mid pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit source, J
 Xsubtract_p_stack1 subtract_p_stack1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_p_stack2 subtract_p_stack2 pb subtract_p_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_p_stack3 subtract_p_stack3 pb subtract_p_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
 Xsubtract_p_stack4 subtract_p_mid pb subtract_p_stack3 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series, J/4
-Xsubtract_p_cascode1 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xsubtract_p_cascode2 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
-Xsubtract_p_cascode3 path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
+Xsubtract_p_cascode path_p_high pc subtract_p_mid vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3 $ unit cascode
 
 * OUTPUT MIRROR
 * local cascode bias, a self-cascode at J
@@ -81,28 +71,8 @@ Xcascode_bias_sink_drop4 sink_drop3 cascode_gate vss vss sky130_fd_pr__nfet_01v8
 * one copy over 2/s makes up the demodulator's gap loss and the input's shortfall at typical
 Xmirror_input mirror_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, low Vsg keeps the path headroom at slow_cold
 Xmirror_input_cascode mirror_in mirror_cascode_gate mirror_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, weak inversion, low Vdsat
-Xmirror_output1 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output2 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output3 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output4 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output5 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output6 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output7 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output8 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output9 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output10 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output11 output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven copies, gain 11
-Xmirror_output_cascode1 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode2 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode3 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode4 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode5 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode6 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode7 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode8 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode9 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode10 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
-Xmirror_output_cascode11 iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input cascode
+Xmirror_output output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11 $ eleven copies, gain 11
+Xmirror_output_cascode iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ as the input cascode
 
 * WIRE LOAD
 * estimated routing capacitance on the long nets
