@@ -69,11 +69,29 @@ def test_missing_cell_fails(tmp_path):
 def test_fingered_element_fails(tmp_path):
     folder = copy_cells(tmp_path)
     path = folder / "node_end.sp"
-    text = path.read_text().replace("XRP1 s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3",
-                                    "XRP1 s grp srp vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2")
+    text = path.read_text().replace("XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3",
+                                    "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2")
+    assert text != path.read_text()
     path.write_text(text)
     with pytest.raises(ratio_benches.CellError, match="one-finger"):
         ratio_benches.write_all(str(folder))
+
+
+def test_repeat_without_its_mismatch_scale_fails(tmp_path):
+    folder = copy_cells(tmp_path)
+    path = folder / "node_end.sp"
+    text = path.read_text().replace("m=27 mult=27", "m=27", 1)
+    assert text != path.read_text()
+    path.write_text(text)
+    with pytest.raises(ratio_benches.CellError, match="mult"):
+        ratio_benches.write_all(str(folder))
+
+
+def test_repeat_gives_its_units():
+    words = "XXA s gxa sxa vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 m=4 mult=4".split()
+    units = ratio_benches.units(words, "node_end.sp")
+    assert [name for name, _ in units] == ["XXA1", "XXA2", "XXA3", "XXA4"]
+    assert units[2][1] == "XXA3 s gxa sxa vss sky130_fd_pr__nfet_01v8 w=1.5 l=3".split()
 
 
 def test_stale_deck_fails(tmp_path):
