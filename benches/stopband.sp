@@ -11,7 +11,7 @@ set num_threads=1
 * trtol=1 keeps a whole clock edge out of one time step, where the counter can skip
 option method=gear trtol=1
 save @bsig[i] i(vmeas)
-tran 10n 351u 0 50n
+tran 10n 251u 0 50n
 wrdata wave.txt @bsig[i] i(vmeas)
 .endc
 .end

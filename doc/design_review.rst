@@ -144,8 +144,8 @@ accepted.
        record started 2.6 time constants after the level step.
      - risks ripple
      - The DC level changes along a raised cosine and every record starts at
-       least 65 us after the last change of the input; the function and THD
-       records take their own 25 kHz and 10 kHz bins.
+       least 55 us after the last change of the input; the stopband and THD
+       records take a 10 kHz bin and the function's a 25 kHz bin.
      - ``tests/test_schedule.py`` (the ideal equations through each deck's
        committed stimulus and post windows)
    * - R2
@@ -162,10 +162,12 @@ accepted.
      - The held-sample error moved with the edge order, and the hold bench
        made its own edges from kit inverters.
      - blocks ripple
-     - The sequencer gives early write and track-and-hold phases and late
-       swap, inverter and modulator phases. The hold bench is driven by the
-       synthesised sequencer.
-     - ``ctrl_edges`` (rows ``edge_order`` and ``edge_clearance``), ``hold``
+     - The write and track-and-hold switches open at a phase's end; the
+       swap, inverter and modulator phases change over 20 ns later, at the
+       next phase's start, from a set-reset latch that reads the swap gates
+       back. The hold bench is driven by the synthesised sequencer.
+     - ``ctrl_edges`` (rows ``edge_order``, ``swap_break_before_make`` and
+       ``steering_make_before_break``), ``hold``
    * - R4
      - Three decks ran in no configuration and included their sources by a
        relative path; one was named as covering finding 5.

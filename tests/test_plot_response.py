@@ -40,7 +40,7 @@ def test_case_reads_the_ideal_response():
     stopband = dict(plot_response.measured("stopband", "tt", str(ROOT / CASE)))
     assert passband[0.0] == 0.0
     assert max(passband.values()) - min(passband.values()) == pytest.approx(0.985, abs=0.01)
-    assert stopband[155e3] == pytest.approx(-30.1, abs=0.3)
+    assert stopband[160e3] == pytest.approx(-30.1, abs=0.3)
 
 
 def test_missing_corner_fails(tmp_path):

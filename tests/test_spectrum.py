@@ -225,6 +225,16 @@ def test_dc_gain_keeps_its_sign():
     assert spectrum.dc_gain(time, falling, 0.45 * falling, (10e-6, 90e-6), (110e-6, 190e-6)) == pytest.approx(0.45)
 
 
+def test_dc_window_may_carry_tones_of_its_own_period():
+    time = np.linspace(0, 160e-6, 160001)
+    tones = 80e-9 * np.sin(2 * np.pi * 10e3 * (time - 60e-6)) * (time >= 60e-6)
+    iin = np.where(time < 50e-6, -0.3e-6, 0.3e-6) + tones
+    windows = (10e-6, 40e-6), (60e-6, 160e-6)
+    assert spectrum.dc_gain(time, iin, 0.5 * iin, *windows, tone_period=100e-6) == pytest.approx(0.5, rel=1e-6)
+    with pytest.raises(spectrum.MeasurementError, match="not steady in the second"):
+        spectrum.dc_gain(time, iin, 0.5 * iin, *windows)
+
+
 def test_dc_average_uses_whole_clock_periods():
     time = np.linspace(0, 100e-6, 100001)
     ripple = 0.1e-6 * np.sin(2 * np.pi * 1e6 * time)
@@ -271,7 +281,7 @@ def test_ripple_takes_max_and_min(highest, lowest):
     assert figures["ripple_db"] == pytest.approx(top - bottom, abs=0.01)
 
 
-@pytest.mark.parametrize("worst", [155e3, 450e3, 100e3])
+@pytest.mark.parametrize("worst", [160e3, 450e3, 100e3])
 def test_attenuation_takes_the_worst_tone(tmp_path, worst):
     groups = spectrum.tone_plan("stopband")
     gains = {tone: 0.5 * 10 ** (-(40 + index) / 20) for index, tone in enumerate(groups[0])}

@@ -9,8 +9,8 @@ wr_vecnames adds. Time is in seconds and need not be uniform, iin is the
 signal source current into the iin pin and iout the output current, in A.
 
 Every record is a whole number of periods of its group's bin, the greatest
-common divisor of its tones (5 kHz for the passband and stopband, 10 kHz for
-THD and 25 kHz for the main function), so the Fourier integral is coherent. It is taken exactly over the
+common divisor of its tones (5 kHz for the passband, 10 kHz for the stopband
+and THD and 25 kHz for the main function), so the Fourier integral is coherent. It is taken exactly over the
 piecewise-linear waveform, with no resampling. The stopband, THD and main
 groups were chosen so that no harmonic (2nd, 3rd) and no 2nd- or 3rd-order
 product of two tones of a group (f1 +- f2, 2 f1 +- f2) falls on a tone of the
@@ -53,7 +53,7 @@ STEADY_FRACTION = 0.01  # input spread allowed in a DC window, of the step
 # TONE GROUPS (kHz, one record each)
 PLANS = {
     "passband": [[5, 10, 15, 20, 25, 30, 35, 40, 45, 50]],
-    "stopband": [[100, 125, 155, 160, 205, 265, 335, 400, 450]],
+    "stopband": [[100, 160, 210, 270, 340, 400, 450]],
     "thd": [[10]],
     "main": [[25, 150]],
 }
@@ -276,15 +276,16 @@ def fourier(time, values, start, stop, frequencies):
 
 
 # MEASUREMENTS
-def dc_gain(time, iin, iout, first, second):
+def dc_gain(time, iin, iout, first, second, tone_period=PERIOD_S):
     """Gain between two DC levels, averaged over whole clock periods.
 
     Each window is (start, stop) in s and the mean is taken over the whole
     1 us periods that fit from its start. The windows must be in time order
     and the input must be steady inside each. A window that spans whole
-    200 us periods may carry tones on its level, since they average to
-    nothing there; its input is then held steady period by period. The gain
-    keeps its sign, and a gain that is not positive is an error.
+    periods of its tones (tone_period, 200 us unless given) may carry them on
+    its level, since they average to nothing there; its input is then held
+    steady period by period. The gain keeps its sign, and a gain that is not
+    positive is an error.
     """
     levels = []
     for label, (start, stop) in (("first DC window", first), ("second DC window", second)):
@@ -301,9 +302,10 @@ def dc_gain(time, iin, iout, first, second):
     if abs(step) < MIN_STEP_A:
         raise MeasurementError(f"the DC input levels differ by {step:.3g} A, too little to divide by")
     for label, (level, _, start, end) in zip(("first", "second"), levels):
-        tone_periods = (end - start) / PERIOD_S
+        tone_periods = (end - start) / tone_period
         if abs(tone_periods - round(tone_periods)) < 1e-6 and round(tone_periods) >= 1:
-            means = [average(time, iin, start + k * PERIOD_S, start + (k + 1) * PERIOD_S) for k in range(round(tone_periods))]
+            means = [average(time, iin, start + k * tone_period, start + (k + 1) * tone_period)
+                     for k in range(round(tone_periods))]
             spread = max(abs(mean - level) for mean in means)
         else:
             _, clipped = _clip(time, iin, start, end)
@@ -337,6 +339,10 @@ def tone_gains(time, iin, iout, record, tones):
     return outputs / inputs
 
 
+def _period(groups):
+    return 1 / bin_hz([tone for group in groups for tone in group])
+
+
 def decibels(gain):
     return 20 * math.log10(abs(gain))
 
@@ -347,7 +353,7 @@ def _tone_figures(gains):
 
 def passband(time, iin, iout, dc_windows, records, groups):
     """DC and passband tone gains in dB, and their ripple (max minus min)."""
-    figures = {"dc_gain_db": decibels(dc_gain(time, iin, iout, *dc_windows))}
+    figures = {"dc_gain_db": decibels(dc_gain(time, iin, iout, *dc_windows, tone_period=_period(groups)))}
     figures.update(_tone_figures(_all_gains(time, iin, iout, records, groups)))
     figures["ripple_db"] = max(figures.values()) - min(figures.values())
     return figures
@@ -355,7 +361,7 @@ def passband(time, iin, iout, dc_windows, records, groups):
 
 def stopband(time, iin, iout, dc_windows, records, groups):
     """DC gain over the largest stopband tone gain in dB, and that tone."""
-    dc = decibels(dc_gain(time, iin, iout, *dc_windows))
+    dc = decibels(dc_gain(time, iin, iout, *dc_windows, tone_period=_period(groups)))
     gains = _all_gains(time, iin, iout, records, groups)
     worst = max(gains, key=lambda tone: abs(gains[tone]))
     figures = {"dc_gain_db": dc}

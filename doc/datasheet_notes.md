@@ -13,15 +13,16 @@
 
 - Gains are `iout` over the source current, by coherent Fourier integration of
   the transient (`tools/spectrum.py`): a 200 us record on a 5 kHz bin for the
-  passband and stopband, 100 us on a 10 kHz bin for THD and 40 us on a 25 kHz
-  bin for the function rows.
+  passband, 100 us on a 10 kHz bin for the stopband and THD and 40 us on a
+  25 kHz bin for the function rows.
 - The DC gain comes from two DC input levels, -0.3 uA and +0.3 uA, each
-  averaged over whole clock periods, joined by a raised cosine from 80 to
-  95 us. The second level carries the tones, which average to nothing over the
+  averaged over whole clock periods, joined by a raised cosine from 66 to
+  81 us. The second level carries the tones, which average to nothing over the
   record.
 - Passband ripple is the largest minus the smallest gain over DC and ten tones
   from 5 to 50 kHz. Stopband attenuation is the DC gain over the largest gain of
-  nine tones from 100 to 450 kHz.
+  seven tones from 100 to 450 kHz, one of them at 160 kHz, where the stopband
+  is highest.
 - THD uses a 10 kHz tone at 1 uA peak and harmonics 2 to 9.
 - Wake-up is from the enable edge until the output's period averages stay within
   10 nA of the mean of the last 20 us and `ready` is high.

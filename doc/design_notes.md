@@ -64,23 +64,42 @@ was extracted.
   `pclm` is negative at some corners). With `.option wnflag=1`, which bins by
   W/nf, tt agrees within 0.01 % but fast_hot still reads 2.5 to 4.6 % low for
   2 to 27 fingers. Every ratioed NMOS is now a number of one-finger units
-  (w = 1.5 um, l = 3 um) repeated as instances, so a coefficient is rounded to
-  whole units (a1 = 27, aL = 10, b = 4). `make size` checks the netlists and
+  (w = 1.5 um, l = 3 um), so a coefficient is rounded to whole units (a1 = 27,
+  aL = 10, b = 4). The units were first repeated as instances; they are now
+  one kit instance each with `m` and `mult = m`, since ngspice bins and scales
+  an `m` copy exactly like the unit, and the kit divides each instance's
+  threshold mismatch by the square root of `mult`, which gives the spread of
+  that many independent units. A 20 us whole-filter deck read the same output
+  within 0.3 nA rms with 176 fewer devices and took 17 % less CPU. The drawn
+  core keeps its units as instances, for LVS, and the ratio benches expand
+  each repeat back into units, so every unit still draws its own mismatch
+  there. `make size` checks the netlists and
   prints the ideal response in whole units: 1.07 dB of ripple and 30.6 dB of
   stopband, against 1.00 and 30.0 dB. In the `hold` bench at tt every mirror
   term now reads within 0.06 % of its ratio (`signoff sim ... hold --corner
   tt`, 23 December at 05:34, schematic).
-- **Edge order.** The sequencer now drives the write and track-and-hold
-  switches from the phases, and the swap gates, the inverter role switches and
-  both modulators from a copy whose falling edge comes later through kit delay
-  gates, while its rising edge stays with the phase. Eight gates gave 2.2 to
-  2.9 ns, but each gate's slow internal edges add time steps: on a 20 us
-  whole-filter deck at tt, eight gates took 250 s of CPU, four 179 s and a
-  single buffer 92 s (`signoff sim ... wakeup`, 23 December at 07:08, the
-  three run side by side). Four gates are kept. The `ctrl_edges` bench reads
-  1.43 ns from a write edge to the late edges at tt, 1.28 ns at slow_cold and
-  1.07 ns at fast_hot (row `edge_order`, at least 1 ns), with 19.6 ns or more
-  before the next phase's early edge.
+- **Edge order.** The sequencer drives the write and track-and-hold switches
+  from the phases, so they open at a phase's end. The first ordered version
+  drove the swap gates, the inverter role switches and both modulators from a
+  copy whose fall came 1.1 to 1.4 ns later through four kit delay gates. Each
+  gate's slow internal edges add time steps, and the late edges made a second
+  cluster at every phase end: a 20 us whole-filter deck at tt took 8362 time
+  steps and 110 s, against 4209 steps and 47 s with no delay at all (the
+  first 20 us of the passband deck, run on 23 December from 11:50 in a scratch
+  copy of the tree, the first alone, the second beside six other runs). At slow_cold_high the chain gave only 0.82 ns. The late phases now
+  come from a set-reset latch of two NOR gates, set by one phase and reset by
+  the other, so the swap gates and the modulators keep their state through the
+  20 ns gap and change over at the start of the next phase, with that phase's
+  own edges. The latch reads the driven swap gates back, so one swap phase
+  rises only once the other has fallen at its pins. The `ctrl_edges` bench
+  reads 21.8 ns or more from a write edge to the next late edge, swap gates
+  that break 0.54 ns (fast_hot) to 1.16 ns (slow_cold) before they make, and
+  modulators that make 0.70 to 1.57 ns before they break (rows `edge_order`,
+  `swap_break_before_make` and `steering_make_before_break`; `signoff sim
+  ... ctrl_edges`, 23 December at 11:59). During the gap the nodes keep the
+  inflow that their memories absorbed, where with the delay chain they took
+  the next phase's inflow with nothing writing. In the hold bench the
+  settling residue at slow_cold fell from 2.0 % to 0.29 % (node 2).
 - **Track-and-hold terms read 1.4 to 3.2 % strong.** The switched parts on
   the track-and-hold nets (`gta`, `ama` in the hold bench) carry the
   inverter's gain and the hold step of the 75 fF nets. Every mirror term on a
@@ -117,6 +136,18 @@ was extracted.
      this figure, and node 1's dependence on the corner is the next thing to
      find.
 
+- **Held-sample figures at slow_cold depend on the solver.** After the
+  change to the latch, the hold bench at slow_cold read node 2's memory A at
+  -1.11 % and node 3's at +0.64 % in a whole run, where the same netlist with
+  the clock source's ramps at 2 ns instead of 0.2 ns read -0.12 and +0.09 %,
+  and with `reltol=1e-4` read +0.03 and +0.04 % (0.2 ns) and -0.68 and
+  +0.18 % (2 ns). Nodes 1 and 3's memory B and every memory at tt and
+  fast_hot moved by less than 0.1 %. The figure at slow_cold therefore carries
+  a numerical spread of about 1 %, larger than the limit, and no trim of the
+  dummies can settle it until the bench reads those two memories robustly.
+  Why only they are sensitive is not found yet. The runs were
+  `signoff sim` of the hold bench at slow_cold, 23 December from 12:55 to
+  13:20, core extracted; the row stays open with the whole run's figure.
 - **Settling residue at the +1 uA level.** The hold bench's second level is
   now +1 uA, the THD tone's peak, and its residue is read 7.5 us after the
   step. In the CI run of commit ee7d317 node 2 read 2.0 % and node 3 1.19 %
