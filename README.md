@@ -21,14 +21,16 @@ iref -> bias_tree (power-down clamps) -> pb pc nc to every block
 
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized by
 `tools/size.py` from gm/ID tables. Every ratioed NMOS is a number of
-one-finger unit devices (1.5 by 3 um), because ngspice bins a multi-finger
-device by its whole width. Node 2's memory pair and its b-c pair form the
+one-finger unit devices (1.5 by 3 um), given as one kit instance with `m` and
+`mult` equal, because ngspice bins a multi-finger device by its whole width. Node 2's memory pair and its b-c pair form the
 leaf `node_mid_core`, drawn in common centroid by `tools/layout_core.py`
 (`make core`), and every whole-filter deck simulates its extracted netlist.
 The sequencer is `rtl/ctrl.sv`, synthesised to sky130_fd_sc_hd cells and
 simulated as the kit's transistors. It opens the write and track-and-hold
-switches (`w`) before the swap gates, the inverter role switches (`p`) and
-the modulators (`ma`, `mb`) move.
+switches (`w`) at the end of a phase, and changes the swap gates, the inverter
+role switches (`p`) and the modulators (`ma`, `mb`) over at the start of the
+next one, 20 ns later, from a set-reset latch: the swap gates break before
+they make and the modulators make before they break.
 
 ## Pins
 

@@ -313,38 +313,54 @@ schematic. The cell is 63.8 by 55.5 um.
 
 ## CPU time
 
-One whole-filter deck takes 443 time steps per clock period on the netlist of
-commit b9e2d44, against about 200 for the first cut, and about 360 of them
-fall within 2.5 ns of the four phase edges. A step costs about 15 ms of CPU
-(`passband` at tt, 2346 s for 152,922 steps, the least loaded run of 23
-December), so a deck's CPU time scales with its simulated time. The one-finger
-units added about 150 transistors to 900, and the delay chain and the ordered
-edges add time steps at every phase end.
+A whole-filter deck's CPU time is its time steps times the cost of a step,
+and a step's cost is mostly the evaluation of every transistor in every Newton
+iteration. On the first 20 us of the passband deck at tt (runs in a scratch
+copy of the tree, 23 December from 11:50 to 12:30, the first alone and the
+others beside two to six runs, the output compared at the end of every
+phase over the wake-up) these changes took the deck from 8362 accepted
+steps and 110 s of CPU to 4255 steps and about 33 s:
 
-| Deck | Simulated us, before and after | CPU s at tt, before and after | Runs a CI | CPU-min a CI, before and after |
-|---|---|---|---|---|
-| passband | 345, 365 | 2346, 2483 | 8 | 313, 331 |
-| stopband | 345, 365 | about 2346, 2483 | 3 | 117, 124 |
-| thd | 255, 190 | about 1734, 1295 | 3 | 87, 65 |
-| main | 255, 125 | about 1734, 851 | 3 | 87, 43 |
-| wakeup | 80, 80 | 507 | 3 | 25, 25 |
+| Change | Accepted steps | CPU s | Output against the run before |
+|---|---|---|---|
+| Commit 57b2f25, four delay gates | 8362 | 110 | |
+| Set-reset latch in place of the delay chain | 4143 | 50 | 4.1 nA rms |
+| Repeated units as one instance with `m` | 4141 | 41 | 0.3 nA rms |
+| Clock source ramps of 0.2 ns into the kit inverters | 4266 | 34 | 1.8 nA rms |
 
-The "after" figures are scaled from the step count, since machine load raised
-the measured ones by up to 30 %. Hold, supply, the block benches and the
-drawn core add about 50 CPU-minutes. Eight passband runs alone, five of them
-from the locked mismatch row, are about 330 CPU-minutes, so the 160
-CPU-minutes of the architecture's budget cannot be reached by the benches'
-schedules. The remaining levers are in the circuit's edges, which the next
-revision must take up.
+Four settings were tried and dropped, each against the `main` deck at tt with
+`reltol=1e-4` as the reference (gain at 25 kHz -0.501 dB, rejection
+29.57 dB). The deck as committed reads -0.486 dB and 29.54 dB.
+
+- **Bypass** (`bypass=1`) saved 37 % on the old netlist but moved the
+  rejection to 33.6 dB, because held gate voltages change by less than the
+  tolerance under which a device is not evaluated again.
+- **Trapezoidal integration** saved 30 % but moved the rejection to 30.8 dB.
+- **`trtol=7`** took less than half the time. With trapezoidal integration
+  it moved the 25 kHz gain by 0.14 dB, and at fast_hot the wake-up deck's
+  output did not settle; with gear integration it moved the 150 kHz gain by
+  0.19 dB. At `trtol=2` the
+  counter again never raised `ready` at fast_hot, as below.
+- **`maxord`, `itl4`, `abstol` and `tmax`** changed neither the steps nor the
+  time.
 
 - **`trtol=1` and the counter.** With a looser tolerance, at fast_hot the
   counter stuck at 1 and reset was never released: the whole rise of `ph1`
   and the flop's output change fell in one time step of about 0.25 ns, and the
-  counter's next-state feedback reached D within that same step. A dummy pulse
-  source with 0.2 ns edges beside the `ph1` edge makes the counter count right
-  at `trtol=7` at every corner, but the analog accuracy suffers: the wake-up
-  deck's ready error went from 0.14 to 9.14 nA (limit 10), and at `trtol=2`
-  the main deck's 150 kHz gain moved 0.20 dB. Every deck keeps `trtol=1`.
-- **Delay gates.** Eight delay gates took 250 s of CPU on a 20 us deck, four
-  took 179 s and one buffer 92 s (the edge order above), so the chain is four
-  gates long.
+  counter's next-state feedback reached D within that same step. Every deck
+  keeps `trtol=1`.
+- **Where the time goes.** A clock period now takes about 230 accepted steps,
+  of which about 60 follow each phase's rise (the write edges and the latch's
+  change-over) and about 35 each phase's fall. The sequencer's 500
+  transistors, against about 250 in the analog blocks and the clock source, are two thirds of the
+  evaluation at every step. In the whole run of commit 7b8e0db (`signoff run`
+  of the filter on 8 cores, 24.5 minutes, 190 CPU-minutes) the passband's
+  eight runs took 96 CPU-minutes, the stopband 38, THD 21, the function deck
+  12, wake-up 9, hold 5, supply 4 and every block bench together 4. The
+  stopband has since moved to a 10 kHz bin, which takes 100 us off each of
+  its runs.
+- **Schedules.** The passband's first DC window and record start 10 and 24 us
+  earlier (341 us in all), and the stopband's record is 100 us on a 10 kHz bin
+  with seven tones clear of each other's products (251 us in all), each the
+  shortest on a 5 us grid that the known-answer test accepts. The THD and
+  function decks were already at theirs.
