@@ -90,7 +90,7 @@ that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
 into `build/response_tt.png`. The command installs the Python packages it
-plots with, and runs its two decks side by side, about 40 CPU-minutes each:
+plots with, and runs its two decks side by side, about 12 and 9 CPU-minutes:
 
     make response
 

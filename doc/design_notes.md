@@ -145,7 +145,11 @@ was extracted.
   fast_hot moved by less than 0.1 %. The figure at slow_cold therefore carries
   a numerical spread of about 1 %, larger than the limit, and no trim of the
   dummies can settle it until the bench reads those two memories robustly.
-  Why only they are sensitive is not found yet. The runs were
+  Why only they are sensitive is not found yet. The whole bench at
+  `reltol=1e-4` was tried as the fix and dropped: at fast_hot it stopped on a
+  time step too small at 30 us, and at tt it read node 2's settling residue
+  at 0.61 % where the default reads 0.08 %, so the residue's single sample is
+  as sensitive as the held figures (runs of 23 December at 13:33). The runs were
   `signoff sim` of the hold bench at slow_cold, 23 December from 12:55 to
   13:20, core extracted; the row stays open with the whole run's figure.
 - **Settling residue at the +1 uA level.** The hold bench's second level is
