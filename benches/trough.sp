@@ -12,22 +12,17 @@ venb bias_enb vss 0
 xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree
 
 * PHASES
-* The early phases drive the write and track-and-hold switches, and four delay gates
-* make the late ones for the swap gates and inverter roles, as in the sequencer. Reset
-* holds every phase on, so both memories sit diode-connected at bias, and is released
-* just after phase 1 starts, where the sequencer releases it.
+* The early phases drive the write and track-and-hold switches. A set-reset latch of
+* two NOR gates, reading the driven swap gates back, makes the late ones for the swap
+* gates and inverter roles, as in the sequencer. Reset holds every phase on, so both
+* memories sit diode-connected at bias, and is released just after phase 1 starts,
+* where the sequencer releases it.
 .include $ROOT/benches/include/phases.sp
 vrst_source rst_source vss pwl(0 {vdd} 1.012u {vdd} 1.014u 0)
 xrst_first rst_source vss vss vdd vdd rst_bar sky130_fd_sc_hd__inv_2
 xrst_second rst_bar vss vss vdd vdd rst sky130_fd_sc_hd__inv_2
-xd1_1 ph1 vss vss vdd vdd d1_1 sky130_fd_sc_hd__dlygate4sd3_1
-xd1_2 d1_1 vss vss vdd vdd d1_2 sky130_fd_sc_hd__dlygate4sd3_1
-xd1_3 d1_2 vss vss vdd vdd d1_3 sky130_fd_sc_hd__dlygate4sd3_1
-xd1_4 d1_3 vss vss vdd vdd ph1_late sky130_fd_sc_hd__dlygate4sd3_1
-xd2_1 ph2 vss vss vdd vdd d2_1 sky130_fd_sc_hd__dlygate4sd3_1
-xd2_2 d2_1 vss vss vdd vdd d2_2 sky130_fd_sc_hd__dlygate4sd3_1
-xd2_3 d2_2 vss vss vdd vdd d2_3 sky130_fd_sc_hd__dlygate4sd3_1
-xd2_4 d2_3 vss vss vdd vdd ph2_late sky130_fd_sc_hd__dlygate4sd3_1
+xlatch_first ph2 p2 vss vss vdd vdd ph1_late sky130_fd_sc_hd__nor2_1
+xlatch_second ph1 p1 vss vss vdd vdd ph2_late sky130_fd_sc_hd__nor2_1
 xw1_gate ph1 rst vss vss vdd vdd w1b sky130_fd_sc_hd__nor2_1
 xw1_driver w1b vss vss vdd vdd w1 sky130_fd_sc_hd__inv_4
 xw2_gate ph2 rst vss vss vdd vdd w2b sky130_fd_sc_hd__nor2_1

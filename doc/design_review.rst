@@ -186,11 +186,15 @@ accepted.
      - CI took 29.7 minutes on 8 cores and 207 CPU-minutes, near the limit of
        a 2-core machine.
      - risks CI time
-     - Shorter function and THD decks, four delay gates in place of eight.
-       The extra unit devices and the edge clusters of the ordered phases
-       still cost more than the schedules saved, so the target is missed; the
-       design notes record where the time goes.
-     - the timed CI run in the design notes
+     - Shorter function, THD, passband and stopband decks (the stopband on a
+       10 kHz bin). The late phases come from a set-reset latch instead of a
+       delay chain, which halves the time steps; repeated units are one kit
+       instance with ``m``; the clock source's ramps are 0.2 ns. Looser
+       tolerances, bypass and trapezoidal integration were tried and dropped
+       for accuracy or for the counter. The CI run of commit 8698592 took 21
+       minutes and 160 CPU-minutes.
+     - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
+       where the time goes
    * - R7
      - The THD deck and the hold bench read memory currents by device name,
        which the extracted core renumbers.

@@ -47,31 +47,33 @@ they make and the modulators make before they break.
 ## Results
 
 Figures of the whole filter on transistors, from the CI run (`.ci/run` on a
-fresh clone, 8 cores) of commit ee7d317 on 23 December 2026, worst corner
+fresh clone, 8 cores) of commit 8698592 on 23 December 2026, worst corner
 unless noted. Every block is simulated from its schematic with estimated wire
 loads, except node 2's drawn core, which every deck takes from its extracted
 layout. `doc/datasheet.md` gives every corner.
 
 | Row | Limit | Measured | Bench | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.09 dB at slow_cold (1.08 tt, 1.00 fast_hot) | `passband` | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.21 dB | `passband` | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.1 dB at fast_hot | `stopband` | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.1 dB at tt | `thd` | met |
-| Supply current, tt | at most 80 uA | 58.4 uA | `supply` | met |
-| Power-down current, fast_hot | at most 2 uA | 0.024 uA | `powerdown` | met |
-| Wake-up | at most 50 us | 39.0 us | `wakeup` | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.85 dB | `main` | met |
-| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.2 dB at fast_hot | `main` | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.11 dB at tt (1.11 slow_cold, 0.96 fast_hot) | `passband` | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.31 dB | `passband` | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.4 dB at fast_hot | `stopband` | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -51.7 dB at slow_cold | `thd` | met |
+| Supply current, tt | at most 80 uA | 58.2 uA | `supply` | met |
+| Power-down current, fast_hot | at most 2 uA | 0.022 uA | `powerdown` | met |
+| Wake-up | at most 50 us | 44.0 us at fast_hot | `wakeup` | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.49 dB | `main` | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.4 dB at fast_hot | `main` | met |
 | Write-loop phase margin | at least 45 degrees | 61.7 degrees at slow_cold | `memory` | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 2.2 nA at slow_cold | `wakeup` | met |
-| Held-sample error (own row) | at most 0.15 % | 0.25 % at fast_hot | `hold` | open |
-| Settling residue at 400 ns (own row) | at most 0.3 % | 2.0 % at slow_cold, at the +1 uA level | `hold` | open |
+| Output error when `ready` rises (own row) | at most 10 nA | 7.5 nA at fast_hot | `wakeup` | met |
+| Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | `hold` | open |
+| Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | `hold` | open |
 | Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.018 % | `trough` | met |
-| Late edges after the write edges (own row) | at least 1 ns | 1.07 ns at fast_hot | `ctrl_edges` | met |
+| Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | `ctrl_edges` | met |
+| Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | `ctrl_edges` | met |
+| Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | `ctrl_edges` | met |
 | Element ratios, systematic (own rows) | at most 0.5 % | 0.073 % | `ratio_node_end`, `ratio_node_mid` | met |
 | Element ratio spread with mismatch (own rows) | at most 10 % | 6.5 % | `ratio_node_end`, `ratio_node_mid` | met |
-| Input modulator gain spread with mismatch (own row) | at most 10 % | 18.5 % at slow_cold | `ratio_input_modulator` | open |
+| Input modulator gain spread with mismatch (own row) | at most 10 % | 116.7 % at slow_cold, first sample | `ratio_input_modulator` | open |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS, and its write loop keeps 64.4 to 67.0 degrees of phase margin on the extracted
@@ -104,12 +106,11 @@ decks (`benches/ratio_*.sp`) are written from the cells' device lines by
 written ones. `make crossings` runs each block's shortest bench at the
 crossings of the ranges (record in `doc/crossings.md`).
 
-The CI run of commit ee7d317 took 90 minutes on 8 cores and 597 CPU-minutes,
-which a 2-core machine cannot finish within two hours. The eight passband
-runs are about half of it. Its last lines were SIGNOFF PASS for the drawn
-core and SIGNOFF FAIL for the filter, on the settling residue alone, which
-that run showed missed at slow_cold and which now stands in
-`signoff/pending`.
+The CI run of commit 8698592 took 21 minutes on 8 cores and 160 CPU-minutes,
+as `.ci/run` prints at its end. Its last lines were SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the filter, whose open rows are all in
+`signoff/pending`. The eight passband runs are about half of the CPU time
+(design notes, CPU time).
 
 ## Layout of the repository
 
