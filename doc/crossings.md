@@ -11,10 +11,10 @@ transistors. The corners are those of `benches/crossings/crossings.toml`.
 | fast_hot_low | ff | 1.62 V | 105 C | high |
 | slow_cold_high | ss | 1.98 V | -20 C | low |
 
-The blocks were run by `make crossings` on commit a580a2c (schematics, the
-sequencer with its set-reset latch), 23 December 2026 from 13:22 to 13:24,
-and the drawn core's write loop on its extracted netlist in the same run, all
-without mismatch. The tables below are the ones that `signoff sim` wrote.
+The blocks were run by `make crossings` on commit f98d290 (schematics, the
+sequencer with its set-reset latch, and the trough bench on the latch's edge
+order), 23 December 2026 from 14:18 to 14:21, and the drawn core's write loop
+on its extracted netlist in the same run, all without mismatch. The tables below are the ones that `signoff sim` wrote.
 
 ## Blocks of the filter
 
@@ -24,7 +24,7 @@ without mismatch. The tables below are the ones that `signoff sim` wrote.
 | Delay from a write-switch edge to the swap and modulator edges that follow it (transistors) | at least 1 | 22.08 | ns | fast_cold | 22.08 | 22.16 | met on the schematic |
 | Time from a swap phase's fall to the other swap phase's rise, at half supply, gate and complement (transistors) | at least 100 | 540 | ps | fast_cold | 540 | 830 | met on the schematic |
 | Time from a modulator phase's rise to the other's fall, at half supply (transistors) | at least 100 | 740 | ps | fast_cold | 740 | 1330 | met on the schematic |
-| Write settling residue at 400 ns of nodes 1 and 2, memory at 0.3 and 1.7 of bias (transistors) | at most 0.3 | 0.019338 | % | slow_hot | 0.0062755 | 0.019338 | met on the schematic |
+| Write settling residue at 400 ns of nodes 1 and 2, memory at 0.3 and 1.7 of bias (transistors) | at most 0.3 | 0.019103 | % | fast_hot_low | 0.0053837 | 0.019103 | met on the schematic |
 | Largest systematic element ratio error against its unit, nodes 1 and 3 (transistors) | at most 0.5 | 0.095914 | % | fast_cold | 0.046313 | 0.095914 | met on the schematic |
 | Largest systematic element ratio error against its unit, node 2 (transistors) | at most 0.5 | 0.11135 | % | fast_cold | 0.050119 | 0.11135 | met on the schematic |
 
