@@ -191,8 +191,9 @@ accepted.
        delay chain, which halves the time steps; repeated units are one kit
        instance with ``m``; the clock source's ramps are 0.2 ns. Looser
        tolerances, bypass and trapezoidal integration were tried and dropped
-       for accuracy or for the counter. The CI run of commit 8698592 took 21
-       minutes and 160 CPU-minutes.
+       for accuracy or for the counter. The CI runs of commits 8698592 and
+       862df2f took 21 and 22 minutes and 160 and 166 CPU-minutes, so the
+       budget is at its edge.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7

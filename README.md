@@ -47,7 +47,7 @@ they make and the modulators make before they break.
 ## Results
 
 Figures of the whole filter on transistors, from the CI run (`.ci/run` on a
-fresh clone, 8 cores) of commit 8698592 on 23 December 2026, worst corner
+fresh clone, 8 cores) of commit 862df2f on 23 December 2026, worst corner
 unless noted. Every block is simulated from its schematic with estimated wire
 loads, except node 2's drawn core, which every deck takes from its extracted
 layout. `doc/datasheet.md` gives every corner.
@@ -67,7 +67,7 @@ layout. `doc/datasheet.md` gives every corner.
 | Output error when `ready` rises (own row) | at most 10 nA | 7.5 nA at fast_hot | `wakeup` | met |
 | Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | `hold` | open |
 | Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | `hold` | open |
-| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.018 % | `trough` | met |
+| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.019 % | `trough` | met |
 | Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | `ctrl_edges` | met |
 | Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | `ctrl_edges` | met |
 | Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | `ctrl_edges` | met |
@@ -106,8 +106,10 @@ decks (`benches/ratio_*.sp`) are written from the cells' device lines by
 written ones. `make crossings` runs each block's shortest bench at the
 crossings of the ranges (record in `doc/crossings.md`).
 
-The CI run of commit 8698592 took 21 minutes on 8 cores and 160 CPU-minutes,
-as `.ci/run` prints at its end. Its last lines were SIGNOFF PASS for the drawn
+The CI run of commit 862df2f took 22 minutes on 8 cores and 166 CPU-minutes,
+as `.ci/run` prints at its end, against a budget of 160; the run of commit
+8698592 before it, with the same decks but the trough bench's stand-in
+phases, took 21 minutes and 160 CPU-minutes. Its last lines were SIGNOFF PASS for the drawn
 core and SIGNOFF OPEN for the filter, whose open rows are all in
 `signoff/pending`. The eight passband runs are about half of the CPU time
 (design notes, CPU time).
