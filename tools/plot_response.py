@@ -27,7 +27,7 @@ def measured(bench, corner, runs=RUNS):
     time, iin, iout = spectrum.read_wave(runs.format(bench=bench, corner=corner))
     windows = spectrum.parse_arguments(stimulus.windows(bench))
     (record,), (tones,) = windows.record, spectrum.tone_plan(bench)
-    dc = spectrum.dc_gain(time, iin, iout, *windows.dc, tone_period=1 / spectrum.bin_hz(tones))
+    dc = spectrum.dc_gain(time, iin, iout, *windows.dc, tone_period=spectrum.record_period(tones))
     gains = spectrum.tone_gains(time, iin, iout, record, tones)
     points = [(0.0, 0.0)]
     points += [(tone, spectrum.decibels(gain / dc)) for tone, gain in zip(tones, gains)]

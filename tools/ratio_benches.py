@@ -101,7 +101,7 @@ def device(cells, cell, name, ratioed=True):
     parameters = words[6:]
     for word in parameters if ratioed else []:
         key = word.split("=")[0].lower()
-        if key in ("m", "mult") or (key == "nf" and word.split("=")[1] != "1"):
+        if key == "nf" and word.split("=")[1] != "1":
             raise CellError(f"{cell}: {name} has {word}, but ratioed devices are one-finger instances")
     return model, " ".join(parameters)
 

@@ -22,6 +22,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import equations  # noqa: E402
 import gmid  # noqa: E402
+import ratio_benches  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 
@@ -94,22 +95,21 @@ def supply_estimate_ua(unit_current=UNIT_CURRENT):
 def netlist_units(cell, prefix):
     """Unit geometry of every device named by the prefix, once for each of its m copies."""
     path = os.path.join(ROOT, "spice", f"{cell}.sp")
-    pattern = re.compile(rf"^{prefix}\d*$", re.IGNORECASE)
+    pattern = re.compile(rf"^{prefix}\d+$", re.IGNORECASE)
+    try:
+        with open(path) as handle:
+            units = ratio_benches.parse_subcircuit(handle.read(), cell, path)
+    except ratio_benches.CellError as error:
+        raise SystemExit(f"size: {error}") from None
     devices = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split("$")[0].split()
-            if fields and pattern.match(fields[0]):
-                width = re.search(r"\bw=([0-9.]+)", line, re.IGNORECASE)
-                length = re.search(r"\bl=([0-9.]+)", line, re.IGNORECASE)
-                fingers = re.search(r"\bnf=([0-9]+)", line, re.IGNORECASE)
-                repeat = re.search(r"\bm=([0-9]+)", line, re.IGNORECASE)
-                spread = re.search(r"\bmult=([0-9]+)", line, re.IGNORECASE)
-                count = int(repeat.group(1)) if repeat else 1
-                if (int(spread.group(1)) if spread else 1) != count:
-                    raise SystemExit(f"size: {cell} {fields[0]} has mult unequal to m")
-                devices += [(float(width.group(1)), float(length.group(1)),
-                             int(fingers.group(1)) if fingers else 1)] * count
+    for name, words in units.items():
+        if pattern.match(name):
+            line = " ".join(words)
+            width = re.search(r"\bw=([0-9.]+)", line, re.IGNORECASE)
+            length = re.search(r"\bl=([0-9.]+)", line, re.IGNORECASE)
+            fingers = re.search(r"\bnf=([0-9]+)", line, re.IGNORECASE)
+            devices.append((float(width.group(1)), float(length.group(1)),
+                            int(fingers.group(1)) if fingers else 1))
     return devices
 
 

@@ -10,8 +10,9 @@ signal source current into the iin pin and iout the output current, in A.
 
 Every record is a whole number of periods of its group's bin, the greatest
 common divisor of its tones (5 kHz for the passband, 10 kHz for the stopband
-and THD and 25 kHz for the main function), so the Fourier integral is coherent. It is taken exactly over the
-piecewise-linear waveform, with no resampling. The stopband, THD and main
+and THD and 25 kHz for the main function), so the Fourier integral is
+coherent. It is taken exactly over the piecewise-linear waveform, with no
+resampling. The stopband, THD and main
 groups were chosen so that no harmonic (2nd, 3rd) and no 2nd- or 3rd-order
 product of two tones of a group (f1 +- f2, 2 f1 +- f2) falls on a tone of the
 same group. A clean passband set needs three records, which costs 400 us of
@@ -325,7 +326,7 @@ def tone_gains(time, iin, iout, record, tones):
     for tone in tones:
         if abs(tone / BASE_HZ - round(tone / BASE_HZ)) > 1e-9:
             raise MeasurementError(f"{tone / 1e3:g} kHz is not a multiple of 5 kHz")
-    period = 1 / bin_hz(tones)
+    period = record_period(tones)
     periods = (stop - start) / period
     if periods < 0.5 or abs(periods - round(periods)) > 1e-5:
         raise MeasurementError(f"the record lasts {(stop - start) * 1e6:g} us, not a whole number of {period * 1e6:g} us periods")
@@ -339,8 +340,9 @@ def tone_gains(time, iin, iout, record, tones):
     return outputs / inputs
 
 
-def _period(groups):
-    return 1 / bin_hz([tone for group in groups for tone in group])
+def record_period(tones):
+    """The shortest record on which every tone falls on a bin, in s."""
+    return 1 / bin_hz(tones)
 
 
 def decibels(gain):
@@ -353,7 +355,8 @@ def _tone_figures(gains):
 
 def passband(time, iin, iout, dc_windows, records, groups):
     """DC and passband tone gains in dB, and their ripple (max minus min)."""
-    figures = {"dc_gain_db": decibels(dc_gain(time, iin, iout, *dc_windows, tone_period=_period(groups)))}
+    dc = dc_gain(time, iin, iout, *dc_windows, tone_period=record_period(sum(groups, [])))
+    figures = {"dc_gain_db": decibels(dc)}
     figures.update(_tone_figures(_all_gains(time, iin, iout, records, groups)))
     figures["ripple_db"] = max(figures.values()) - min(figures.values())
     return figures
@@ -361,7 +364,7 @@ def passband(time, iin, iout, dc_windows, records, groups):
 
 def stopband(time, iin, iout, dc_windows, records, groups):
     """DC gain over the largest stopband tone gain in dB, and that tone."""
-    dc = decibels(dc_gain(time, iin, iout, *dc_windows, tone_period=_period(groups)))
+    dc = decibels(dc_gain(time, iin, iout, *dc_windows, tone_period=record_period(sum(groups, []))))
     gains = _all_gains(time, iin, iout, records, groups)
     worst = max(gains, key=lambda tone: abs(gains[tone]))
     figures = {"dc_gain_db": dc}

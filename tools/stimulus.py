@@ -25,7 +25,8 @@ US = 1e-6
 # Times in us. The slowest pole of the filter decays in 15.4 us and rings near
 # 48 kHz, so every record starts at least 55 us after the last change of the
 # input, and the first DC window 37 us after reset is released. The stopband's
-# 100 us record needs 10 us more than the passband's 200 us to read within 0.1 dB. The DC level changes along a raised cosine that ends where the tones
+# 100 us record needs 10 us more than the passband's 200 us to read within
+# 0.1 dB. The DC level changes along a raised cosine that ends where the tones
 # start, because an abrupt 0.6 uA step rings into the tone bins at 7.5 times
 # the tone amplitude. The second DC level is averaged over the tone record,
 # where the tones average to nothing.
