@@ -168,9 +168,28 @@ was extracted.
   the gain at tt and 30 % at fast_hot without mismatch, and twice as wide lost
   9 % in one fast_hot sample, so the quad is back at minimum width and the row
   `input_gain_spread` stays open (runs of `ratio_input_modulator`, 23 December
-  06:30 to 06:35, schematic).
+  06:30 to 06:35, schematic). Since the repeated units became one instance
+  each, the samples draw differently: in the CI run of commit 862df2f the
+  first slow_cold sample read a mean gain 4.6 times the nominal and 116.7 %
+  of spread, with every copy wrong in the same direction, and the second
+  13.6 %. A draw that moves all 16 copies at once points at a part they
+  share (the bias tree or the bench's phase drivers), which is not found yet.
 
 ## Benches
+
+- **A planted fault that the ratio bench could not see.** With the units
+  given as `m`, the first rewrite of the C2 fault typed the cross pair's
+  count as 3 instead of 4. The ratio bench divides each element's current by
+  its own unit count, so it read the three-unit pair as exact and the fault
+  would have passed. Only `make size`, which checks the counts against the
+  sizing, sees a wrong count. The fault is now the unit line typed 1.15 um
+  wide, which the ratio bench catches (the fault check passed in the CI run
+  of commit 862df2f).
+- **A bench's stand-in sequencer left behind.** After the latch replaced the
+  delay chain, the trough bench still made its late phases with four delay
+  gates, so it settled on edges the filter no longer has. It now uses the
+  same two-NOR latch reading its swap gates back, and reads 0.019 % at worst
+  (CI run of commit 862df2f, schematic), as before.
 
 - **Loop gain with floating gates.** The first write-loop bench held both
   phases low, so the swapped transconductor gates floated, the operating
