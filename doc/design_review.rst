@@ -191,9 +191,10 @@ accepted.
        delay chain, which halves the time steps; repeated units are one kit
        instance with ``m``; the clock source's ramps are 0.2 ns. Looser
        tolerances, bypass and trapezoidal integration were tried and dropped
-       for accuracy or for the counter. The CI runs of commits 8698592 and
-       862df2f took 21 and 22 minutes and 160 and 166 CPU-minutes, so the
-       budget is at its edge.
+       for accuracy or for the counter. The CI runs of commits 8698592,
+       862df2f and 7ad2690 took 21, 22 and 31 minutes and 160, 166 and 232
+       CPU-minutes on the same decks, so the budget is met only on a quiet
+       machine.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7

@@ -47,7 +47,7 @@ they make and the modulators make before they break.
 ## Results
 
 Figures of the whole filter on transistors, from the CI run (`.ci/run` on a
-fresh clone, 8 cores) of commit 862df2f on 23 December 2026, worst corner
+fresh clone, 8 cores) of commit 7ad2690 on 23 December 2026, worst corner
 unless noted. Every block is simulated from its schematic with estimated wire
 loads, except node 2's drawn core, which every deck takes from its extracted
 layout. `doc/datasheet.md` gives every corner.
@@ -92,7 +92,8 @@ that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
 into `build/response_tt.png`. The command installs the Python packages it
-plots with, and runs its two decks side by side, about 12 and 9 CPU-minutes:
+plots with, and runs its two decks side by side (10 minutes and 18 CPU-minutes
+on a fresh clone of commit d5edd3a):
 
     make response
 
@@ -106,10 +107,11 @@ decks (`benches/ratio_*.sp`) are written from the cells' device lines by
 written ones. `make crossings` runs each block's shortest bench at the
 crossings of the ranges (record in `doc/crossings.md`).
 
-The CI run of commit 862df2f took 22 minutes on 8 cores and 166 CPU-minutes,
-as `.ci/run` prints at its end, against a budget of 160; the run of commit
-8698592 before it, with the same decks but the trough bench's stand-in
-phases, took 21 minutes and 160 CPU-minutes. Its last lines were SIGNOFF PASS for the drawn
+The CI run of commit 7ad2690 took 31 minutes on 8 cores and 232 CPU-minutes,
+as `.ci/run` prints at its end, against a budget of 30 minutes and 160
+CPU-minutes. The run of commit 862df2f, with the same decks and the same
+figures, took 22 minutes and 166 CPU-minutes, and that of 8698592 21 minutes
+and 160, so the machine's speed moves the time by more than a third. Its last lines were SIGNOFF PASS for the drawn
 core and SIGNOFF OPEN for the filter, whose open rows are all in
 `signoff/pending`. The eight passband runs are about half of the CPU time
 (design notes, CPU time).

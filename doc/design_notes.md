@@ -381,12 +381,12 @@ Four settings were tried and dropped, each against the `main` deck at tt with
   eight runs took 96 CPU-minutes, the stopband 38, THD 21, the function deck
   12, wake-up 9, hold 5, supply 4 and every block bench together 4. The
   stopband has since moved to a 10 kHz bin, which takes 100 us off each of
-  its runs. The CI runs of commits 8698592 and 862df2f (`.ci/run` on a fresh
-  clone, 8 cores) took 21 and 22 minutes of wall time and 160 and 166
-  CPU-minutes in all, against 90 minutes and 597 CPU-minutes for commit
-  ee7d317. The two differ by one short block bench, so the spread is the
-  machine's, and the budget of 160 CPU-minutes is met in one run and missed
-  by 4 % in the other. The sequencer's
+  its runs. The CI runs of commits 8698592, 862df2f and 7ad2690 (`.ci/run` on
+  a fresh clone, 8 cores) took 21, 22 and 31 minutes of wall time and 160,
+  166 and 232 CPU-minutes, against 90 minutes and 597 CPU-minutes for commit
+  ee7d317. The last two ran the same decks and printed the same figures, so
+  the spread is the machine's, and the budget of 30 minutes and 160
+  CPU-minutes is met in the first run only. The sequencer's
   transistors are now the largest single cost left.
 - **Schedules.** The passband's first DC window and record start 10 and 24 us
   earlier (341 us in all), and the stopband's record is 100 us on a 10 kHz bin
