@@ -63,7 +63,8 @@ bsig vss iin i = (time < 18u) ? -0.3u : 1u
 
 .control
 set num_threads=1
-* trtol=1 keeps a whole clock edge out of one time step, where the counter can skip
+* trtol=1, tighter than the response decks: the held-sample figures move with the
+* solver (design notes), and a whole clock edge stays out of one time step
 option method=gear trtol=1
 save i(vs1ma) i(vs1mb) i(vs1rp) i(vs1rq) i(vs1gta) i(vs1gtb) i(vs1ama) i(vs1amb) i(vs1xa) i(vs1xb)
 + i(vs2ma) i(vs2mb) i(vs2bp) i(vs2bq) i(vs2b1a) i(vs2b1b) i(vs2c3a) i(vs2c3b)

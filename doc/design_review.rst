@@ -144,8 +144,9 @@ accepted.
        record started 2.6 time constants after the level step.
      - risks ripple
      - The DC level changes along a raised cosine and every record starts at
-       least 55 us after the last change of the input; the stopband and THD
-       records take a 10 kHz bin and the function's a 25 kHz bin.
+       least 55 us after the last change of the input; the passband and
+       stopband records keep the specification's 5 kHz bin (200 us), the THD
+       record takes a 10 kHz bin and the function's a 25 kHz bin.
      - ``tests/test_schedule.py`` (the ideal equations through each deck's
        committed stimulus and post windows)
    * - R2
@@ -186,15 +187,17 @@ accepted.
      - CI took 29.7 minutes on 8 cores and 207 CPU-minutes, near the limit of
        a 2-core machine.
      - risks CI time
-     - Shorter function, THD, passband and stopband decks (the stopband on a
-       10 kHz bin). The late phases come from a set-reset latch instead of a
-       delay chain, which halves the time steps; repeated units are one kit
-       instance with ``m``; the clock source's ramps are 0.2 ns. Looser
-       tolerances, bypass and trapezoidal integration were tried and dropped
-       for accuracy or for the counter. The CI runs of commits 8698592,
-       862df2f and 7ad2690 took 21, 22 and 31 minutes and 160, 166 and 232
-       CPU-minutes on the same decks, so the budget is met only on a quiet
-       machine.
+     - Shorter function, THD and passband decks. The late phases come from a
+       set-reset latch instead of a delay chain, which halves the time steps;
+       repeated units are one kit instance with ``m``; the clock source's
+       ramps are 0.2 ns. The counter's skip at looser tolerances is a flop
+       missing its input when one time step covers its clock edge and its
+       neighbours' output change; a breakpoint-only source through that window
+       (``benches/include/flop_guard.sp``) lets the response, wake-up and
+       supply decks run at ``trtol=3``, 30 % fewer Newton iterations, within
+       0.031 dB of a ``reltol=1e-4`` reference. Bypass and trapezoidal
+       integration were dropped for accuracy. A whole run of the filter's
+       configuration on 23 December took 18.9 minutes and 147 CPU-minutes.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7

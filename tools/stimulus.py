@@ -24,9 +24,8 @@ US = 1e-6
 # SCHEDULES
 # Times in us. The slowest pole of the filter decays in 15.4 us and rings near
 # 48 kHz, so every record starts at least 55 us after the last change of the
-# input, and the first DC window 37 us after reset is released. The stopband's
-# 100 us record needs 10 us more than the passband's 200 us to read within
-# 0.1 dB. The DC level changes along a raised cosine that ends where the tones
+# input, and the first DC window 37 us after reset is released. Both records
+# last 200 us, the 5 kHz bin of the specification. The DC level changes along a raised cosine that ends where the tones
 # start, because an abrupt 0.6 uA step rings into the tone bins at 7.5 times
 # the tone amplitude. The second DC level is averaged over the tone record,
 # where the tones average to nothing.
@@ -34,7 +33,7 @@ DC_FIRST_A = -0.3e-6
 DC_SECOND_A = 0.3e-6
 SCHEDULES = {
     "passband": {"amplitude": 80e-9, "level_change": (66, 81), "dc_first": (45, 65), "record": (136, 336), "stop": 341},
-    "stopband": {"amplitude": 100e-9, "level_change": (66, 81), "dc_first": (45, 65), "record": (146, 246), "stop": 251},
+    "stopband": {"amplitude": 100e-9, "level_change": (66, 81), "dc_first": (45, 65), "record": (136, 336), "stop": 341},
     "thd": {"amplitude": 1e-6, "tones_start": 10, "record": (85, 185), "stop": 190},
     "main": {"amplitude": 0.4e-6, "tones_start": 10, "record": (80, 120), "stop": 125},
 }

@@ -13,7 +13,7 @@
 
 - Gains are `iout` over the source current, by coherent Fourier integration of
   the transient (`tools/spectrum.py`): a 200 us record on a 5 kHz bin for the
-  passband, 100 us on a 10 kHz bin for the stopband and THD and 40 us on a
+  passband and the stopband, 100 us on a 10 kHz bin for THD and 40 us on a
   25 kHz bin for the function rows.
 - The DC gain comes from two DC input levels, -0.3 uA and +0.3 uA, each
   averaged over whole clock periods, joined by a raised cosine from 66 to

@@ -203,9 +203,10 @@ was extracted.
   of the memory gate. It reads 63 to 72 degrees over the corners.
 - **Counter skips in ngspice.** With the default truncation tolerance a
   whole clock edge can fall into one time step, and the synthesised counter
-  then skipped states: reset was released late or ready never rose. Every
-  deck that runs the sequencer sets `trtol=1`. This doubles the steps at
-  each clock edge and is most of the CPU time of a whole-filter deck.
+  then skipped states: reset was released late or ready never rose. The
+  decks first set `trtol=1` throughout, which doubled the steps at each clock
+  edge. The cause, and the guard that now lets the response decks run at
+  `trtol=3`, are under CPU time below.
 - **Clock gaps.** The first phase sources left 40 ns between phases, twice
   the 20 ns of the plan, which doubles the demodulator's gap loss (about
   0.8 dB instead of 0.35 dB). The phases are now 480 ns with 20 ns gaps.
@@ -371,25 +372,89 @@ Four settings were tried and dropped, each against the `main` deck at tt with
   counter stuck at 1 and reset was never released: the whole rise of `ph1`
   and the flop's output change fell in one time step of about 0.25 ns, and the
   counter's next-state feedback reached D within that same step. Every deck
-  keeps `trtol=1`.
-- **Where the time goes.** A clock period now takes about 230 accepted steps,
-  of which about 60 follow each phase's rise (the write edges and the latch's
-  change-over) and about 35 each phase's fall. The sequencer's 500
-  transistors, against about 250 in the analog blocks and the clock source, are two thirds of the
-  evaluation at every step. In the whole run of commit 7b8e0db (`signoff run`
-  of the filter on 8 cores, 24.5 minutes, 190 CPU-minutes) the passband's
-  eight runs took 96 CPU-minutes, the stopband 38, THD 21, the function deck
-  12, wake-up 9, hold 5, supply 4 and every block bench together 4. The
-  stopband has since moved to a 10 kHz bin, which takes 100 us off each of
-  its runs. The CI runs of commits 8698592, 862df2f and 7ad2690 (`.ci/run` on
-  a fresh clone, 8 cores) took 21, 22 and 31 minutes of wall time and 160,
-  166 and 232 CPU-minutes, against 90 minutes and 597 CPU-minutes for commit
-  ee7d317. The last two ran the same decks and printed the same figures, so
-  the spread is the machine's, and the budget of 30 minutes and 160
-  CPU-minutes is met in the first run only. The sequencer's
-  transistors are now the largest single cost left.
+  kept `trtol=1` until the guard below.
+- **The skip, read off the count bits.** The first 45 us of the wake-up deck
+  at fast_hot and `trtol=3`, with the six count bits saved, counted 31, 34
+  and 35, 38, and never met 37, so ready never rose; reset was released on
+  time. On both edges bit 1 kept its 1 where its input was 0: one step
+  covered the flop's clock edge and bit 0's fall, and the next-state gate
+  gave bit 1's master the following state's value before it closed. In
+  silicon the flops' clock-to-output delay lies between the two; a coarse
+  implicit step does not keep it. `benches/include/flop_guard.sp` is a source
+  on a node of its own with corners 0.2, 0.4, 0.6 and 0.8 ns after each ph1
+  ramp; ngspice restarts small steps at every corner, through the window
+  where the flops change. With it the count ran from 0 to 38 with no skip at
+  `trtol=3` at tt, slow_cold and fast_hot. The response, wake-up and supply
+  decks now run at `trtol=3` with the guard; the hold bench stays at
+  `trtol=1`, since its held-sample figures move with the solver.
+
+Runs in a scratch folder of this tree on 23 December, 16:30 to 17:25, the
+Newton iterations counted by ngspice (`rusage`), which unlike CPU seconds do
+not move with the machine's load. The wake-up column is the first 45 us of the
+wake-up deck at fast_hot with the count bits saved, the function column the
+whole `main` deck at tt against the `reltol=1e-4` reference above.
+
+| Setting | Wake-up: iterations, count | Function: iterations | 25 kHz gain, rejection |
+|---|---|---|---|
+| `trtol=1` (before) | 46779, clean | 139443 | -0.486 dB, 29.54 dB |
+| `trtol=2` | | 107888 | -0.443 dB, 29.56 dB |
+| `trtol=3` | 32434, skips 31 to 34 and 35 to 38 | 93436 | -0.464 dB, 29.60 dB |
+| `trtol=3`, flop guard (adopted) | 34282, clean | 97042 | -0.470 dB, 29.58 dB |
+| `trtol=3`, guard of seven corners | 36279, clean | 104064 | -0.469 dB, 29.54 dB |
+| `trtol=3`, clock gate on the flops | 33920, skips 31 to 36 | | |
+| `trtol=3`, `chgtol=1e-15` | 61608, clean | 180946 | -0.494 dB, 29.59 dB |
+| `trtol=7`, `chgtol=1e-15` | 46756, clean | 141736 | -0.492 dB, 29.57 dB |
+| `trtol=7`, `chgtol=3e-15` | 36224, skips 31 to 34 and 35 to 38 | | |
+| `trtol=5`, `chgtol=2e-15` | 46651, clean | | |
+
+The guard takes 27 % off the wake-up and 30 % off the function deck's
+iterations. Against the reference it reads the 25 kHz gain 0.031 dB high
+where `trtol=1` read 0.015 dB high, and the rejection 0.009 dB high where
+`trtol=1` read 0.028 dB low; every setting looser than `trtol=1` scatters by
+a few hundredths of a dB, none by more than 0.06 dB. A lower charge tolerance
+(`chgtol`) buys accuracy at the same or higher cost, since the small charges
+of the logic's nodes set most of the steps. Three other changes were tried
+and dropped: a clock gate that stops the sequence flops once ready is set
+(60 us of the passband deck at tt: 13639 steps against 13535, no change,
+since the drivers and the latch still move on every edge), smooth `tanh`
+clock sources with no breakpoints (20 us at tt: 31 % fewer steps but 28 %
+more iterations) and clock source ramps of 1, 2 and 4 ns (12 to 16 % more
+iterations).
+- **Where the time goes.** A clock period took about 230 accepted steps at
+  `trtol=1`, of which about 60 follow each phase's rise (the write edges and
+  the latch's change-over) and about 35 each phase's fall. The sequencer's 542
+  transistors, against about 250 in the analog blocks and the clock source,
+  are two thirds of the evaluation at every step. The CI runs of commits
+  8698592, 862df2f and 7ad2690 (`.ci/run` on a fresh clone, 8 cores, stopband
+  on the 10 kHz bin) took 21, 22 and 31 minutes of wall time and 160, 166 and
+  232 CPU-minutes on the same decks, so the machine's speed alone moved the
+  figure by 45 %. With the stopband back on the 5 kHz bin, two whole runs of
+  the filter's configuration (`signoff run signoff/truswap.toml`, 8 cores, on
+  23 December) took 24.8 minutes and 178 CPU-minutes at `trtol=1`, beside
+  scratch runs of up to eight more processes, and 18.9 minutes and
+  147 CPU-minutes at `trtol=3` with the flop guard, alone. In the second, by
+  each run's own wall time, the passband's eight runs took 75 CPU-minutes,
+  the stopband 27, THD 14, the function deck 11, hold 6, wake-up 6, supply 3
+  and every block bench together 5.
+- **What the looser tolerance moves.** Against the first run, the second read
+  the passband ripple 1.133 dB at tt (1.112 before) and 1.352 dB in the worst
+  mismatch sample (1.305), the stopband 30.50 dB worst (30.33), the function
+  gain -0.470 dB (-0.486), and THD at slow_cold -50.2 dB (-51.7). Reference
+  runs at `reltol=1e-4` and `trtol=1` read THD at slow_cold -54.3 dB, so both
+  settings read the distortion pessimistic, by 2.5 and 4.1 dB. The wake-up
+  deck at fast_hot read 44.0 us and 7.5 nA at ready at `trtol=1`, 39.0 us and
+  0.2 nA at `trtol=3`, and 39.0 us and 2.8 nA in the reference: the output's
+  settled value there reads 2.017 uA in the reference and 1.996 uA at
+  `trtol=3`, and the 10 nA window moves with it, so the wake-up row is held by
+  ready at 39.0 us in both the reference and the adopted setting.
 - **Schedules.** The passband's first DC window and record start 10 and 24 us
-  earlier (341 us in all), and the stopband's record is 100 us on a 10 kHz bin
-  with seven tones clear of each other's products (251 us in all), each the
-  shortest on a 5 us grid that the known-answer test accepts. The THD and
-  function decks were already at theirs.
+  earlier (341 us in all), each the shortest on a 5 us grid that the
+  known-answer test accepts. The THD and function decks were already at
+  theirs.
+- **The stopband's bin.** To save time the stopband was moved to a 100 us
+  record on a 10 kHz bin (commit a580a2c, 251 us in all), but the
+  specification reads passband, notch and stopband on a 5 kHz bin. Its seven
+  tones, 100 to 450 kHz on a 10 kHz grid and clear of each other's products,
+  are now read over a 200 us record, 136 to 336 us, the 5 kHz bin, like the
+  passband's; the known-answer test accepts that record within 0.1 dB. Each
+  stopband run is 90 us longer, 341 us in all.
