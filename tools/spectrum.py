@@ -11,7 +11,8 @@ signal source current into the iin pin and iout the output current, in A.
 Every record is a whole number of periods of its group's bin, the greatest
 common divisor of its tones (5 kHz for the passband, 10 kHz for the stopband
 and THD and 25 kHz for the main function), so the Fourier integral is
-coherent. It is taken exactly over the piecewise-linear waveform, with no
+coherent. The passband's and the stopband's records last 200 us, the
+specification's 5 kHz bin. It is taken exactly over the piecewise-linear waveform, with no
 resampling. The stopband, THD and main
 groups were chosen so that no harmonic (2nd, 3rd) and no 2nd- or 3rd-order
 product of two tones of a group (f1 +- f2, 2 f1 +- f2) falls on a tone of the
