@@ -194,10 +194,12 @@ accepted.
        missing its input when one time step covers its clock edge and its
        neighbours' output change; a breakpoint-only source through that window
        (``benches/include/flop_guard.sp``) lets the response, wake-up and
-       supply decks run at ``trtol=3``, 30 % fewer Newton iterations, within
-       0.031 dB of a ``reltol=1e-4`` reference. Bypass and trapezoidal
-       integration were dropped for accuracy. A whole run of the filter's
-       configuration on 23 December took 18.9 minutes and 147 CPU-minutes.
+       supply decks run at ``trtol=3``, 30 % fewer Newton iterations. Against
+       ``reltol=1e-4`` references it reads the 25 kHz gain 0.031 dB high
+       (0.015 dB at ``trtol=1``) and THD at slow_cold 4.1 dB pessimistic
+       (2.5 dB). Bypass and trapezoidal integration were dropped for
+       accuracy. A whole run of the filter's configuration on 23 December
+       took 18.9 minutes and 147 CPU-minutes. CI_RUN_FIGURES
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7

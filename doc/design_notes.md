@@ -439,14 +439,27 @@ iterations).
 - **What the looser tolerance moves.** Against the first run, the second read
   the passband ripple 1.133 dB at tt (1.112 before) and 1.352 dB in the worst
   mismatch sample (1.305), the stopband 30.50 dB worst (30.33), the function
-  gain -0.470 dB (-0.486), and THD at slow_cold -50.2 dB (-51.7). Reference
-  runs at `reltol=1e-4` and `trtol=1` read THD at slow_cold -54.3 dB, so both
+  gain -0.470 dB (-0.486), and THD at slow_cold -50.2 dB (-51.7). Tone by tone
+  at tt the passband reads +0.003 to +0.048 dB higher, most at 45 and 50 kHz
+  (against a rerun of the passband deck at `trtol=1` after the second run);
+  its reference at `reltol=1e-4` did not finish within the 30 minutes that the
+  scratch run allowed, so the passband has no reference figure. Reference runs
+  at `reltol=1e-4` and `trtol=1` read THD at slow_cold -54.3 dB, so both
   settings read the distortion pessimistic, by 2.5 and 4.1 dB. The wake-up
   deck at fast_hot read 44.0 us and 7.5 nA at ready at `trtol=1`, 39.0 us and
   0.2 nA at `trtol=3`, and 39.0 us and 2.8 nA in the reference: the output's
   settled value there reads 2.017 uA in the reference and 1.996 uA at
   `trtol=3`, and the 10 nA window moves with it, so the wake-up row is held by
   ready at 39.0 us in both the reference and the adopted setting.
+- **Simulations at once.** The same decks took 147 CPU-minutes in a whole run
+  of the filter's configuration and 188 in the CI run of commit dea50b6
+  (`.ci/run` on a fresh clone, 25 minutes), the passband's eight runs 75 and
+  100 CPU-minutes. The machine's eight cores share their caches and memory:
+  the first 20 us of the passband deck at tt (20823 Newton iterations in every
+  copy) took 35 s of CPU alone, 40 s each with four copies at once, 46 s with
+  six and 62 s with eight (44 to 76 s). Six copies finished in 53 s of wall
+  time and eight in 81 s, so six at once do as much work in a minute as eight,
+  for a quarter less CPU, and `.ci/run` gives `signoff run` at most six cores.
 - **Schedules.** The passband's first DC window and record start 10 and 24 us
   earlier (341 us in all), each the shortest on a 5 us grid that the
   known-answer test accepts. The THD and function decks were already at
