@@ -199,7 +199,9 @@ accepted.
        (0.015 dB at ``trtol=1``) and THD at slow_cold 4.1 dB pessimistic
        (2.5 dB). Bypass and trapezoidal integration were dropped for
        accuracy. A whole run of the filter's configuration on 23 December
-       took 18.9 minutes and 147 CPU-minutes. CI_RUN_FIGURES
+       took 18.9 minutes and 147 CPU-minutes. Six simulations at once do the
+       work of eight on this machine for a quarter less CPU, and the CI run
+       of commit a31dc7f, with six, took 25 minutes and 145 CPU-minutes.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7

@@ -47,24 +47,24 @@ they make and the modulators make before they break.
 ## Results
 
 Figures of the whole filter on transistors, from the CI run (`.ci/run` on a
-fresh clone, 8 cores) of commit 7ad2690 on 23 December 2026, worst corner
+fresh clone, 8 cores) of commit a31dc7f on 23 December 2026, worst corner
 unless noted. Every block is simulated from its schematic with estimated wire
 loads, except node 2's drawn core, which every deck takes from its extracted
 layout. `doc/datasheet.md` gives every corner.
 
 | Row | Limit | Measured | Bench | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.11 dB at tt (1.11 slow_cold, 0.96 fast_hot) | `passband` | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.31 dB | `passband` | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.4 dB at fast_hot | `stopband` | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -51.7 dB at slow_cold | `thd` | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.13 dB at tt (1.09 slow_cold, 0.95 fast_hot) | `passband` | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.35 dB | `passband` | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at tt | `stopband` | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.2 dB at slow_cold | `thd` | met |
 | Supply current, tt | at most 80 uA | 58.2 uA | `supply` | met |
 | Power-down current, fast_hot | at most 2 uA | 0.022 uA | `powerdown` | met |
-| Wake-up | at most 50 us | 44.0 us at fast_hot | `wakeup` | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.49 dB | `main` | met |
-| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.4 dB at fast_hot | `main` | met |
+| Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | `wakeup` | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.47 dB | `main` | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.5 dB at slow_cold | `main` | met |
 | Write-loop phase margin | at least 45 degrees | 61.7 degrees at slow_cold | `memory` | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 7.5 nA at fast_hot | `wakeup` | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 3.3 nA at slow_cold | `wakeup` | met |
 | Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | `hold` | open |
 | Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | `hold` | open |
 | Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.019 % | `trough` | met |
@@ -107,14 +107,16 @@ decks (`benches/ratio_*.sp`) are written from the cells' device lines by
 written ones. `make crossings` runs each block's shortest bench at the
 crossings of the ranges (record in `doc/crossings.md`).
 
-The CI run of commit 7ad2690 took 31 minutes on 8 cores and 232 CPU-minutes,
+The CI run of commit a31dc7f took 25 minutes on 8 cores and 145 CPU-minutes,
 as `.ci/run` prints at its end, against a budget of 30 minutes and 160
-CPU-minutes. The run of commit 862df2f, with the same decks and the same
-figures, took 22 minutes and 166 CPU-minutes, and that of 8698592 21 minutes
-and 160, so the machine's speed moves the time by more than a third. Its last lines were SIGNOFF PASS for the drawn
-core and SIGNOFF OPEN for the filter, whose open rows are all in
-`signoff/pending`. The eight passband runs are about half of the CPU time
-(design notes, CPU time).
+CPU-minutes. Its last lines were SIGNOFF PASS for the drawn core and SIGNOFF
+OPEN for the filter, whose open rows are all in `signoff/pending`. The eight
+passband runs are half of the CPU time. The response, wake-up and supply decks
+run at `trtol=3` with a guard that keeps the sequencer's flops in fine time
+steps, and `.ci/run` lets `signoff` run six simulations at once, which on this
+machine do the work of eight for a quarter less CPU; the same decks at eight
+at once took 188 CPU-minutes in the CI run of commit dea50b6 (design notes,
+CPU time).
 
 ## Layout of the repository
 

@@ -32,6 +32,11 @@
 - The element-ratio rows come from arrays of 16 independent copies of every
   element: the mean rows without mismatch, the spread rows with two fixed-seed
   mismatch samples at every corner.
+- The response, wake-up and supply decks run ngspice with gear integration at
+  `trtol=3`, with a breakpoint guard through the sequencer flops' switching;
+  the hold bench runs at `trtol=1`. Against runs at `reltol=1e-4`, the 25 kHz
+  gain reads 0.031 dB high at tt and THD 4.1 dB worse at slow_cold, so the
+  THD figures are pessimistic (design notes, CPU time).
 
 ## Not yet measured
 

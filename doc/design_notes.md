@@ -458,8 +458,12 @@ iterations).
   the first 20 us of the passband deck at tt (20823 Newton iterations in every
   copy) took 35 s of CPU alone, 40 s each with four copies at once, 46 s with
   six and 62 s with eight (44 to 76 s). Six copies finished in 53 s of wall
-  time and eight in 81 s, so six at once do as much work in a minute as eight,
-  for a quarter less CPU, and `.ci/run` gives `signoff run` at most six cores.
+  time and eight in 81 s, so six at once do at least as much work in a minute
+  as eight, for a quarter less CPU, and `.ci/run` gives `signoff run` at most
+  six cores. The CI run of commit a31dc7f, with six, took 25 minutes and 145
+  CPU-minutes; by each run's own wall time, the passband's eight runs took 73
+  of them, the stopband 26, THD 15, the function deck 9, wake-up 6, hold 6 and
+  supply 3.
 - **Schedules.** The passband's first DC window and record start 10 and 24 us
   earlier (341 us in all), each the shortest on a 5 us grid that the
   known-answer test accepts. The THD and function decks were already at
