@@ -201,7 +201,8 @@ accepted.
        accuracy. A whole run of the filter's configuration on 23 December
        took 18.9 minutes and 147 CPU-minutes. Six simulations at once do the
        work of eight on this machine for a quarter less CPU, and the CI run
-       of commit a31dc7f, with six, took 25 minutes and 145 CPU-minutes.
+       of commit a31dc7f, with six, took 25 minutes and 145 CPU-minutes, and
+       that of commit 1c27872, the same decks, 28 minutes and 165.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7
