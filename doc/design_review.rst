@@ -202,7 +202,8 @@ accepted.
        took 18.9 minutes and 147 CPU-minutes. Six simulations at once do the
        work of eight on this machine for a quarter less CPU, and the CI run
        of commit a31dc7f, with six, took 25 minutes and 145 CPU-minutes, and
-       that of commit 1c27872, the same decks, 28 minutes and 165.
+       those of commits 1c27872 and 35b7ae0, the same decks, 28 and 24
+       minutes and 165 and 138 CPU-minutes.
      - ``.ci/run`` (prints its wall and CPU minutes); the design notes record
        where the time goes
    * - R7
