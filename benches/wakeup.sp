@@ -11,7 +11,7 @@ ven en vss pwl(0 0 1u 0 1.002u {vdd})
 .control
 set num_threads=1
 * trtol=3 with the flop guard: the guard keeps the flops' clock-to-output window
-* in fine steps, and the looser tolerance takes a third off the Newton iterations
+* in fine steps, and the looser tolerance takes 27 to 30 % off the Newton iterations
 option method=gear trtol=3
 save i(vmeas) v(ready) v(xdut.rst)
 tran 10n 80u 0 50n

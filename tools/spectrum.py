@@ -12,8 +12,8 @@ Every record is a whole number of periods of its group's bin, the greatest
 common divisor of its tones (5 kHz for the passband, 10 kHz for the stopband
 and THD and 25 kHz for the main function), so the Fourier integral is
 coherent. The passband's and the stopband's records last 200 us, the
-specification's 5 kHz bin. It is taken exactly over the piecewise-linear waveform, with no
-resampling. The stopband, THD and main
+specification's 5 kHz bin. It is taken exactly over the piecewise-linear
+waveform, with no resampling. The stopband, THD and main
 groups were chosen so that no harmonic (2nd, 3rd) and no 2nd- or 3rd-order
 product of two tones of a group (f1 +- f2, 2 f1 +- f2) falls on a tone of the
 same group. A clean passband set needs three records, which costs 400 us of

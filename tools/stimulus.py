@@ -24,11 +24,12 @@ US = 1e-6
 # SCHEDULES
 # Times in us. The slowest pole of the filter decays in 15.4 us and rings near
 # 48 kHz, so every record starts at least 55 us after the last change of the
-# input, and the first DC window 37 us after reset is released. Both records
-# last 200 us, the 5 kHz bin of the specification. The DC level changes along a raised cosine that ends where the tones
-# start, because an abrupt 0.6 uA step rings into the tone bins at 7.5 times
-# the tone amplitude. The second DC level is averaged over the tone record,
-# where the tones average to nothing.
+# input, and the first DC window 37 us after reset is released. The passband's
+# and the stopband's records last 200 us, the 5 kHz bin of the specification.
+# The DC level changes along a raised cosine that ends where the tones start,
+# because an abrupt 0.6 uA step rings into the tone bins at 7.5 times the tone
+# amplitude. The second DC level is averaged over the tone record, where the
+# tones average to nothing.
 DC_FIRST_A = -0.3e-6
 DC_SECOND_A = 0.3e-6
 SCHEDULES = {

@@ -374,18 +374,18 @@ Four settings were tried and dropped, each against the `main` deck at tt with
   counter's next-state feedback reached D within that same step. Every deck
   kept `trtol=1` until the guard below.
 - **The skip, read off the count bits.** The first 45 us of the wake-up deck
-  at fast_hot and `trtol=3`, with the six count bits saved, counted 31, 34
-  and 35, 38, and never met 37, so ready never rose; reset was released on
-  time. On both edges bit 1 kept its 1 where its input was 0: one step
-  covered the flop's clock edge and bit 0's fall, and the next-state gate
-  gave bit 1's master the following state's value before it closed. In
-  silicon the flops' clock-to-output delay lies between the two; a coarse
-  implicit step does not keep it. `benches/include/flop_guard.sp` is a source
-  on a node of its own with corners 0.2, 0.4, 0.6 and 0.8 ns after each ph1
-  ramp; ngspice restarts small steps at every corner, through the window
-  where the flops change. With it the count ran from 0 to 38 with no skip at
-  `trtol=3` at tt, slow_cold and fast_hot. The response, wake-up and supply
-  decks now run at `trtol=3` with the guard; the hold bench stays at
+  at fast_hot and `trtol=3`, with the six count bits saved, counted 31, 34 and
+  35, 38, and never met 37, so ready never rose; reset was released on time.
+  On both edges bit 1 kept its 1 where its input was 0, which is what a coarse
+  step does when it covers the flop's clock edge and bit 0's fall: the
+  next-state gate then gives bit 1's master the following state's value before
+  it closes. In silicon the flops' clock-to-output delay lies between the two;
+  a coarse implicit step does not keep it. `benches/include/flop_guard.sp` is
+  a source on a node of its own with corners 0.2, 0.4, 0.6 and 0.8 ns after
+  each ph1 ramp; ngspice restarts small steps at every corner, through the
+  window where the flops change. With it the count ran from 0 to 38 with no
+  skip at `trtol=3` at tt, slow_cold and fast_hot. The response, wake-up and
+  supply decks now run at `trtol=3` with the guard; the hold bench stays at
   `trtol=1`, since its held-sample figures move with the solver.
 
 Runs in a scratch folder of this tree on 23 December, 16:30 to 17:25, the
