@@ -111,8 +111,9 @@ The CI run of commit a31dc7f took 25 minutes on 8 cores and 145 CPU-minutes,
 as `.ci/run` prints at its end, against a budget of 30 minutes and 160
 CPU-minutes; the run of commit 1c27872, the same decks with the documents of
 that run, took 28 minutes and 165 CPU-minutes, and that of commit 35b7ae0,
-documents again, 24 minutes and 138 CPU-minutes, so the budget held in two of
-the three. Its last lines were SIGNOFF PASS for the drawn core and SIGNOFF
+documents again, 24 minutes and 138 CPU-minutes, and that of commit 5c5e90a,
+documents again, 28 minutes and 164 CPU-minutes, so the budget held in two of
+the four. Its last lines were SIGNOFF PASS for the drawn core and SIGNOFF
 OPEN for the filter, whose open rows are all in `signoff/pending`. The eight
 passband runs are half of the CPU time. The response, wake-up and supply decks
 run at `trtol=3` with a guard that keeps the sequencer's flops in fine time

@@ -464,10 +464,11 @@ iterations).
   CPU-minutes; by each run's own wall time, the passband's eight runs took 73
   of them, the stopband 26, THD 15, the function deck 9, wake-up 6, hold 6 and
   supply 3. The next CI run, of commit 1c27872, which changed only documents,
-  took 28 minutes and 165 CPU-minutes: and that of commit 35b7ae0, documents
-  again, 24 minutes and 138 CPU-minutes: the machine's speed still moves the
+  took 28 minutes and 165 CPU-minutes: that of commit 35b7ae0, documents
+  again, 24 minutes and 138 CPU-minutes, and that of commit 5c5e90a, documents
+  again, 28 minutes and 164 CPU-minutes: the machine's speed still moves the
   same run by up to 20 %, and the budget of 160 CPU-minutes held in two of the
-  three runs.
+  four runs.
 - **Schedules.** The passband's first DC window and record start 10 and 24 us
   earlier (341 us in all), each the shortest on a 5 us grid that the
   known-answer test accepts. The THD and function decks were already at
