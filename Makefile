@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 
-.PHONY: all ctrl core gmid size stimuli ratio test signoff check datasheet response crossings clean
+.PHONY: all ctrl core gmid size stimuli ratio swap test signoff check datasheet response crossings clean
 
 all: ctrl core
 
@@ -36,6 +36,10 @@ stimuli:
 # the element-ratio and modulator gain decks are written from the cells' device lines
 ratio:
 	$(PYTHON) tools/ratio_benches.py
+
+# the swap-proof bench's two filter copies are written from the cells too
+swap:
+	$(PYTHON) tools/swap_proof.py write
 
 # TESTS AND SIGN-OFF
 test:
