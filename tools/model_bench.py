@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+import ratio_benches  # noqa: E402
+import spectrum  # noqa: E402
+import stimulus  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NODE_DECKS = ("ratio_node_end", "ratio_node_mid")
+MODULATOR_DECKS = ("ratio_input_modulator", "ratio_output_modulator")
+
+# MONTE CARLO
+DRAWS = 4000
+SEED = 20261223
+# With the mismatch models loaded a unit spreads by a few percent; far less means that
+# the decks ran without them, and the figure would read a false zero.
+LEAST_UNIT_SIGMA_PCT = 0.2
+
+# AGREEMENT DECK
+# One 25 kHz tone from 10 us. The record starts 40 us later, after the source's DC draw,
+# which steps in when reset is released, has decayed to a few tenths of a percent of the
+# tone; the model runs the same tone from rest, so the tone's own start cancels.
+TONE_HZ = 25e3
+TONE_A = 0.8e-6
+TONE_START_S = 10e-6
+RECORD_S = (50e-6, 90e-6)
+DECK_STOP_S = 91e-6
+MEMORIES = ("1a", "1b", "2a", "2b", "3a", "3b")
+SAMPLE_S = 0.48e-6  # a phase's sample, from the start of its period
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)")
+FAILURE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# SIMULATION
+class Runner:
+    """Runs decks one at a time under the sign-off's header and netlist, and counts their cost."""
+
+    def __init__(self, folder):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise BenchError(f"no file at {path}")
+        self.folder = folder
+        self.iterations = 0
+        self.cpu_s = 0.0
+
+    def run(self, name, text, expected=()):
+        """Figures that the deck prints, after checking that it ran cleanly."""
+        lines = text.replace("$ROOT", ROOT).splitlines()
+        end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".endc"), default=None)
+        if end is None:
+            raise BenchError(f"{name}: no .control section")
+        lines.insert(end, "rusage totiter")
+        body = [lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        deck = os.path.join(folder, "run.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(body) + "\n")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+        with open(os.path.join(folder, "run.log"), errors="replace") as log:
+            output = log.read().splitlines()
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
+        figures = {}
+        for line in output:
+            if FAILURE.match(line):
+                raise BenchError(f"{name}: {line.strip()[:80]}")
+            found = ITERATIONS.match(line)
+            if found:
+                self.iterations += int(found.group(1))
+                continue
+            found = FIGURE.match(line)
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+        missing = [figure for figure in expected if figure not in figures]
+        if missing:
+            raise BenchError(f"{name}: printed no {', '.join(missing)}")
+        if not all(math.isfinite(value) for value in figures.values()):
+            raise BenchError(f"{name}: a figure is not finite")
+        return figures
+
+
+def committed_deck(name):
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        return handle.read()
+
+
+def check_operating_point(name, figures):
+    if figures.get("operating_point_faults", 1) != 0:
+        raise BenchError(f"{name}: {figures.get('operating_point_faults')} copies lost their operating point")
+
+
+# DEVIATION
+def deviation(runner):
+    """Untrimmed 3-sigma deviation, swapping on and off, from the ratio decks with mismatch."""
+    figures, ratios = {}, {}
+    for name in NODE_DECKS:
+        text = committed_deck(name)
+        ratios[name] = model.deck_ratios(text)
+        expected = [f"{figure}_ratio_{kind}_pct" for figure in ratios[name] for kind in ("mean", "sigma")]
+        figures[name] = runner.run(name, text, expected + ["operating_point_faults"])
+        check_operating_point(name, figures[name])
+
+    unit_sigma, pooled = model.pooled_unit_sigma(figures, ratios)
+    if unit_sigma < LEAST_UNIT_SIGMA_PCT:
+        raise BenchError(f"pooled unit sigma {unit_sigma:.3g} %: the decks ran without mismatch (run with samples)")
+    cells = ratio_benches.read_cells(os.path.join(ROOT, "spice"))
+    reference = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells))
+    draws = model.draw(reference, unit_sigma / 100, model.unit_counts(cells), DRAWS, SEED)
+    swapped = model.deviation_3sigma(draws, reference, True)
+    fixed = model.deviation_3sigma(draws, reference, False)
+    return {
+        "unit_sigma_pct": unit_sigma,
+        "pooled_ratios": pooled,
+        "pooled_copies": pooled * ratio_benches.COPIES,
+        "draws": DRAWS,
+        "deviation_3sigma_db": swapped,
+        "deviation_3sigma_unswapped_db": fixed,
+        "swap_ratio": swapped / fixed,
+    }
+
+
+# AGREEMENT
+def systematic_decks(cells):
+    """The ratio decks as written for the cells, with two copies: without mismatch every copy is the same."""
+    saved = ratio_benches.COPIES
+    ratio_benches.COPIES = 2
+    try:
+        return {name: ratio_benches.DECKS[f"{name}.sp"](cells) for name in NODE_DECKS + MODULATOR_DECKS}
+    finally:
+        ratio_benches.COPIES = saved
+
+
+def write_stimulus(folder):
+    tone = spectrum.tone_expression([TONE_HZ], TONE_A, TONE_START_S, phases=[0.0])
+    path = os.path.join(folder, "stimulus_agreement.sp")
+    with open(path, "w") as handle:
+        handle.write("* SIGNAL SOURCE, written by tools/model_bench.py\n")
+        handle.write(spectrum.source_text("sig", "vss", "iin", [(TONE_START_S, DECK_STOP_S + 10e-6, tone)]))
+    return stimulus.read_source(path)
+
+
+def read_columns(path, count):
+    """Time and count signals from a wrdata file of count (t, value) pairs."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no wave file at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * count or len(data) < 2 or not np.isfinite(data).all():
+        raise BenchError(f"{path}: expected {2 * count} finite columns")
+    return data[:, 0], data[:, 1::2]
+
+
+def held_gains(time, currents):
+    """Held over written current of every memory, from a fit over the record's periods.
+
+    Memory A writes in ph1 and holds through ph2, B the other way round. Each
+    period gives one written and one held sample of each; the slope of held on
+    written is the held-sample gain, and the offset is left to the intercept.
+    """
+    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
+    gains = np.empty((3, 2))
+    for column, name in enumerate(MEMORIES):
+        side = 0 if name.endswith("a") else 1
+        written = np.interp(periods + SAMPLE_S + side * 0.5e-6, time, currents[:, column])
+        held = np.interp(periods + SAMPLE_S + (side + 1) * 0.5e-6, time, currents[:, column])
+        if np.ptp(written) < 1e-9:
+            raise BenchError(f"memory {name} carries no signal in the record")
+        slope = np.polyfit(written, held, 1)[0]
+        gains[int(name[0]) - 1, side] = slope - 1
+    return gains
+
+
+def model_wave(current, errors):
+    """The model driven as the deck drives the filter: samples at each phase's end, held for a phase."""
+    first = (stimulus.RELEASE_US + stimulus.SAMPLE_US) * 1e-6
+    samples = first + model.PHASE_S * np.arange(int((DECK_STOP_S - first) / model.PHASE_S) + 1)
+    output = model.simulate(current(samples), errors, True)
+    fine = np.arange(0.0, DECK_STOP_S, 10e-9)
+    time = np.concatenate((fine, samples, samples))
+    after = np.concatenate((np.zeros(len(fine) + len(samples), bool), np.ones(len(samples), bool)))
+    order = np.lexsort((after, time))
+    time, after = time[order], after[order]
+    index = np.where(after, np.searchsorted(samples, time, side="right"), np.searchsorted(samples, time, side="left")) - 1
+    iout = np.where(index >= 0, output[np.clip(index, 0, None)], 0.0)
+    return time, current(time), iout
+
+
+def agreement(runner):
+    """Model against transistors at 25 kHz, the model fed from the same corner's block figures."""
+    cells = ratio_benches.read_cells(os.path.join(ROOT, "spice"))
+    figures = {}
+    for name, text in systematic_decks(cells).items():
+        figures[name] = runner.run(name, text, ["ratio_mean_error_pct"])
+        if name in NODE_DECKS:
+            check_operating_point(name, figures[name])
+    input_gain = figures["ratio_input_modulator"].get("input_gain")
+    output_gain = figures["ratio_output_modulator"].get("output_gain")
+    if input_gain is None or output_gain is None:
+        raise BenchError("the modulator decks printed no gain")
+
+    folder = os.path.join(runner.folder, "agreement")
+    os.makedirs(folder, exist_ok=True)
+    current = write_stimulus(folder)
+    runner.run("agreement", committed_deck("agreement"))
+    time, iin, iout = spectrum.read_wave(os.path.join(folder, "wave.txt"))
+    memory_time, currents = read_columns(os.path.join(folder, "memories.txt"), len(MEMORIES))
+    hold = held_gains(memory_time, currents)
+    transistor = spectrum.tone_gains(time, iin, iout, RECORD_S, [TONE_HZ])[0]
+
+    errors = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells), hold=hold,
+                                      input_gain=input_gain, output_gain=output_gain)
+    predicted = spectrum.tone_gains(*model_wave(current, errors), RECORD_S, [TONE_HZ])[0]
+    result = {
+        "gain_model_db": spectrum.decibels(predicted),
+        "gain_transistor_db": spectrum.decibels(transistor),
+        "gain_error_db": abs(spectrum.decibels(predicted) - spectrum.decibels(transistor)),
+        "input_gain": input_gain,
+        "output_gain": output_gain,
+    }
+    for column, name in enumerate(MEMORIES):
+        result[f"hold_node{name}_pct"] = 100 * hold[int(name[0]) - 1, 0 if name.endswith("a") else 1]
+    return result
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The model's command benches.")
+    parser.add_argument("bench", choices=["deviation", "agreement"])
+    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
+    arguments = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR") or arguments.dir
+    try:
+        if not folder:
+            raise BenchError("no run folder: set SIGNOFF_DIR or give --dir")
+        runner = Runner(folder)
+        figures = deviation(runner) if arguments.bench == "deviation" else agreement(runner)
+        figures["ngspice_iterations"] = runner.iterations
+        figures["ngspice_cpu_s"] = runner.cpu_s
+        if not all(math.isfinite(value) for value in figures.values()):
+            raise BenchError("a figure is not finite")
+    except (BenchError, model.ModelError, spectrum.MeasurementError, stimulus.SourceError,
+            ratio_benches.CellError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
