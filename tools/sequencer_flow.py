@@ -94,10 +94,11 @@ def main(argv=None):
             raise FlowError("PDK_ROOT is not set")
 
         # FLOW
-        # A stale result must never be read, so every run starts empty. The flow
-        # stops at its final report: its own `make lvs` fails as installed, so
-        # it is not run. This layout is not the product's (the filter simulates
-        # the sequencer from scripts/synth_ctrl.tcl), so it needs no LVS.
+        # Every run starts empty, so a stale result is never read. The run stops
+        # after the final report and skips `make lvs`, which fails as installed
+        # (KLayout finds no value for an R, C or L device in the platform's CDL).
+        # The filter's decks take the sequencer from scripts/synth_ctrl.tcl, not
+        # from this layout.
         shutil.rmtree(work, ignore_errors=True)
         os.makedirs(work)
         make(flow_home, work, os.path.join(work, "flow.log"))

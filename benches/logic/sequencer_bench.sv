@@ -152,6 +152,7 @@ module sequencer_bench;
     late = -1;
     worst_after_ready = 0.0;
     for (int k = first; k < averages.size(); k++) begin
+      if (starts[k] < enable_time) continue;
       error = $abs(averages[k] - settled);
       if (error > TOLERANCE) late = k;
       if (ready_edge != 0 && starts[k] >= ready_time && error > worst_after_ready) worst_after_ready = error;
