@@ -11,7 +11,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT)/flow/ctrl.sdc
 
 # CORNERS
-# the stock flow repairs one corner unless it is given both
+# The stock flow repairs one corner unless it is given both. The kit has no
+# Liberty at 1.62 or 1.98 V, so the slow view at 1.60 V is pessimistic and the
+# fast one at 1.95 V slightly optimistic for hold.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
