@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
+RUN_FOLDER ?= build/signoff/truswap
 
 .PHONY: all ctrl core gmid size stimuli ratio test signoff check datasheet response crossings clean
 
@@ -46,9 +47,11 @@ signoff: ctrl core
 
 check: test signoff
 
-# the datasheet's table, from the last whole sign-off run
-datasheet:
-	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md --run "$(RUN)"
+# DATASHEET
+# from one whole sign-off run's folder; RUN names that run, with its commit and command
+datasheet: core
+	$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib gdstk
+	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$(RUN)" --out doc/datasheet.md --notes doc/datasheet_notes.md --plots doc
 
 # RESPONSE AT ONE CORNER
 # both decks side by side, then the plot; the plot needs numpy and matplotlib

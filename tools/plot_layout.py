@@ -22,13 +22,13 @@ STYLE = [
 ]
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", default=None)
     parser.add_argument("--out", required=True)
     parser.add_argument("--dpi", type=int, default=110)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     library = gdstk.read_gds(args.gds)
     cells = {cell.name: cell for cell in library.cells}

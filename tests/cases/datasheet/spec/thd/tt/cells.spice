@@ -1,0 +1,2 @@
+* The cells of bench thd
+* node_mid_core, extracted by Magic

@@ -1,8 +1,7 @@
-## Conditions
+## Test conditions
 
 | Item | Value |
 |---|---|
-| Corners | tt 1.8 V 27 C; slow_cold ss 1.62 V -20 C, high R and C; fast_hot ff 1.98 V 105 C, low R and C |
 | Source | current into `iin`, in parallel with 2 MOhm and 0.5 pF to `vss` |
 | Load | self-cascode NMOS mirror of kit devices holding `iout` near 0.9 V |
 | Clock | 1 MHz, 480 ns phases with 20 ns gaps, from kit inverters into the synthesised sequencer |
@@ -23,9 +22,11 @@
   from 5 to 50 kHz. Stopband attenuation is the DC gain over the largest gain of
   seven tones from 100 to 450 kHz, one of them at 160 kHz, where the stopband
   is highest.
-- THD uses a 10 kHz tone at 1 uA peak and harmonics 2 to 9.
+- THD uses a 10 kHz tone at 1 uA peak and harmonics 2 to 9. The spectrum plot
+  takes the same record on every 10 kHz bin up to 500 kHz.
 - Wake-up is from the enable edge until the output's period averages stay within
-  10 nA of the mean of the last 20 us and `ready` is high.
+  10 nA of the mean of the last 20 us and `ready` is high. The output at zero
+  input is read from the same wave, over its last 20 us.
 - The held-sample error is the signal part of a memory's held current over its
   written current, minus one, from two DC levels in the `hold` bench, which runs
   on the synthesised sequencer's edges.
@@ -37,10 +38,3 @@
   the hold bench runs at `trtol=1`. Against runs at `reltol=1e-4`, the 25 kHz
   gain reads 0.031 dB high at tt and THD 4.1 dB worse at slow_cold, so the
   THD figures are pessimistic (design notes, CPU time).
-
-## Not yet measured
-
-Noise has no estimate yet; it will come from a `.noise` run and be reported as
-an estimate, because ngspice has no periodic noise analysis. The z-domain model
-rows and the logic's own rows are pending, as `signoff/pending` lists. The drawn
-core's own row is in its configuration's run (`signoff/node_mid_core.toml`).
