@@ -82,9 +82,18 @@ def test_short_or_unsettled_wave_fails():
     with pytest.raises(MeasurementError):
         zero_input.zero_input_figures(time, iout, PHASES)
     time, iout = settled_wave()
-    drifting = iout + 1e-9 * time / 1e-6
+    offset = time % 1e-6
+    slow = (offset >= PHASES[0][0]) & (offset <= PHASES[0][1])
+    iout[slow] += 50e-9 * np.exp(-(offset[slow] - PHASES[0][0]) / 1e-6)
     with pytest.raises(MeasurementError):
-        zero_input.zero_input_figures(time, drifting, PHASES)
+        zero_input.zero_input_figures(time, iout, PHASES)
+
+
+def test_a_slow_wander_between_periods_is_no_settling_error():
+    time, iout = settled_wave()
+    figures = zero_input.zero_input_figures(time, iout + 3e-9 * np.sin(2 * np.pi * time / 30e-6), PHASES)
+    # the wander moves a phase by up to 0.3 nA from its late level, so the kick must fall to 0.7 nA
+    assert 195e-9 < figures["settle_phase1_s"] < 216e-9
 
 
 def test_garbled_wave_fails(tmp_path):

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import fnmatch
+import json
 import math
 import os
 import re
@@ -36,14 +37,14 @@ PINS = [
 ]
 
 # SOURCES
-# figures of command benches, which simulate no deck of their own
-COMMAND_SOURCES = {
+# benches whose figure is not a transistor netlist's, whatever they simulate on the way
+OWN_SOURCES = {
     "model": "model",
-    "agreement": "model and extracted core",
     "sequencer_bench": "RTL and model",
     "sequencer_reset": "RTL",
     "sequencer_flow": "routed layout",
 }
+COMPARED = {"agreement": "model and {netlist}"}  # the model against a transistor netlist
 
 
 class DatasheetError(Exception):
@@ -181,22 +182,36 @@ def read_values(run, rows, corners):
     return values
 
 
+def verdict(run):
+    """The run's own verdict sentence, from report.json, which only a whole `signoff run` writes."""
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        return "The folder holds no verdict, so it is not a whole sign-off run."
+    try:
+        with open(path) as handle:
+            word = json.load(handle)["verdict"]
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{path}: no verdict") from None
+    return f"The run's verdict was SIGNOFF {word}."
+
+
 def run_folder(run, bench, where):
     return os.path.join(run, "spec", bench, re.sub(r"[^\w.+-]", "_", where))
 
 
-def source(run, bench, where, benches):
+def source(run, bench, where):
     """What a figure was simulated on: the model, the schematics or an extracted layout."""
-    if bench in COMMAND_SOURCES and "deck" not in benches.get(bench, {}):
-        return COMMAND_SOURCES[bench]
+    if bench in OWN_SOURCES:
+        return OWN_SOURCES[bench]
     path = os.path.join(run_folder(run, bench, where), "cells.spice")
     if not os.path.isfile(path):
+        if bench in COMPARED:
+            return COMPARED[bench].format(netlist="transistors")
         raise DatasheetError(f"{path}: no such file, so the netlist of {bench} at {where} is unknown")
     with open(path) as handle:
         extracted = re.findall(r"^\*\s*(\S+), extracted by", handle.read(), re.M)
-    if not extracted:
-        return "schematic"
-    return "extracted core" if extracted == ["node_mid_core"] else "extracted " + ", ".join(extracted)
+    netlist = "schematic" if not extracted else "extracted core" if extracted == ["node_mid_core"] else "extracted " + ", ".join(extracted)
+    return COMPARED.get(bench, "{netlist}").format(netlist=netlist)
 
 
 # TABLES
@@ -204,7 +219,7 @@ def number(value):
     return f"{value:.4g}"
 
 
-def results(run, rows, corners, values, pending, benches):
+def results(run, rows, corners, values, pending):
     """One line for every row at each of its corners."""
     lines = []
     for row in rows:
@@ -231,7 +246,7 @@ def results(run, rows, corners, values, pending, benches):
                 line["state"] = "met"
             else:
                 line["state"] = "missed" + ", pending" * (row.name in pending)
-            line["source"] = sorted({source(run, row.bench, where, benches) for _, where in found})
+            line["source"] = sorted({source(run, row.bench, where) for _, where in found})
             lines.append(line)
     return lines
 
@@ -336,21 +351,26 @@ def zero_input_section(run, corners, values, run_name):
 
     step = max(abs(figures["step"]) for figures in measured.values())
     settle = max(max(figures["settle_phase1_s"], figures["settle_phase2_s"]) for figures in measured.values())
+    offset = max(abs(figures[phase] - figures["average"]) for figures in measured.values() for phase in ("phase1", "phase2"))
+    gap = max(max(figures["average"] - figures["gap_minimum"], figures["gap_maximum"] - figures["average"]) for figures in measured.values())
+    edge = max(max(figures["minimum_after_s"], figures["maximum_after_s"]) for figures in measured.values())
     phase = zero_input.read_phases()[0]
     length = phase[1] - phase[0]
     text += [
         "",
         f"The two phases settle to levels that differ by up to {step * 1e9:.0f} nA. The largest excursions come "
-        "within a nanosecond or so of a phase start, where the modulators and swap gates change over, and the "
-        f"write transient that follows has settled within {settle * 1e9:.0f} ns at every corner. "
+        f"within {edge * 1e9:.1f} ns of a phase start, where the modulators and swap gates change over, and the "
+        f"write transient that follows has settled within {settle * 1e9:.0f} ns at {_series(list(measured))}. "
+        f"In the gaps the output moves by up to {gap * 1e6:.2f} uA from the period average. The edge figures are "
+        "as fine as the deck's time steps resolve them, so the true peaks can be larger. "
         "A user who samples `iout` should do one of the following:",
         "",
         "- Average over whole clock periods. The period average carries the step and the edges at their true "
         "weight, and it is the value that the DC gain and the wake-up rows are measured on.",
-        f"- Sample late in a phase, from {math.ceil(settle * 1e8) * 10:.0f} ns after its start to its end "
-        f"({length * 1e9:.0f} ns), and always in the same phase, or one sample in each phase averaged. "
-        f"A single phase then reads up to {step / 2 * 1e9:.0f} nA from the period average, which is a fixed offset "
-        "rather than noise.",
+        f"- Sample late in a phase, from {math.ceil(settle * 1e8) * 10:.0f} ns after its start to its end, "
+        f"{length * 1e9:.0f} ns after its start, and always in the same phase, or one sample in each phase averaged. "
+        f"A single phase then reads up to {offset * 1e9:.0f} nA from the period average, an offset that moves "
+        "with the corner, so a reading that must agree with the DC gain should use the period average.",
         "",
         "A sampler whose aperture covers a phase start or a gap sees the edge glitches at full size. A continuous "
         "reader should low-pass `iout` well below 1 MHz, where the steps and glitches sit as clock-rate images.",
@@ -389,12 +409,12 @@ def read_noise(path):
     return comments, records
 
 
+FULL_SCALE_RMS_A = 1e-6 / math.sqrt(2)
 NOISE_QUANTITIES = [
     ("output", "`iout`"),
     ("node1", "node 1"),
     ("node2", "node 2"),
     ("node3", "node 3"),
-    ("input", "`iout` referred to `iin`"),
 ]
 
 
@@ -412,7 +432,8 @@ def noise_section(path):
         "injected there, which is what its writing memory takes in. The estimate leaves out the noise sampled at "
         "each phase end and folded into the band from up to the write loop's bandwidth (the switches' kT/C among it), "
         "and the modulation, which moves the node cells' low-frequency noise to 1 MHz in the running filter. "
-        "Band totals run from the lowest analysis frequency given below to 50 kHz.",
+        "The first omission makes the estimate low and the second makes it high, so it bounds neither side. "
+        "Band totals run from the lowest analysis frequency named below the table to 50 kHz.",
         "",
         "| Quantity | Corner | At 1 kHz | At 10 kHz | Total in band |",
         "|---|---|---|---|---|",
@@ -426,8 +447,25 @@ def noise_section(path):
                 value, unit = figures.get((quantity + suffix, corner), (None, ""))
                 cells.append("" if value is None else f"{value:.3g} {unit}")
             text.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
+    for corner in corners:
+        flicker = figures.get(("output_flicker_share", corner))
+        devices = [(quantity.split(":", 1)[1], value) for quantity, where, value, _ in records
+                   if quantity.startswith("output_share:") and where == corner]
+        if flicker and devices:
+            text += ["", f"At {corner} flicker noise makes {flicker[0] * 100:.0f} % of the output's band power in the frozen "
+                     "phase, and the largest shares come from " + _series([f"`{device}` ({share * 100:.0f} %)" for device, share in devices])
+                     + ", named by their instance paths under the top level."]
+    ratios = [f"{20 * math.log10(FULL_SCALE_RMS_A / figures[('output_total', corner)][0]):.0f} dB at {corner}"
+              for corner in corners if ("output_total", corner) in figures]
+    if ratios:
+        text += ["", f"Against a full-scale tone of 1 uA peak ({FULL_SCALE_RMS_A * 1e6:.2f} uA rms) the output's band total gives "
+                 f"a signal-to-noise ratio of {_series(ratios)} in the frozen phase."]
     text += [""] + [f"{comment}" for comment in comments] + [""]
     return "\n".join(text)
+
+
+def _series(items):
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
 
 
 # DOCUMENT
@@ -445,7 +483,7 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
     corners, rows, benches = read_config(config, root)
     pending = read_pending(os.path.join(root, pending_path), rows)
     values = read_values(run, rows, corners)
-    lines = results(run, rows, corners, values, pending, benches)
+    lines = results(run, rows, corners, values, pending)
     specification = [row for row in rows if row.origin != config]
     project = [row for row in rows if row.origin == config]
 
@@ -453,7 +491,7 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         "# Truswap datasheet",
         "",
         INTRODUCTION,
-        f"This file is generated by `tools/datasheet.py` from {run_name}. Every figure below comes from that run "
+        f"This file is generated by `tools/datasheet.py` (`make datasheet`) from {run_name}. Every figure below comes from that run "
         "unless its section names another.",
         "",
         "## Pins",
@@ -473,7 +511,7 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         "nothing. A row marked not measured has no value in this run.",
         "",
         f"Of the specification's {len(specification)} rows, {summary(lines, specification)}. "
-        f"Of the project's own {len(project)} rows, {summary(lines, project)}.",
+        f"Of the project's own {len(project)} rows, {summary(lines, project)}. {verdict(run)}",
         "",
         "### Rows of the specification",
         "",

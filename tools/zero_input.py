@@ -55,19 +55,23 @@ def zero_input_figures(time, iout, phases, tail_s=TAIL_S):
     """
     period = phases[0][2]
     end = time[-1]
+    if end - tail_s < time[0]:
+        raise MeasurementError(f"the run lasts {(end - time[0]) * 1e6:g} us, less than its {tail_s * 1e6:g} us tail")
     first = int(np.ceil((end - tail_s) / period))
     last = int(np.floor((end - phases[1][1]) / period))
     if last - first < 1:
         raise MeasurementError(f"the run holds {max(last - first + 1, 0)} whole clock period in its last {tail_s * 1e6:g} us, too few")
     periods = range(first, last + 1)
 
+    # Each phase settles against its own late level, since the levels still wander by a
+    # nanoampere or two over the tail at slow_cold.
     levels = []
     settle = []
     for start, stop, _ in phases:
-        level = np.mean([average(time, iout, k * period + stop - LATE_S, k * period + stop) for k in periods])
-        levels.append(level)
+        late = [average(time, iout, k * period + stop - LATE_S, k * period + stop) for k in periods]
+        levels.append(np.mean(late))
         worst = 0.0
-        for k in periods:
+        for k, level in zip(periods, late):
             inside = (time >= k * period + start) & (time <= k * period + stop)
             away = np.flatnonzero(np.abs(iout[inside] - level) > SETTLE_A)
             if len(away):
