@@ -311,7 +311,7 @@ def pins_table(ports):
 
 
 # ZERO INPUT
-def zero_input_section(run, corners, values, run_name):
+def zero_input_section(run, corners, values, run_name, plot=""):
     """The settled output at zero input, from the wake-up bench's waves."""
     measured = {}
     for corner, _ in corners:
@@ -376,6 +376,8 @@ def zero_input_section(run, corners, values, run_name):
         "reader should low-pass `iout` well below 1 MHz, where the steps and glitches sit as clock-rate images.",
         "",
     ]
+    if plot:
+        text += [plot]
     return "\n".join(text)
 
 
@@ -525,14 +527,16 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         text += ["Rows held at fewer corners:", ""]
         text += [f"- `{row.name}` at {', '.join(row.corners)}: {row.reason}." for row in fewer]
         text += [""]
+    zero = ""
     if plots:
         import datasheet_plots
 
         try:
-            text += [datasheet_plots.section(run, plots, run_name, corners, rows, values, benches, root)]
+            drawn, zero = datasheet_plots.section(run, plots, run_name, corners, rows, values, benches, root)
         except datasheet_plots.PlotError as error:
             raise DatasheetError(str(error)) from None
-    text += [zero_input_section(run, corners, values, run_name)]
+        text += [drawn]
+    text += [zero_input_section(run, corners, values, run_name, zero)]
     if noise:
         text += [noise_section(noise)]
     return "\n".join(text)

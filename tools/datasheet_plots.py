@@ -190,7 +190,8 @@ def layout(gds, out):
 
 # SECTION
 def section(run, plots, run_name, corners, rows, values, benches, root):
-    """Draw every plot into plots[0] and return the Markdown that shows them, linked from plots[1]."""
+    """Draw every plot into plots[0] and return the Markdown that shows them, linked from plots[1]:
+    the plots section and the zero-input plot."""
     folder, document = plots
     os.makedirs(folder, exist_ok=True)
     settings = dict(corners)
@@ -200,35 +201,42 @@ def section(run, plots, run_name, corners, rows, values, benches, root):
     def link(name):
         return os.path.relpath(os.path.join(folder, name), document)
 
-    def attempt(name, draw, title, caption, needs):
+    def attempt(name, draw, title, caption, needs, into=text):
         if not needs:
-            text.extend([f"The {title} was not drawn, because its bench has no value in {run_name}.", ""])
+            into.extend([f"The {title} was not drawn, because its bench has no value in {run_name}.", ""])
             return
         try:
             draw(os.path.join(folder, name))
         except (MeasurementError, PlotError, OSError, ValueError) as error:
             raise PlotError(f"plot {name}: {error}") from None
-        text.extend([f"![{title}]({link(name)})", "", f"*{caption}*", ""])
+        into.extend([f"![{title}]({link(name)})", "", f"*{caption}*", ""])
 
     measured = {bench: _plain_corners(values, bench, rows, order) for bench in ("passband", "stopband")}
     response_corners = list(dict.fromkeys(measured["passband"] + measured["stopband"]))
     attempt("response.png", lambda out: response(run, out, measured), "response plot",
-            f"Response: passband and stopband tone gains over DC at {', '.join(response_corners) or 'no corner'}, "
-            f"over the ideal difference equations, with the passband enlarged; passband and stopband benches of {run_name}.",
+            f"Passband and stopband tone gains over DC at {_series(response_corners)}, over the ideal difference "
+            f"equations, with the passband enlarged on the right. From the passband and stopband benches of {run_name}.",
             response_corners)
     thd_corners = _plain_corners(values, "thd", rows, order)
     attempt("thd_spectrum.png", lambda out: thd(run, out, thd_corners, benches), "output spectrum",
-            f"Output spectrum of the 10 kHz, 1 uA tone on the 10 kHz bins to 500 kHz, over the fundamental; thd bench of {run_name}.",
+            f"Output spectrum of the 10 kHz tone at 1 uA peak on every 10 kHz bin to 500 kHz, over the fundamental, "
+            f"at {_series(thd_corners)}. From the thd bench of {run_name}.",
             thd_corners)
     wake_corners = _plain_corners(values, "wakeup", rows, order)
     attempt("wakeup.png", lambda out: wake(run, out, wake_corners, settings, benches), "wake-up plot",
-            f"Wake-up at zero input: `iout` averaged over each clock period from the enable edge, and `ready`; "
-            f"the dotted lines mark the wake-up time; wakeup bench of {run_name}.",
-            wake_corners)
-    attempt("zero_input.png", lambda out: settled_periods(run, out, wake_corners), "plot of the output at zero input",
-            f"`iout` at zero input over the last two whole clock periods of the wakeup bench of {run_name}.",
+            f"Wake-up at zero input at {_series(wake_corners)}, with `iout` averaged over each clock period and the "
+            f"wake-up time dotted. From the wakeup bench of {run_name}.",
             wake_corners)
     gds = os.path.join(root, CORE_GDS)
     attempt("node_mid_core.png", lambda out: layout(gds, out), "layout plot",
-            f"Layout of the drawn core `node_mid_core`, from `make core` in the tree of {run_name}.", True)
-    return "\n".join(text)
+            f"Layout of the drawn core `node_mid_core` as `make core` draws it in the tree of {run_name}.", True)
+    zero = []
+    attempt("zero_input.png", lambda out: settled_periods(run, out, wake_corners), "plot of the output at zero input",
+            f"`iout` at zero input over the last two whole clock periods at {_series(wake_corners)}. "
+            f"From the wakeup bench of {run_name}.",
+            wake_corners, zero)
+    return "\n".join(text), "\n".join(zero)
+
+
+def _series(items):
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
