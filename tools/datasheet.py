@@ -140,6 +140,18 @@ def read_pending(path, rows):
             if check == "spec" and fnmatch.fnmatch(NAME, name) and fnmatch.fnmatch(row.name, item)}
 
 
+def _instances(path):
+    """Instance names of the top level against their cells."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found = {}
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower().startswith("x"):
+            found[words[0].lower()] = words[-1]
+    return found
+
+
 def read_pins(path):
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: no such file")
@@ -445,23 +457,32 @@ def noise_section(path):
             if (quantity + "_total", corner) not in figures:
                 continue
             cells = []
-            for suffix in ("_1k", "_10k", "_total"):
-                value, unit = figures.get((quantity + suffix, corner), (None, ""))
-                cells.append("" if value is None else f"{value:.3g} {unit}")
+            for suffix, scale, unit in (("_1k", 1e12, "pA/rtHz"), ("_10k", 1e12, "pA/rtHz"), ("_total", 1e9, "nA")):
+                value = figures.get((quantity + suffix, corner))
+                cells.append("" if value is None else f"{value[0] * scale:.3g} {unit}")
             text.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
+
+    cells = _instances(os.path.join(ROOT, TOP))
+    ratios = []
     for corner in corners:
+        total = figures.get(("output_total", corner))
         flicker = figures.get(("output_flicker_share", corner))
         devices = [(quantity.split(":", 1)[1], value) for quantity, where, value, _ in records
                    if quantity.startswith("output_share:") and where == corner]
         if flicker and devices:
+            named = [f"`{device}` ({cells.get(device.split('.')[0], 'top level')}, {share * 100:.0f} %)" for device, share in devices]
             text += ["", f"At {corner} flicker noise makes {flicker[0] * 100:.0f} % of the output's band power in the frozen "
-                     "phase, and the largest shares come from " + _series([f"`{device}` ({share * 100:.0f} %)" for device, share in devices])
-                     + ", named by their instance paths under the top level."]
-    ratios = [f"{20 * math.log10(FULL_SCALE_RMS_A / figures[('output_total', corner)][0]):.0f} dB at {corner}"
-              for corner in corners if ("output_total", corner) in figures]
+                     f"phase, and the largest shares come from {_series(named)}."]
+        if total:
+            ratio = f"{20 * math.log10(FULL_SCALE_RMS_A / total[0]):.0f} dB at {corner}"
+            if flicker and flicker[0] < 1:
+                ratio += f" ({20 * math.log10(FULL_SCALE_RMS_A / (total[0] * math.sqrt(1 - flicker[0]))):.0f} dB from the thermal part alone)"
+            ratios.append(ratio)
     if ratios:
         text += ["", f"Against a full-scale tone of 1 uA peak ({FULL_SCALE_RMS_A * 1e6:.2f} uA rms) the output's band total gives "
-                 f"a signal-to-noise ratio of {_series(ratios)} in the frozen phase."]
+                 f"a signal-to-noise ratio of {_series(ratios)}. White noise keeps its density through the modulation, "
+                 "while the node cells' flicker noise is moved to 1 MHz, so for the node cells the thermal figure is "
+                 "the closer guide."]
     text += [""] + [f"{comment}" for comment in comments] + [""]
     return "\n".join(text)
 
@@ -522,10 +543,12 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         "",
         results_table([line for line in lines if line["row"] in project]),
     ]
-    fewer = [row for row in rows if row.corners and row.reason]
+    fewer = [row for row in rows if row.corners and row.reason or row.samples and not row.corners]
     if fewer:
         text += ["Rows held at fewer corners:", ""]
-        text += [f"- `{row.name}` at {', '.join(row.corners)}: {row.reason}." for row in fewer]
+        for row in fewer:
+            reason = row.reason or f"{row.samples} fixed-seed mismatch samples at the typical corner"
+            text += [f"- `{row.name}` at {_series(row_corners(row, corners))}: {reason}."]
         text += [""]
     zero = ""
     if plots:
