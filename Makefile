@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 RUN_FOLDER ?= build/signoff/truswap
 
-.PHONY: all ctrl core gmid size stimuli ratio test signoff check datasheet response crossings clean
+.PHONY: all ctrl core gmid size stimuli ratio test signoff check datasheet response crossings noise clean
 
 all: ctrl core
 
@@ -51,7 +51,15 @@ check: test signoff
 # from one whole sign-off run's folder; RUN names that run, with its commit and command
 datasheet: core
 	$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib gdstk
-	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$(RUN)" --out doc/datasheet.md --notes doc/datasheet_notes.md --plots doc
+	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$(RUN)" --out doc/datasheet.md --notes doc/datasheet_notes.md --noise doc/noise_estimate.csv --plots doc
+
+# NOISE ESTIMATE
+# .noise on the filter frozen in one phase, outside CI; the record is committed and the datasheet quotes it
+NOISE_CORNERS ?= tt,slow_cold,fast_hot
+
+noise: core
+	$(SIGNOFF) sim benches/noise/noise.toml noise --corner $(NOISE_CORNERS) -j 2 --out build/noise
+	$(PYTHON) tools/noise_record.py build/noise --corners $(NOISE_CORNERS) --out doc/noise_estimate.csv --command "signoff sim benches/noise/noise.toml noise --corner $(NOISE_CORNERS)"
 
 # RESPONSE AT ONE CORNER
 # both decks side by side, then the plot; the plot needs numpy and matplotlib
