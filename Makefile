@@ -49,9 +49,12 @@ check: test signoff
 
 # DATASHEET
 # from one whole sign-off run's folder; RUN names that run, with its commit and command
+# RUN reaches the recipe through the environment, so backquotes in it stay text
+export RUN
+
 datasheet: core
 	$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib gdstk
-	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$(RUN)" --out doc/datasheet.md --notes doc/datasheet_notes.md --noise doc/noise_estimate.csv --plots doc
+	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$$RUN" --out doc/datasheet.md --notes doc/datasheet_notes.md --noise doc/noise_estimate.csv --plots doc
 
 # NOISE ESTIMATE
 # .noise on the filter frozen in one phase, outside CI; the record is committed and the datasheet quotes it

@@ -27,7 +27,7 @@ NAME = "truswap"
 PINS = [
     ("vdd", "supply", "1.62 to 1.98 V"),
     ("vss", "supply", "ground"),
-    ("iin", "current in", "signal, bipolar, up to 1 uA peak, positive into the pin; the pin sits near 0.2 V"),
+    ("iin", "current in", "signal, bipolar, up to 1 uA peak, positive into the pin, which is held at 0.3 V or less"),
     ("iout", "current out", "sourced into the load, 2 uA quiescent plus the filtered signal (DC gain 0 dB)"),
     ("iref", "current in", "1 uA into the pin"),
     ("ph1", "in", "first phase of the non-overlapping 1 MHz clock"),
@@ -379,8 +379,8 @@ def zero_input_section(run, corners, values, run_name, plot=""):
         "",
         "- Average over whole clock periods. The period average carries the step and the edges at their true "
         "weight, and it is the value that the DC gain and the wake-up rows are measured on.",
-        f"- Sample late in a phase, from {math.ceil(settle * 1e8) * 10:.0f} ns after its start to its end, "
-        f"{length * 1e9:.0f} ns after its start, and always in the same phase, or one sample in each phase averaged. "
+        f"- Sample late in a phase, between {math.ceil(settle * 1e8) * 10:.0f} and {length * 1e9:.0f} ns after its start "
+        "(its end), always in the same phase or with one sample from each phase averaged. "
         f"A single phase then reads up to {offset * 1e9:.0f} nA from the period average, an offset that moves "
         "with the corner, so a reading that must agree with the DC gain should use the period average.",
         "",
@@ -463,26 +463,37 @@ def noise_section(path):
             text.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
 
     cells = _instances(os.path.join(ROOT, TOP))
-    ratios = []
-    for corner in corners:
-        total = figures.get(("output_total", corner))
-        flicker = figures.get(("output_flicker_share", corner))
-        devices = [(quantity.split(":", 1)[1], value) for quantity, where, value, _ in records
-                   if quantity.startswith("output_share:") and where == corner]
-        if flicker and devices:
-            named = [f"`{device}` ({cells.get(device.split('.')[0], 'top level')}, {share * 100:.0f} %)" for device, share in devices]
-            text += ["", f"At {corner} flicker noise makes {flicker[0] * 100:.0f} % of the output's band power in the frozen "
-                     f"phase, and the largest shares come from {_series(named)}."]
-        if total:
-            ratio = f"{20 * math.log10(FULL_SCALE_RMS_A / total[0]):.0f} dB at {corner}"
-            if flicker and flicker[0] < 1:
-                ratio += f" ({20 * math.log10(FULL_SCALE_RMS_A / (total[0] * math.sqrt(1 - flicker[0]))):.0f} dB from the thermal part alone)"
-            ratios.append(ratio)
-    if ratios:
+    flicker = {corner: figures[("output_flicker_share", corner)][0] for corner in corners if ("output_flicker_share", corner) in figures}
+    devices = {corner: [(quantity.split(":", 1)[1], value) for quantity, where, value, _ in records
+                        if quantity.startswith("output_share:") and where == corner] for corner in corners}
+    if flicker:
+        text += ["", "Flicker noise makes " + _series([f"{share * 100:.0f} % ({corner})" for corner, share in flicker.items()])
+                 + " of the output's band power in the frozen phase."]
+    named = {corner: [device for device, _ in found] for corner, found in devices.items() if found}
+    if named:
+        first = next(iter(named))
+        if all(found == named[first] for found in named.values()):
+            listed = [f"`{device}` ({cells.get(device.split('.')[0], 'top level')})" for device in named[first]]
+            shares = [f"{share * 100:.0f}" for _, share in devices[first]]
+            text[-1] += (f" The largest shares come from {_series(listed)} at every corner, with {_series(shares)} % "
+                         f"of the band power at {first}.")
+        else:
+            for corner, found in devices.items():
+                listed = [f"`{device}` ({cells.get(device.split('.')[0], 'top level')}, {share * 100:.0f} %)" for device, share in found]
+                if listed:
+                    text[-1] += f" At {corner} the largest shares come from {_series(listed)}."
+
+    totals = {corner: figures[("output_total", corner)][0] for corner in corners if ("output_total", corner) in figures}
+    if totals:
+        ratios = _series([f"{20 * math.log10(FULL_SCALE_RMS_A / total):.0f} dB at {corner}" for corner, total in totals.items()])
         text += ["", f"Against a full-scale tone of 1 uA peak ({FULL_SCALE_RMS_A * 1e6:.2f} uA rms) the output's band total gives "
-                 f"a signal-to-noise ratio of {_series(ratios)}. White noise keeps its density through the modulation, "
-                 "while the node cells' flicker noise is moved to 1 MHz, so for the node cells the thermal figure is "
-                 "the closer guide."]
+                 f"a signal-to-noise ratio of {ratios}."]
+        thermal = [f"{20 * math.log10(FULL_SCALE_RMS_A / (total * math.sqrt(1 - flicker[corner]))):.0f}"
+                   for corner, total in totals.items() if 0 <= flicker.get(corner, 1) < 1]
+        if len(thermal) == len(totals):
+            text[-1] += (f" Its thermal part alone gives {_series(thermal)} dB. White noise keeps its density through "
+                         "the modulation, while the node cells' flicker noise is moved to 1 MHz, so for the node cells "
+                         "the thermal figure is the closer guide.")
     text += [""] + [f"{comment}" for comment in comments] + [""]
     return "\n".join(text)
 
@@ -514,8 +525,8 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         "# Truswap datasheet",
         "",
         INTRODUCTION,
-        f"This file is generated by `tools/datasheet.py` (`make datasheet`) from {run_name}. Every figure below comes from that run "
-        "unless its section names another.",
+        f"This file is generated by `tools/datasheet.py` (`make datasheet`) from {run_name}. Every figure below comes from it "
+        "unless its section names another source.",
         "",
         "## Pins",
         "",
