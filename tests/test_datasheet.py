@@ -20,6 +20,9 @@ output_1k,tt,2.5e-13,A/rtHz
 output_10k,tt,1.5e-13,A/rtHz
 output_total,tt,4.0e-11,A
 node2_total,tt,1.0e-11,A
+node1_held,tt,20e-9,A
+node1_sampled,tt,4.47e-9,A
+input_gain,tt,0.2,fraction
 output_flicker_share,tt,0.84,fraction
 output_share:xn3.xib,tt,0.22,fraction
 output_share:xout.xpath_m_unit,tt,0.21,fraction
@@ -148,6 +151,9 @@ def test_noise_record(tmp_path):
     assert "`xn3.xib` (node_end) and `xout.xpath_m_unit` (output_modulator) at every corner, with 22 and 21 %" in text
     # 0.707 uA rms over 40 pA rms, and over 40 pA times the root of 1 - 0.84
     assert "signal-to-noise ratio of 85 dB at tt. Its thermal part alone gives 93 dB." in text
+    # 4.47 nA at node 1 over a gain of 0.2 is 22.35 nA at iin, 30 dB under 0.707 uA
+    assert "| node 1 | tt | 20 nA | 4.47 nA | 22.3 nA |" in text
+    assert "Node 1's held samples alone, referred to `iin`, give 30 dB at tt." in text
 
 
 def test_garbled_or_missing_noise_record_fails(tmp_path):

@@ -12,6 +12,8 @@ GOOD = "\n".join(
     ["iout_ua = 2.09"]
     + [f"{quantity}_{suffix} = {value}" for quantity in noise_record.QUANTITIES
        for suffix, value in (("1k", "2.5e-13"), ("10k", "1.5e-13"), ("total", "4e-11"))]
+    + [f"node{node}_gm = {node}e-4\nnode{node}_gate_wide = 2e-4" for node in (1, 2, 3)]
+    + ["node1_input_1k = 1.25e-12"]
 ) + "\n"
 
 # output noise totals of three devices, 3, 2 and 1 in power, flicker 3 of the 6
@@ -70,6 +72,11 @@ def test_figures_are_recorded(tmp_path):
     assert ("output_total", "tt", 4e-11, "A") in records
     assert ("node2_1k", "tt", 2.5e-13, "A/rtHz") in records
     assert ("output_flicker_share", "tt", pytest.approx(0.5), "fraction") in records
+    # node 3: 0.3 mS times 0.2 mV is 60 nA a sample, of which 2 x 50 kHz x 0.5 us = 5 % of the power is in the band
+    assert ("node3_held", "tt", pytest.approx(60e-9), "A") in records
+    assert ("node3_sampled", "tt", pytest.approx(60e-9 * 0.05 ** 0.5), "A") in records
+    assert ("node1_held", "tt", pytest.approx(20e-9), "A") in records
+    assert ("input_gain", "tt", pytest.approx(0.2), "fraction") in records
     shares = [(quantity, value) for quantity, _, value, _ in records if quantity.startswith("output_share:")]
     assert shares == [("output_share:xout.xpath_m_unit", pytest.approx(0.5)), ("output_share:xn3.xib", pytest.approx(1 / 3)),
                       ("output_share:rload_bias", pytest.approx(1 / 6))]
@@ -91,6 +98,8 @@ def test_record_file(tmp_path):
     ("node3_total = 4e-11", "node3_total = four"),
     ("iout_ua = 2.09", "iout_ua = 0.0002"),
     ("iout_ua = 2.09\n", ""),
+    ("node2_gm = 2e-4\n", ""),
+    ("node1_input_1k = 1.25e-12", "node1_input_1k = 1.25e-14"),
 ])
 def test_missing_or_garbled_figures_fail(tmp_path, change):
     write_log(tmp_path, GOOD.replace(*change))

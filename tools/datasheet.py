@@ -443,11 +443,12 @@ def noise_section(path):
         "analysis and its devices are silent in a transient, so the filter is frozen in one phase (ph1 high, its "
         "switches, swap gates and modulators held still, the held memory gates at their written values) and `.noise` "
         "is run on that circuit. Each node's figure is the noise current at the node's net, referred to a current "
-        "injected there, which is what its writing memory takes in. The estimate leaves out the noise sampled at "
-        "each phase end and folded into the band from up to the write loop's bandwidth (the switches' kT/C among it), "
-        "and the modulation, which moves the node cells' low-frequency noise to 1 MHz in the running filter. "
-        "The first omission makes the estimate low and the second makes it high, so it bounds neither side. "
-        "Band totals run from the lowest analysis frequency named below the table to 50 kHz.",
+        "injected there, which is what its writing memory takes in. The frozen phase leaves out three things: the "
+        "noise that each phase end samples and folds into the band (the switches' kT/C among it), the path from "
+        "the nodes to the output through the filter, and the modulation, which moves the node cells' low-frequency "
+        "noise to 1 MHz in the running filter. The first two make the figures low and the third makes them high, "
+        "so they bound neither side. A first-order account of the node memories' sampled noise follows the table. "
+        "Band totals run from the lowest analysis frequency named below to 50 kHz.",
         "",
         "| Quantity | Corner | At 1 kHz | At 10 kHz | Total in band |",
         "|---|---|---|---|---|",
@@ -483,17 +484,45 @@ def noise_section(path):
                 if listed:
                     text[-1] += f" At {corner} the largest shares come from {_series(listed)}."
 
+    held = [(node, label, corner) for node, label in NOISE_QUANTITIES[1:] for corner in corners if (node + "_held", corner) in figures]
+    if held:
+        text += [
+            "",
+            "Each phase's end holds the writing memory's gate noise above the band as well, and a held sample carries it "
+            "for one phase. The held figure below is that gate noise, integrated to 1 GHz, times the node's "
+            "transconductance. Samples are independent from phase to phase, so 2 x 50 kHz x 0.5 us, or 5 %, of their "
+            "power falls in the band. Node 1 takes the input through the input modulator's gain, which the same run "
+            "gives, so its figures can be referred to `iin`. Nodes 2 and 3 reach the output through the filter's own "
+            "transfer, which the frozen phase cannot show and this estimate does not compute.",
+            "",
+            "| Node | Corner | Held sample | In band at the node | In band, referred to `iin` |",
+            "|---|---|---|---|---|",
+        ]
+        for node, label, corner in held:
+            referred = ""
+            gain = figures.get(("input_gain", corner))
+            if node == "node1" and gain:
+                referred = f"{figures[(node + '_sampled', corner)][0] / gain[0] * 1e9:.3g} nA"
+            text.append(f"| {label} | {corner} | {figures[(node + '_held', corner)][0] * 1e9:.3g} nA "
+                        f"| {figures[(node + '_sampled', corner)][0] * 1e9:.3g} nA | {referred} |")
+
     totals = {corner: figures[("output_total", corner)][0] for corner in corners if ("output_total", corner) in figures}
     if totals:
         ratios = _series([f"{20 * math.log10(FULL_SCALE_RMS_A / total):.0f} dB at {corner}" for corner, total in totals.items()])
-        text += ["", f"Against a full-scale tone of 1 uA peak ({FULL_SCALE_RMS_A * 1e6:.2f} uA rms) the output's band total gives "
-                 f"a signal-to-noise ratio of {ratios}."]
+        text += ["", f"Against a full-scale tone of 1 uA peak ({FULL_SCALE_RMS_A * 1e6:.2f} uA rms) the frozen phase's output "
+                 f"total gives a signal-to-noise ratio of {ratios}."]
         thermal = [f"{20 * math.log10(FULL_SCALE_RMS_A / (total * math.sqrt(1 - flicker[corner]))):.0f}"
                    for corner, total in totals.items() if 0 <= flicker.get(corner, 1) < 1]
         if len(thermal) == len(totals):
             text[-1] += (f" Its thermal part alone gives {_series(thermal)} dB. White noise keeps its density through "
                          "the modulation, while the node cells' flicker noise is moved to 1 MHz, so for the node cells "
                          "the thermal figure is the closer guide.")
+        sampled = {corner: figures[("node1_sampled", corner)][0] / figures[("input_gain", corner)][0] for corner in totals
+                   if ("node1_sampled", corner) in figures and ("input_gain", corner) in figures}
+        if sampled:
+            text[-1] += (" Node 1's held samples alone, referred to `iin`, give "
+                         + _series([f"{20 * math.log10(FULL_SCALE_RMS_A / value):.0f} dB at {corner}" for corner, value in sampled.items()])
+                         + ". The parts add in power, and the other nodes' held samples come on top.")
     text += [""] + [f"{comment}" for comment in comments] + [""]
     return "\n".join(text)
 

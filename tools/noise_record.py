@@ -10,10 +10,12 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import datasheet  # noqa: E402
+import zero_input  # noqa: E402
 
 QUANTITIES = ("output", "node1", "node2", "node3")
 QUIESCENT_UA = (1.5, 2.5)  # iout of the frozen operating point; the running filter gives 2.1 uA
 CONTRIBUTORS = 3
+BAND_HZ = 50e3
 COMPONENT = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -81,6 +83,11 @@ def _device(name):
     return re.sub(r"\.m(sky130\w*)$", "", path)
 
 
+def phase_s():
+    """The time for which a sample is held, one phase of the bench's clock."""
+    return zero_input.read_phases()[0][2] / 2
+
+
 def corner_figures(run, corner):
     folder = os.path.join(run, "spec", "noise", corner)
     log = os.path.join(folder, "run.log")
@@ -89,13 +96,27 @@ def corner_figures(run, corner):
     if len(current) != 1 or not QUIESCENT_UA[0] <= current[0] <= QUIESCENT_UA[1]:
         raise RecordError(f"{log}: iout at the frozen operating point is {current or 'missing'} uA, "
                           f"outside {QUIESCENT_UA[0]} to {QUIESCENT_UA[1]} uA, so the frozen phase is not the running one")
+    def one(name):
+        values = figures.get(name, [])
+        if len(values) != 1 or not math.isfinite(values[0]) or values[0] <= 0:
+            raise RecordError(f"{log}: {name} is {values or 'missing'}, not one positive number")
+        return values[0]
+
     records = []
     for quantity in QUANTITIES:
         for suffix, unit in (("_1k", "A/rtHz"), ("_10k", "A/rtHz"), ("_total", "A")):
-            values = figures.get(quantity + suffix, [])
-            if len(values) != 1 or not math.isfinite(values[0]) or values[0] <= 0:
-                raise RecordError(f"{log}: {quantity + suffix} is {values or 'missing'}, not one positive number")
-            records.append((quantity + suffix, corner, values[0], unit))
+            records.append((quantity + suffix, corner, one(quantity + suffix), unit))
+
+    # A held sample keeps the writing memory's gate noise above the band. The samples
+    # are independent from phase to phase, so 2 B T of their power falls in the band.
+    band = 2 * BAND_HZ * phase_s()
+    for node in QUANTITIES[1:]:
+        held = one(node + "_gm") * one(node + "_gate_wide")
+        records += [(node + "_held", corner, held, "A"), (node + "_sampled", corner, held * math.sqrt(band), "A")]
+    gain = one("node1_1k") / one("node1_input_1k")
+    if not 0 < gain < 1:
+        raise RecordError(f"{log}: the input modulator's gain comes out as {gain:.3g}")
+    records.append(("input_gain", corner, gain, "fraction"))
     flicker, devices = shares(read_totals(os.path.join(folder, "output_totals.raw")))
     records.append(("output_flicker_share", corner, flicker, "fraction"))
     records += [(f"output_share:{device}", corner, share, "fraction") for device, share in devices[:CONTRIBUTORS]]

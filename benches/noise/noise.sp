@@ -87,7 +87,10 @@ let high = density[1]
 echo "output_10k = $&high"
 
 * NODES
-* each node's noise as a current at its net, referred to a test current injected there
+* Each node's noise as a current at its net, referred to a test current injected
+* there. The gate noise of the writing memory above the band, which the phase's end
+* holds, comes with the node's transconductance, which is the current over the gate
+* voltage at 1 kHz.
 noise v(g1a) inode1 dec 20 0.5 50k
 let total = inoise_total
 echo "node1_total = $&total"
@@ -98,6 +101,18 @@ let low = density[0]
 echo "node1_1k = $&low"
 let high = density[1]
 echo "node1_10k = $&high"
+let transconductance = inoise_spectrum[0]/onoise_spectrum[0]
+echo "node1_gm = $&transconductance"
+noise v(g1a) inode1 dec 10 50k 1g
+let wide = onoise_total
+echo "node1_gate_wide = $&wide"
+* the input reaches node 1 through the input modulator's gain, so the same gate
+* noise referred to iin gives that gain
+noise v(g1a) isig lin 2 1k 10k
+setplot previous
+let density = inoise_spectrum
+let low = density[0]
+echo "node1_input_1k = $&low"
 
 noise v(g2a) inode2 dec 20 0.5 50k
 let total = inoise_total
@@ -109,6 +124,11 @@ let low = density[0]
 echo "node2_1k = $&low"
 let high = density[1]
 echo "node2_10k = $&high"
+let transconductance = inoise_spectrum[0]/onoise_spectrum[0]
+echo "node2_gm = $&transconductance"
+noise v(g2a) inode2 dec 10 50k 1g
+let wide = onoise_total
+echo "node2_gate_wide = $&wide"
 
 noise v(g3a) inode3 dec 20 0.5 50k
 let total = inoise_total
@@ -120,5 +140,10 @@ let low = density[0]
 echo "node3_1k = $&low"
 let high = density[1]
 echo "node3_10k = $&high"
+let transconductance = inoise_spectrum[0]/onoise_spectrum[0]
+echo "node3_gm = $&transconductance"
+noise v(g3a) inode3 dec 10 50k 1g
+let wide = onoise_total
+echo "node3_gate_wide = $&wide"
 .endc
 .end
