@@ -150,7 +150,7 @@ def test_noise_record(tmp_path):
     assert "Flicker noise makes 84 % (tt) of the output's band power" in text
     assert "`xn3.xib` (node_end) and `xout.xpath_m_unit` (output_modulator) at every corner, with 22 and 21 %" in text
     # 0.707 uA rms over 40 pA rms, and over 40 pA times the root of 1 - 0.84
-    assert "signal-to-noise ratio of 85 dB at tt. Its thermal part alone gives 93 dB." in text
+    assert "signal-to-noise ratio of 85 dB at tt. Its thermal part alone, which the modulation leaves in the band, gives 93 dB." in text
     # 4.47 nA at node 1 over a gain of 0.2 is 22.35 nA at iin, 30 dB under 0.707 uA
     assert "| node 1 | tt | 20 nA | 4.47 nA | 22.3 nA |" in text
     assert "Node 1's held samples alone, referred to `iin`, give 30 dB at tt." in text

@@ -514,15 +514,16 @@ def noise_section(path):
         thermal = [f"{20 * math.log10(FULL_SCALE_RMS_A / (total * math.sqrt(1 - flicker[corner]))):.0f}"
                    for corner, total in totals.items() if 0 <= flicker.get(corner, 1) < 1]
         if len(thermal) == len(totals):
-            text[-1] += (f" Its thermal part alone gives {_series(thermal)} dB. White noise keeps its density through "
-                         "the modulation, while the node cells' flicker noise is moved to 1 MHz, so for the node cells "
-                         "the thermal figure is the closer guide.")
+            text[-1] += f" Its thermal part alone, which the modulation leaves in the band, gives {_series(thermal)} dB."
         sampled = {corner: figures[("node1_sampled", corner)][0] / figures[("input_gain", corner)][0] for corner in totals
                    if ("node1_sampled", corner) in figures and ("input_gain", corner) in figures}
         if sampled:
             text[-1] += (" Node 1's held samples alone, referred to `iin`, give "
                          + _series([f"{20 * math.log10(FULL_SCALE_RMS_A / value):.0f} dB at {corner}" for corner, value in sampled.items()])
-                         + ". The parts add in power, and the other nodes' held samples come on top.")
+                         + ". The parts add in power, and the held samples of nodes 2 and 3 and of the track-and-hold "
+                         "nets come on top.")
+            if all(sampled[corner] > totals[corner] for corner in sampled):
+                text[-1] += " At every corner node 1's held samples are the largest part that this estimate finds."
     text += [""] + [f"{comment}" for comment in comments] + [""]
     return "\n".join(text)
 
