@@ -68,6 +68,8 @@ def test_case_rows_margins_states_and_sources(tmp_path):
     code, text = generate(make_run(tmp_path), tmp_path)
     assert code == 0
     assert RUN_NAME in text
+    assert ("Of the specification's 20 rows, 2 met, 1 missed and pending, 4 partly measured, 12 not measured and 1 stretch. "
+            "Of the project's own 12 rows, 1 missed and pending and 11 not measured.") in text
     assert line(text, "| THD for a 10 kHz tone") == (
         "| THD for a 10 kHz tone at 1 uA peak (transistors) (`thd`) | tt | -52.22 dB | at most -40 dB | +12.2 dB | met | extracted core |")
     assert "| slow_cold | 1.086 dB | at most 1.5 dB | +0.414 dB | met | schematic |" in text
@@ -91,6 +93,17 @@ def test_verdict(tmp_path):
     assert "The run's verdict was SIGNOFF OPEN." in generate(run, tmp_path)[1]
     (run / "report.json").write_text('{"verdict": ')
     assert generate(run, tmp_path)[0] == 1
+
+
+def test_a_value_at_a_corner_outside_the_row_is_shown(tmp_path):
+    run = make_run(tmp_path)
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("supply_current,slow_cold,61.5,uA,schematic\n")
+    (run / "spec" / "supply" / "slow_cold").mkdir(parents=True)
+    (run / "spec" / "supply" / "slow_cold" / "cells.spice").write_text("* The cells of bench supply\n")
+    code, text = generate(run, tmp_path)
+    assert code == 0
+    assert "| slow_cold | 61.5 uA | at most 80 uA | +18.5 uA | met | schematic |" in text
 
 
 def test_every_row_of_the_configuration_is_listed(tmp_path):

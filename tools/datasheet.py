@@ -235,8 +235,10 @@ def results(run, rows, corners, values, pending):
     """One line for every row at each of its corners."""
     lines = []
     for row in rows:
-        for corner in row_corners(row, corners):
-            found = values.get(row.name, {}).get(corner, [])
+        held = row_corners(row, corners)
+        measured = values.get(row.name, {})
+        for corner in [name for name, _ in corners if name in held or name in measured]:
+            found = measured.get(corner, [])
             line = {"row": row, "corner": corner, "count": len(found)}
             if not found:
                 line["state"] = "not measured" + ", pending" * (row.name in pending)
@@ -290,7 +292,7 @@ def summary(lines, rows):
         if row.stretch:
             word = "stretch"
         elif any(state.startswith("missed") for state in own):
-            word = "missed"
+            word = "missed and pending" if any("pending" in state for state in own) else "missed"
         elif all(state.startswith("not measured") for state in own):
             word = "not measured"
         elif any(state.startswith("not measured") for state in own):
@@ -298,7 +300,7 @@ def summary(lines, rows):
         else:
             word = "met"
         states[word] = states.get(word, 0) + 1
-    order = ["met", "missed", "partly measured", "not measured", "stretch"]
+    order = ["met", "missed", "missed and pending", "partly measured", "not measured", "stretch"]
     parts = [f"{states[word]} {word}" for word in order if word in states]
     return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
 
@@ -323,14 +325,14 @@ def pins_table(ports):
 
 
 # ZERO INPUT
-def zero_input_section(run, corners, values, run_name, plot=""):
+def zero_input_section(run, corners, rows, values, run_name, plot=""):
     """The settled output at zero input, from the wake-up bench's waves."""
     measured = {}
+    names = [row.name for row in rows if row.bench == "wakeup"]
     for corner, _ in corners:
-        found = values.get("wakeup_time", {}).get(corner)
-        if not found:
+        if not any(where == corner for name in names for _, where in values.get(name, {}).get(corner, [])):
             continue
-        path = os.path.join(run_folder(run, "wakeup", found[0][1]), "wave.txt")
+        path = os.path.join(run_folder(run, "wakeup", corner), "wave.txt")
         try:
             time, iout, _ = read_wave(path)
             measured[corner] = zero_input.zero_input_figures(time, iout, zero_input.read_phases())
@@ -600,7 +602,7 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
         except datasheet_plots.PlotError as error:
             raise DatasheetError(str(error)) from None
         text += [drawn]
-    text += [zero_input_section(run, corners, values, run_name, zero)]
+    text += [zero_input_section(run, corners, rows, values, run_name, zero)]
     if noise:
         text += [noise_section(noise)]
     return "\n".join(text)
