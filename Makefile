@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
+RUN_FOLDER ?= build/signoff/truswap
 
-.PHONY: all ctrl core gmid size stimuli ratio swap test signoff check datasheet response crossings clean
+.PHONY: all ctrl core gmid size stimuli ratio swap test signoff check datasheet response crossings noise clean
 
 all: ctrl core
 
@@ -50,9 +51,22 @@ signoff: ctrl core
 
 check: test signoff
 
-# the datasheet's table, from the last whole sign-off run
-datasheet:
-	$(PYTHON) tools/datasheet.py build/signoff/truswap/spec/values.csv --out doc/datasheet.md --notes doc/datasheet_notes.md --run "$(RUN)"
+# DATASHEET
+# from one whole sign-off run's folder; RUN names that run, with its commit and command
+# RUN reaches the recipe through the environment, so backquotes in it stay text
+export RUN
+
+datasheet: core
+	$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install numpy matplotlib gdstk
+	$(PYTHON) tools/datasheet.py $(RUN_FOLDER) --run "$$RUN" --out doc/datasheet.md --notes doc/datasheet_notes.md --noise doc/noise_estimate.csv --plots doc
+
+# NOISE ESTIMATE
+# .noise on the filter frozen in one phase, outside CI; the record is committed and the datasheet quotes it
+NOISE_CORNERS ?= tt,slow_cold,fast_hot
+
+noise: core
+	$(SIGNOFF) sim benches/noise/noise.toml noise --corner $(NOISE_CORNERS) -j 2 --out build/noise
+	$(PYTHON) tools/noise_record.py build/noise --corners $(NOISE_CORNERS) --out doc/noise_estimate.csv --command "signoff sim benches/noise/noise.toml noise --corner $(NOISE_CORNERS)"
 
 # RESPONSE AT ONE CORNER
 # both decks side by side, then the plot; the plot needs numpy and matplotlib
