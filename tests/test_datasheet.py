@@ -2,6 +2,7 @@ import os
 import pathlib
 import shutil
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -63,13 +64,20 @@ def line(text, start):
     return found[0]
 
 
+def own_rows():
+    with open(ROOT / "signoff" / "truswap.toml", "rb") as handle:
+        return len(tomllib.load(handle)["spec"])
+
+
 # TABLES
 def test_case_rows_margins_states_and_sources(tmp_path):
     code, text = generate(make_run(tmp_path), tmp_path)
     assert code == 0
     assert RUN_NAME in text
+    # the case measures one own row, so the rest of the project's rows read as not measured
+    own = own_rows()
     assert ("Of the specification's 20 rows, 2 met, 1 missed and pending, 4 partly measured, 12 not measured and 1 stretch. "
-            "Of the project's own 12 rows, 1 missed and pending and 11 not measured.") in text
+            f"Of the project's own {own} rows, 1 missed and pending and {own - 1} not measured.") in text
     assert line(text, "| THD for a 10 kHz tone") == (
         "| THD for a 10 kHz tone at 1 uA peak (transistors) (`thd`) | tt | -52.22 dB | at most -40 dB | +12.2 dB | met | extracted core |")
     assert "| slow_cold | 1.086 dB | at most 1.5 dB | +0.414 dB | met | schematic |" in text
