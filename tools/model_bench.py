@@ -158,6 +158,71 @@ def systematic_decks(cells):
         ratio_benches.COPIES = saved
 
 
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(folder, cell):
+    """(ports, body lines) of a cell in spice/CELL.sp."""
+    path = os.path.join(folder, f"{cell}.sp")
+    if not os.path.isfile(path):
+        raise BenchError(f"no netlist at {path}")
+    with open(path) as handle:
+        lines = spice_lines(handle.read())
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ends = [index for index in range(start, len(lines)) if lines[index].split()[0].lower() == ".ends"]
+            if not ends:
+                raise BenchError(f"{path}: {cell} has no .ends")
+            ports = [word for word in words[2:] if "=" not in word]
+            return ports, lines[start + 1:ends[0]]
+    raise BenchError(f"{path}: no subcircuit {cell}")
+
+
+def filter_netlist(folder):
+    """The top level as truswap_sensed, with each node's memory sources brought out as ports.
+
+    The cells bring every element's source out as a port, and the top level ties them
+    to vss; here the memories' two ports go to ports of their own, which the deck
+    senses with 0 V sources. The instances keep the top level's order, since the
+    operating point of a reordered netlist needed source stepping and its transient
+    ran four times slower.
+    """
+    ports, body = subcircuit(folder, "truswap")
+    sense = [f"s{name[0]}m{name[1]}" for name in MEMORIES]
+    lines = ["* the top level of spice/truswap.sp with its memory sources as ports, written by tools/model_bench.py",
+             f".subckt truswap_sensed {' '.join(ports + sense)}"]
+    found = []
+    for line in body:
+        words = line.split()
+        cell = next((word for word in words[1:] if word in ("node_end", "node_mid")), None)
+        if cell:
+            node = words[0][-1]
+            cell_ports = subcircuit(folder, cell)[0]
+            for port, side in (("sma", "a"), ("smb", "b")):
+                index = 1 + cell_ports.index(port)
+                if words[index] != "vss":
+                    raise BenchError(f"{words[0]}: memory source {port} is on {words[index]}, not vss")
+                words[index] = f"s{node}m{side}"
+                found.append(f"s{node}m{side}")
+        lines.append(" ".join(words))
+    if sorted(found) != sorted(sense):
+        raise BenchError("spice/truswap.sp: expected nodes xn1, xn2 and xn3")
+    lines.append(".ends truswap_sensed")
+    return "\n".join(lines) + "\n"
+
+
 def write_stimulus(folder):
     tone = spectrum.tone_expression([TONE_HZ], TONE_A, TONE_START_S, phases=[0.0])
     path = os.path.join(folder, "stimulus_agreement.sp")
@@ -231,6 +296,8 @@ def agreement(runner):
     folder = os.path.join(runner.folder, "agreement")
     os.makedirs(folder, exist_ok=True)
     current = write_stimulus(folder)
+    with open(os.path.join(folder, "filter_agreement.sp"), "w") as handle:
+        handle.write(filter_netlist(os.path.join(ROOT, "spice")))
     runner.run("agreement", committed_deck("agreement"))
     time, iin, iout = spectrum.read_wave(os.path.join(folder, "wave.txt"))
     memory_time, currents = read_columns(os.path.join(folder, "memories.txt"), len(MEMORIES))

@@ -1,0 +1,152 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model  # noqa: E402
+import model_bench  # noqa: E402
+import ratio_benches  # noqa: E402
+import spectrum  # noqa: E402
+import stimulus  # noqa: E402
+
+
+def memory_wave(gains, offset=3e-6):
+    """Piecewise-linear memory currents: each writes a tone in its phase and holds gain times it."""
+    edges = np.arange(0, 92e-6, 0.5e-6)
+    time = np.sort(np.concatenate((edges + 1e-9, edges + 0.49e-6)))
+    columns = []
+    for index, gain in enumerate(gains):
+        side = index % 2
+        phase = np.floor(time / 0.5e-6).astype(int)
+        writing = phase % 2 == side
+        written_at = np.where(writing, phase, phase - 1) * 0.5e-6
+        value = 1e-6 * np.sin(2 * np.pi * 25e3 * written_at + index)
+        columns.append(offset + np.where(writing, value, gain * value))
+    return time, np.column_stack(columns)
+
+
+def test_held_gains_known_answer():
+    gains = [0.995, 1.002, 1.011, 0.989, 1.0, 0.97]
+    time, currents = memory_wave(gains)
+    held = model_bench.held_gains(time, currents)
+    assert held.flatten() == pytest.approx(np.array(gains) - 1, abs=1e-9)
+
+
+def test_held_gains_refuse_a_still_memory():
+    time, currents = memory_wave([1.0] * 6)
+    currents[:, 3] = 2e-6
+    with pytest.raises(model_bench.BenchError, match="2b"):
+        model_bench.held_gains(time, currents)
+
+
+def test_ideal_filter_through_the_agreement_windows(tmp_path):
+    # the record starts after the tone's own start has decayed to a few hundredths of a dB
+    current = model_bench.write_stimulus(str(tmp_path))
+    gain = spectrum.tone_gains(*model_bench.model_wave(current, model.nominal()), model_bench.RECORD_S, [25e3])[0]
+    steady = 20 * np.log10(model.OUTPUT_GAIN * stimulus.ideal_gain(25e3))
+    assert spectrum.decibels(gain) == pytest.approx(steady, abs=0.05)
+    assert steady == pytest.approx(-0.985, abs=0.005)
+
+
+def test_model_wave_follows_the_errors(tmp_path):
+    current = model_bench.write_stimulus(str(tmp_path))
+    errors = model.nominal()
+    errors.output = np.array(0.1)
+    nominal = spectrum.tone_gains(*model_bench.model_wave(current, model.nominal()), model_bench.RECORD_S, [25e3])[0]
+    scaled = spectrum.tone_gains(*model_bench.model_wave(current, errors), model_bench.RECORD_S, [25e3])[0]
+    assert scaled / nominal == pytest.approx(1.1, rel=1e-9)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "memories.txt"
+    path.write_text("0 1 0 2\n1e-6 3 1e-6 4\n")
+    time, values = model_bench.read_columns(str(path), 2)
+    assert values.tolist() == [[1, 2], [3, 4]]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(str(path), 3)
+    path.write_text("0 1 0 2\n1e-6 3 1e-6 nan\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(str(path), 2)
+    path.write_text("0 1 0 2\n1e-6 3 x 4\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(str(path), 2)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_columns(str(tmp_path / "missing.txt"), 2)
+
+
+def test_systematic_decks_have_two_copies():
+    cells = ratio_benches.read_cells(str(ROOT / "spice"))
+    decks = model_bench.systematic_decks(cells)
+    assert ratio_benches.COPIES == 16
+    assert set(decks) == set(model_bench.NODE_DECKS + model_bench.MODULATOR_DECKS)
+    assert sum(line.startswith("xma_xma") for line in decks["ratio_node_end"].splitlines()) == 27 * 2
+    assert model.deck_ratios(decks["ratio_node_mid"]) == model.deck_ratios((ROOT / "benches" / "ratio_node_mid.sp").read_text())
+
+
+def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["deviation", "--dir", str(tmp_path)]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_operating_point_check():
+    model_bench.check_operating_point("deck", {"operating_point_faults": 0})
+    for figures in ({"operating_point_faults": 2}, {}):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.check_operating_point("deck", figures)
+
+
+@pytest.mark.parametrize("line, figure", [
+    ("memory_b_ratio_mean_pct = 4.16334E-15", ("memory_b_ratio_mean_pct", "4.16334E-15")),
+    ("bm_16               =  4.680269e-07", ("bm_16", "4.680269e-07")),
+    ("input_gain = -0.5", ("input_gain", "-0.5")),
+])
+def test_figure_lines(line, figure):
+    assert model_bench.FIGURE.match(line).groups() == figure
+
+
+def test_failure_lines():
+    assert model_bench.FAILURE.match("Error: no such vector i(vs1ma)")
+    assert model_bench.FAILURE.match("doAnalyses: TRAN:  Timestep too small; ...")
+    assert not model_bench.FAILURE.match("Warning: vdd is not a node")
+
+
+def copy_spice(tmp_path):
+    folder = tmp_path / "spice"
+    folder.mkdir()
+    for path in (ROOT / "spice").glob("*.sp"):
+        (folder / path.name).write_text(path.read_text())
+    return folder
+
+
+def test_filter_netlist_senses_the_memories():
+    text = model_bench.filter_netlist(str(ROOT / "spice"))
+    lines = text.splitlines()
+    assert lines[1].startswith(".subckt truswap_sensed vdd vss iin iout iref ph1 ph2 en ready s1ma s1mb s2ma")
+    assert lines[-1] == ".ends truswap_sensed"
+    node1 = next(line for line in lines if line.startswith("xn1 "))
+    words = node1.split()
+    ports = model_bench.subcircuit(str(ROOT / "spice"), "node_end")[0]
+    assert words[1 + ports.index("sma")] == "s1ma"
+    assert words[1 + ports.index("smb")] == "s1mb"
+    assert words[1 + ports.index("srp")] == "vss"
+    assert "dummy_width=0.77" in node1
+    # the top level's order
+    names = [line.split()[0] for line in lines[2:-1]]
+    assert names == ["xctrl", "xbias", "xin", "xn1", "xn2", "xn3", "xout"]
+
+
+def test_filter_netlist_refuses_a_changed_top_level(tmp_path):
+    folder = copy_spice(tmp_path)
+    path = folder / "truswap.sp"
+    path.write_text(path.read_text().replace("+ vss vss vss vss vss vss vss vss node_mid", "+ n2 vss vss vss vss vss vss vss node_mid"))
+    with pytest.raises(model_bench.BenchError, match="xn2"):
+        model_bench.filter_netlist(str(folder))
+    path.write_text("* empty\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.filter_netlist(str(folder))
