@@ -127,8 +127,12 @@ def copy_spice(tmp_path):
 def test_filter_netlist_senses_the_memories():
     text = model_bench.filter_netlist(str(ROOT / "spice"))
     lines = text.splitlines()
-    assert lines[1].startswith(".subckt truswap_sensed vdd vss iin iout iref ph1 ph2 en ready s1ma s1mb s2ma")
+    assert lines[2].startswith(".subckt truswap_sensed vdd vss iin iout iref ph1 ph2 en ready s1ma s1mb s2ma")
+    assert lines[2].endswith(" modulator_out node1_in")
+    assert lines[-2] == "vnode1_in node1_in n1 0"
     assert lines[-1] == ".ends truswap_sensed"
+    modulator = next(line for line in lines if line.startswith("xin ")).split()
+    assert modulator[1 + model_bench.subcircuit(str(ROOT / "spice"), "input_modulator")[0].index("out")] == "modulator_out"
     node1 = next(line for line in lines if line.startswith("xn1 "))
     words = node1.split()
     ports = model_bench.subcircuit(str(ROOT / "spice"), "node_end")[0]
@@ -137,7 +141,7 @@ def test_filter_netlist_senses_the_memories():
     assert words[1 + ports.index("srp")] == "vss"
     assert "dummy_width=0.77" in node1
     # the top level's order
-    names = [line.split()[0] for line in lines[2:-1]]
+    names = [line.split()[0] for line in lines[3:-2]]
     assert names == ["xctrl", "xbias", "xin", "xn1", "xn2", "xn3", "xout"]
 
 
@@ -150,3 +154,15 @@ def test_filter_netlist_refuses_a_changed_top_level(tmp_path):
     path.write_text("* empty\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.filter_netlist(str(folder))
+
+
+def test_input_gain_known_answer(tmp_path):
+    # out = 0.4 uA + 0.19 iin in ph1 and 0.4 uA - 0.19 iin in ph2, sampled 0.48 us into each phase
+    current = model_bench.write_stimulus(str(tmp_path))
+    time = np.arange(0, 91e-6, 10e-9)
+    sign = np.where(np.floor(time / 0.5e-6) % 2 == 0, 1.0, -1.0)
+    modulator = 0.4e-6 + 0.19 * sign * current(time)
+    assert model_bench.input_gain(time, modulator, current) == pytest.approx(0.19, rel=1e-3)
+    assert model_bench.input_gain(time, 0.4e-6 - 0.19 * sign * current(time), current) == pytest.approx(-0.19, rel=1e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.input_gain(time, modulator, lambda t: np.zeros_like(t))

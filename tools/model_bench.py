@@ -200,12 +200,18 @@ def filter_netlist(folder):
     ran four times slower.
     """
     ports, body = subcircuit(folder, "truswap")
-    sense = [f"s{name[0]}m{name[1]}" for name in MEMORIES]
-    lines = ["* the top level of spice/truswap.sp with its memory sources as ports, written by tools/model_bench.py",
+    sense = [f"s{name[0]}m{name[1]}" for name in MEMORIES] + ["modulator_out", "node1_in"]
+    lines = ["* the top level of spice/truswap.sp with its memory sources and the input modulator's",
+             "* output as ports, written by tools/model_bench.py",
              f".subckt truswap_sensed {' '.join(ports + sense)}"]
     found = []
+    node1 = None
     for line in body:
         words = line.split()
+        if "input_modulator" in words[1:]:
+            index = 1 + subcircuit(folder, "input_modulator")[0].index("out")
+            words[index], node1 = "modulator_out", words[index]
+            found += ["modulator_out", "node1_in"]
         cell = next((word for word in words[1:] if word in ("node_end", "node_mid")), None)
         if cell:
             node = words[0][-1]
@@ -218,7 +224,8 @@ def filter_netlist(folder):
                 found.append(f"s{node}m{side}")
         lines.append(" ".join(words))
     if sorted(found) != sorted(sense):
-        raise BenchError("spice/truswap.sp: expected nodes xn1, xn2 and xn3")
+        raise BenchError("spice/truswap.sp: expected nodes xn1, xn2 and xn3 and one input modulator")
+    lines.append(f"vnode1_in node1_in {node1} 0")
     lines.append(".ends truswap_sensed")
     return "\n".join(lines) + "\n"
 
@@ -265,6 +272,18 @@ def held_gains(time, currents):
     return gains
 
 
+def input_gain(time, modulator, current):
+    """The input modulator's gain in the running filter: its output into node 1 at each
+    phase's sample, sign turned in ph2, fitted on the source current over the record."""
+    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
+    samples = np.sort(np.concatenate((periods + SAMPLE_S, periods + SAMPLE_S + 0.5e-6)))
+    sign = np.where(np.round((samples - SAMPLE_S) / 0.5e-6) % 2 == 0, 1.0, -1.0)
+    drive = sign * current(samples)
+    if np.ptp(drive) < 1e-9:
+        raise BenchError("no input signal in the record")
+    return float(np.polyfit(drive, np.interp(samples, time, modulator), 1)[0])
+
+
 def model_wave(current, errors):
     """The model driven as the deck drives the filter: samples at each phase's end, held for a phase."""
     first = (stimulus.RELEASE_US + stimulus.SAMPLE_US) * 1e-6
@@ -288,9 +307,9 @@ def agreement(runner):
         figures[name] = runner.run(name, text, ["ratio_mean_error_pct"])
         if name in NODE_DECKS:
             check_operating_point(name, figures[name])
-    input_gain = figures["ratio_input_modulator"].get("input_gain")
+    block_input_gain = figures["ratio_input_modulator"].get("input_gain")
     output_gain = figures["ratio_output_modulator"].get("output_gain")
-    if input_gain is None or output_gain is None:
+    if block_input_gain is None or output_gain is None:
         raise BenchError("the modulator decks printed no gain")
 
     folder = os.path.join(runner.folder, "agreement")
@@ -300,18 +319,20 @@ def agreement(runner):
         handle.write(filter_netlist(os.path.join(ROOT, "spice")))
     runner.run("agreement", committed_deck("agreement"))
     time, iin, iout = spectrum.read_wave(os.path.join(folder, "wave.txt"))
-    memory_time, currents = read_columns(os.path.join(folder, "memories.txt"), len(MEMORIES))
-    hold = held_gains(memory_time, currents)
+    memory_time, currents = read_columns(os.path.join(folder, "memories.txt"), len(MEMORIES) + 1)
+    hold = held_gains(memory_time, currents[:, :len(MEMORIES)])
+    in_filter = input_gain(memory_time, currents[:, len(MEMORIES)], current)
     transistor = spectrum.tone_gains(time, iin, iout, RECORD_S, [TONE_HZ])[0]
 
     errors = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells), hold=hold,
-                                      input_gain=input_gain, output_gain=output_gain)
+                                      input_gain=in_filter, output_gain=output_gain)
     predicted = spectrum.tone_gains(*model_wave(current, errors), RECORD_S, [TONE_HZ])[0]
     result = {
         "gain_model_db": spectrum.decibels(predicted),
         "gain_transistor_db": spectrum.decibels(transistor),
         "gain_error_db": abs(spectrum.decibels(predicted) - spectrum.decibels(transistor)),
-        "input_gain": input_gain,
+        "input_gain": in_filter,
+        "input_gain_block": block_input_gain,
         "output_gain": output_gain,
     }
     for column, name in enumerate(MEMORIES):
