@@ -77,9 +77,22 @@ layout. `doc/datasheet.md` gives every corner.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS, and its write loop keeps 64.4 to 67.0 degrees of phase margin on the extracted
-netlist (at least 45, `node_mid_core` configuration, same CI run). The model rows, the
-logic rows and the faults that wait for them are not built yet. They stand,
-with every row not met, in `signoff/pending`, which CI prints.
+netlist (at least 45, `node_mid_core` configuration, same CI run). The logic
+rows and the logic fault are not built yet. They stand, with every row not
+met, in `signoff/pending`, which CI prints.
+
+The z-domain model (`model/truswap_model.sv`, `tools/model.py`) takes its
+element errors from block runs at each corner. Its rows, from `signoff sim`
+runs of the `model` bench at commit f12c265 and of the `agreement` bench at
+commit e5e9fbd, not yet from a CI run:
+
+| Row | Limit | Measured | Bench | State |
+|---|---|---|---|---|
+| Untrimmed 3-sigma passband deviation, swapping on (model) | at most 0.3 dB | 0.77 dB at slow_cold (0.69 tt, 0.57 fast_hot) | `model` | open |
+| Deviation with swapping over without (model, stretch) | at most 0.6 | 0.60 at slow_cold | `model` | met |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.037 dB at fast_hot (0.008 tt, 0.021 slow_cold) | `agreement` | met |
+
+The model, its benches and their figures are described in `doc/model.md`.
 
 ![Measured tone gains over the ideal response at tt](doc/response_tt.png)
 
@@ -128,8 +141,9 @@ CPU time).
 |---|---|
 | `spice/` | one block a file, and the top level `truswap.sp` |
 | `rtl/` | the sequencer |
+| `model/` | the z-domain model in SystemVerilog |
 | `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli, `benches/crossings/` the configurations of `make crossings` |
-| `tools/` | difference equations, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
+| `tools/` | difference equations, the model's Python twin and benches, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
 | `tests/` | unit tests of the tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, the crossings' record and the core's layout plot |

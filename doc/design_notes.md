@@ -270,6 +270,53 @@ sim` runs of the ratio decks with two samples at each corner on 23 December.
   devices four times as long and wide, in a copy of the cell, gave 3.4 %
   at tt, but lost 9 % of gain there, which points at headroom.
 
+## Model
+
+The model and its two command benches are described in the Z-domain model
+notes. These are the failures met while building them.
+
+- **A flat copy of the top level ran four times slower.** The first agreement
+  deck placed the filter's blocks in the deck itself, with the top level's
+  nets as its own, as the hold bench does. Its operating point failed gmin
+  stepping and needed source stepping, and over the first 3 us at tt it took
+  7064 Newton iterations against 2594 for the function deck, on the same 493
+  time points. The whole 91 us deck had not finished after 25 CPU-minutes,
+  where the 125 us function deck takes about 4.5. We did not trace which
+  difference sets this. The bench now writes the top level as a subcircuit
+  of its own, from `spice/truswap.sp` in its own order with the memory sources
+  as ports, and the deck instantiates it once. That takes 2573 iterations over
+  the same 3 us and about 3 CPU-minutes for the whole deck.
+- **The input modulator's block gain at slow_cold is not the filter's.** With
+  both modulator gains from their ratio decks (two copies, no mismatch), the
+  agreement read 0.016 dB at tt and 0.102 dB at fast_hot but 0.857 dB at
+  slow_cold. There the input deck gave a gain of 0.178, where the filter's own
+  modulator output, fitted in the same run as the agreement, gives 0.196. The
+  committed deck with 16 copies reads 0.199 at slow_cold, but its quiescent
+  output is -0.02 uA, against 2.18 uA with two copies and 0.38 uA at tt, so
+  the deck's state at slow_cold moves with the number of copies that share its
+  phase drivers and bias lines. It was not traced further. The agreement now
+  takes the input gain from the filter's run, through a sense source at the
+  modulator's output, and prints the block figure beside it (attempt 2; the
+  block figure was attempt 1). The output gain still comes from its ratio deck.
+- **Modulator gains move with the number of copies.** At tt the two-copy decks
+  read an input gain of 0.1963 and an output gain of -21.47, against 0.1968
+  and -21.43 with 16 copies, a difference of 0.24 % and 0.19 %. The agreement
+  uses two copies because the output deck takes 67 s of CPU with 16.
+- **Swapping cuts the pairs' error by the root of two.** A continuous part
+  5 % strong leaves its pair 2.5 % strong on average in both of its terms,
+  which swapping cannot move, so the random error of a pair is halved in
+  variance, not removed. With a unit sigma of 3.5 % and only one group drawn
+  at a time, the 3-sigma deviation with swapping on is 0.48 dB from the pairs,
+  0.22 dB from the memories, 0.13 dB from the switched parts, 0.09 dB from the
+  C2 pairs and 0.02 dB from the inverters (0.64, 0.22, 0.13, 0.09 and 0.67 dB
+  with swapping off). The two-unit continuous parts set most of the figure.
+- **The held-sample gains differ between the agreement and the hold bench.**
+  At tt the fit over the agreement's record gives 0.09 to 0.18 %, where the
+  hold bench's two DC levels give 0.006 to 0.137 % for the same memories. Both
+  decks run at ngspice's default reltol, which the notes on the hold bench
+  show is too loose for figures of 0.1 %. The model uses the fit, since it
+  comes from the run whose gain it predicts.
+
 ## Drawn core
 
 `tools/layout_core.py` draws `node_mid_core` with gdstk (`make core`). Every

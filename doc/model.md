@@ -1,0 +1,207 @@
+# Z-domain model
+
+The model is the filter's difference equations, one sample a phase, with a
+relative gain error on every device group that realises a term. It comes in
+two forms that run the same equations: `model/truswap_model.sv`, a
+real-number SystemVerilog module for the sequencer's testbench, and
+`tools/model.py`, which also gives the frequency response for the statistics.
+A test holds the two within 1e-9 of the output's peak on a committed case with
+a few percent of error on every group, swapping on and off.
+
+## Equations
+
+Node 3 is taken inverted, and every term is a current sunk from its node. With
+x the present samples, p the previous ones and u the modulated input:
+
+| Node | Equation |
+|---|---|
+| 1 | u = a1(x1 + p1) + G1(x1 - p1) + (x2 - p2) + b(x3 + p3) |
+| 2 | 0 = aL(x2 + p2) - (x1 - p1) - (x3 - p3) |
+| 3 | 0 = a3(x3 + p3) + G3(x3 - p3) + (x2 - p2) + b(x1 + p1) |
+
+The output is -G3(x3 - p3), demodulated. Each term is written as the devices
+that build it, so each device's error lands where it acts:
+
+- A memory pair is memory A on its gate `ga` and memory B on `gb`. The writing
+  memory's gate is the present sample, and the held one returns its sample
+  times one plus its held-sample error.
+- A transconductor g(x - p) is its continuous part, 2g on the present sample,
+  and two switched devices of g on the track-and-hold nets `ta` and `tb`. These
+  carry the inverter output, -x in their own phase and the held -p in the
+  other.
+- A negative transconductor at node 2 is its continuous part on the
+  neighbour's inverter output and its switched devices on the neighbour's
+  memory gates.
+- A C2 pair is two devices of b on the other end node's memory gates.
+- The inverter output is the present sample times minus the input device's
+  gain over the diode device's gain.
+
+With swapping on, the continuous parts P and Q and the two inverter devices
+trade roles every phase. With swapping off they keep their ph1 roles, where P
+is on the own net (1/R1, 1/R3) or node 1's inverter output (b). The output's
+path M (two units on `y3`, one on each memory gate of node 3) is steered out
+in ph1 and path P (two units on `n3`, one on each track-and-hold net) in ph2.
+The nominal output gain is 2, so the model's DC gain is 0 dB. a1, a3, aL and b
+default to the architecture's values (26.66, 26.66, 10.20, 4.095). The built
+filter has whole units (27, 27, 10, 4), which `model.built_coefficients` reads
+from the cells and the benches use.
+
+## Error terms
+
+| Group | Devices | Index |
+|---|---|---|
+| `memory` | memory A, memory B (`XMA`, `XMB`) | node, side |
+| `hold` | held-sample gain error of memory A, memory B | node, side |
+| `inverter` | `XIA`, `XIB` | node, device |
+| `pair` | continuous parts P, Q (`XRP`, `XRQ`; node 2 `XBP`, `XBQ`) | node, device |
+| `switched` | `XGTA`, `XGTB`, `XAMA`, `XAMB`; node 2 `XB1A`, `XB1B`, `XC3A`, `XC3B` | node, device |
+| `cross` | C2 pair `XXA`, `XXB` (nodes 1 and 3) | node, device |
+| `input`, `output` | the modulators' gains against 0.2 and 2/0.2 | |
+
+Every error is a fraction (0.01 is a device 1 % strong). A held-sample error
+is the held current's signal over the written one, minus one, as the hold
+bench prints it. It scales the held gate, so every device on that gate sees
+it.
+
+## SystemVerilog module
+
+```
+module truswap_model (input logic ph1, input logic ph2, input logic rst,
+                      input logic bias_en, input real iin, output real iout);
+```
+
+| Port | Function |
+|---|---|
+| `ph1`, `ph2` | the node samples update at each falling edge, from `iin` at that edge |
+| `rst` | high (or unknown) holds every sample at zero |
+| `bias_en` | low (or unknown) sets `iout` to 0 and clears the samples |
+| `iin` | input current in A, signal and the source's DC draw |
+| `iout` | 2 uA plus the demodulated output while `bias_en` is high |
+
+The coefficients are parameters (`a1`, `a3`, `aL`, `b`, `G1`, `G3`). The
+errors are variables of the module that a testbench sets by hierarchy, for
+example `dut.pair_error[2][0] = 0.05` for node 2's `XBP`, with nodes numbered
+1 to 3 and devices from 0 in the order of the table. `dut.swap = 0` keeps the
+ph1 roles. Every error defaults to zero.
+
+## Python
+
+```
+import model
+errors = model.nominal()                    # Errors, every group zero
+errors.pair[1, 0] = 0.05                    # node 2's XBP, nodes from 0 here
+model.response(25e3, errors, swap=True)     # complex gain, frequency may be an array
+model.response_db(frequencies, errors, False)
+model.simulate(u, errors, swap=True)        # one input value a phase from ph1, output signal a phase
+model.errors_from_ratios(figures, coefficients, hold, input_gain, output_gain)
+```
+
+`Errors` arrays may carry a leading axis of draws, and `response` then
+returns one row a draw. `read_errors` reads the text format of
+`tests/cases/model/errors.txt`. With swapping the filter is periodic in two
+phases, so `response` lifts it to a system that steps a whole clock period and
+returns the output's part at the input's frequency. The rest falls at the
+image, 1 MHz less the tone.
+
+## Benches
+
+Both are command benches (`tools/model_bench.py`) that run their decks one at
+a time, under the sign-off run's header and netlist, and exit non-zero when a
+simulation fails or a figure is missing.
+
+### model
+
+The element-ratio decks of nodes 1 and 3 and of node 2 run with this run's
+mismatch, so every copy draws its own. Their means are the corner's
+systematic errors, chained from each reference to the memory that it copies.
+Their spreads give one pooled unit sigma: each of the 24 ratios' sigma is
+divided by the root of 1/n of the element plus 1/n of its reference, and the
+squares are averaged over 384 copies. A device group of n units then has a
+sigma of the unit's over the root of n. The bench refuses a unit sigma below
+0.2 %, which only a run without the mismatch models gives.
+
+The Monte Carlo draws 4000 filters about the systematic errors with a fixed
+seed. For each draw and each frequency from 0 to 50 kHz in 1 kHz steps, the
+deviation is its gain in dB less the systematic filter's, less the same
+difference at DC. `deviation_3sigma_db` is the largest over frequency of the
+deviation's |mean| plus 3 sigma over the draws, with swapping on.
+`swap_ratio` is that figure over the same with swapping off, from the same
+draws. The modulators' gains and the held-sample gains are flat or
+systematic and leave the DC-discounted deviation alone, so this bench does
+not run the modulator decks.
+
+### agreement
+
+The bench writes the ratio decks again with two copies, since without
+mismatch every copy is the same, and runs the four of them for the corner's
+systematic element errors, the input gain and the output gain (the latter
+includes the demodulator's loss across the gaps). It then runs one whole-filter
+deck, `benches/agreement.sp`, with the top level's memory sources on sense
+sources and one 0.8 uA tone at 25 kHz from 10 us. From that run:
+
+- each memory's held-sample gain is the slope of its held current (end of the
+  next phase) on its written current (end of its own phase), fitted over the
+  40 periods of the record;
+- the transistor gain is the 25 kHz bin over the record from 50 to 90 us.
+
+The model, with the built coefficients and these errors, is driven by the
+same tone, samples at the end of each phase, holds its output for a phase and
+is read over the same record. `gain_error_db` is the absolute difference of
+the two gains in dB. Reading the ideal equations through this record gives
+-1.013 dB against -0.985 dB in steady state, so the tone's start is still in
+the record, and the model and the filter both carry it.
+
+## Results
+
+Figures from the model, with element errors measured on the schematics and
+node 2's core extracted, from `signoff sim` runs on 24 December. The model
+bench ran at commit f12c265 with
+`signoff sim signoff/truswap.toml model --corner CORNER --samples 2 -j 2`,
+and the agreement at commit e5e9fbd with
+`signoff sim signoff/truswap.toml agreement --corner CORNER`. Two figures in a
+cell are the two mismatch samples.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Pooled unit sigma | | 3.44, 3.74 % | 3.82, 4.15 % | 2.91, 3.16 % |
+| 3-sigma deviation, swapping on (`gain_deviation_3sigma`) | at most 0.3 dB | 0.524, 0.685 dB | 0.582, 0.774 dB | 0.443, 0.565 dB |
+| 3-sigma deviation, swapping off | | 0.940, 1.150 dB | 1.048, 1.295 dB | 0.791, 0.954 dB |
+| Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.558, 0.595 | 0.556, 0.598 | 0.560, 0.592 |
+| Gain at 25 kHz, model | | -0.506 dB | -0.550 dB | -0.619 dB |
+| Gain at 25 kHz, transistors (agreement deck) | | -0.514 dB | -0.529 dB | -0.656 dB |
+| Model against transistors (`model_agreement`) | at most 0.2 dB | 0.008 dB | 0.021 dB | 0.037 dB |
+
+The 3-sigma row is missed at every corner, as the architecture's matching
+budget expects with today's unit of 3 to 4 % sigma. With one group drawn at a
+time, the two-unit continuous parts of the swapped pairs give most of it
+(design notes, Model). The swap ratio meets the stretch row by a small
+margin.
+
+The element figures that the agreement fed the model:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Input gain in the filter (block deck) | 0.1961 (0.1963) | 0.1959 (0.1779) | 0.1959 (0.1974) |
+| Output gain, per unit of node 3's sample | -21.47 | -21.34 | -21.50 |
+| Held-sample error, node 1 A, B | 0.182, 0.140 % | 0.329, 0.281 % | -0.118, 0.071 % |
+| Held-sample error, node 2 A, B | 0.126, 0.090 % | 0.061, 0.028 % | 0.001, 0.034 % |
+| Held-sample error, node 3 A, B | 0.134, 0.113 % | 0.112, 0.076 % | -0.001, 0.088 % |
+
+The transistors read 0.47 dB above the ideal equations at 25 kHz at tt. The
+model's steady-state gain accounts for it term by term: the whole units (27,
+10 and 4 in place of 26.66, 10.20 and 4.095) take 0.07 dB, the input gain of
+0.196 against 0.2 takes 0.17 dB, the output gain of -21.47 against -20 adds
+0.62 dB (eleven mirror copies in place of ten give 0.83 dB, less 0.21 dB for
+the demodulator's gaps and the mirror), and the held-sample gains add
+0.13 dB. The ratio decks' systematic errors move it by less than 0.01 dB.
+
+## Cost
+
+| Bench | Runs in the sign-off | Newton iterations a run | CPU a run |
+|---|---|---|---|
+| `model` | 3 corners, 2 samples | about 50 (two operating points) | 14 s |
+| `agreement` | 3 corners | 75000 to 80000 | 140 to 170 s |
+| fault `track_hold_phase` | 3 corners of `agreement` | about 80000 | about 180 s |
+
+In all they add about 18 CPU-minutes to the sign-off, the CPU as measured on
+a machine shared with other runs.
