@@ -1,4 +1,5 @@
 // Z-domain model of the Truswap filter, one sample a phase, with element errors and swapping.
+`timescale 1ns / 1ps
 module truswap_model #(
   parameter real a1 = 26.66418254584378,  // 2 (C1 + C2) / D
   parameter real a3 = 26.66418254584378,  // 2 (C3 + C2) / D
