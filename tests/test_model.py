@@ -58,6 +58,17 @@ def test_case_swapping_matters():
     assert np.abs(on - off).max() > 1e-3 * np.abs(on).max()
 
 
+def test_verilog_nominal_passes_dc(tmp_path):
+    # default parameters and no errors: iout = 2 uA + iin at DC
+    errors = tmp_path / "errors.txt"
+    errors.write_text("# nominal\n")
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("0.5e-6\n" * 400)
+    result, output = run_verilog(tmp_path, errors, stimulus, True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert np.loadtxt(output)[-1] == pytest.approx(0.5e-6, rel=1e-6)
+
+
 @pytest.mark.parametrize("text", ["memory 1 0\n", "memory 4 0 0.01\n", "pair 1 2 0.01\n", "wire 1 0 0.01\n", "input x\n"])
 def test_verilog_refuses_garbled_errors(tmp_path, text):
     errors = tmp_path / "errors.txt"
