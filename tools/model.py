@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import equations  # noqa: E402
+import ratio_benches  # noqa: E402
 
 PHASE_S = equations.PHASE_S
 NODES = 3
@@ -262,8 +263,6 @@ def deviation_3sigma(draws, reference, swap, frequencies=DEVIATION_HZ):
 
 def unit_counts(cells):
     """Units in every device group, from the cells' device lines (tools/ratio_benches.py)."""
-    import ratio_benches
-
     def count(cell, name):
         if name.upper() in cells[cell]:
             return 1
