@@ -155,7 +155,7 @@ the record, and the model and the filter both carry it.
 
 Figures from the model, with element errors measured on the schematics and
 node 2's core extracted, from `signoff sim` runs on 24 December. The model
-bench ran at commit f12c265 with
+bench ran at commits f12c265 and 6e908f1, with identical figures, with
 `signoff sim signoff/truswap.toml model --corner CORNER --samples 2 -j 2`,
 and the agreement at commit e5e9fbd with
 `signoff sim signoff/truswap.toml agreement --corner CORNER`. Two figures in a
@@ -194,6 +194,20 @@ model's steady-state gain accounts for it term by term: the whole units (27,
 0.62 dB (eleven mirror copies in place of ten give 0.83 dB, less 0.21 dB for
 the demodulator's gaps and the mirror), and the held-sample gains add
 0.13 dB. The ratio decks' systematic errors move it by less than 0.01 dB.
+
+## Planted fault
+
+`tests/faults/track_hold_phase.patch` puts the track-and-hold switch of net
+`tb` in `node_end` on w1, the phase of the line above it. The ratio decks do
+not contain that switch, so the model's gain stays where it was, while the
+filter's rises by about 3.5 dB. With the patch applied to a copy of the tree
+(commit e5e9fbd at slow_cold and fast_hot, 6e908f1 at tt), the agreement read:
+
+| Corner | Model | Transistors | `gain_error_db` |
+|---|---|---|---|
+| tt | -0.503 dB | +2.993 dB | 3.496 dB |
+| slow_cold | -0.551 dB | +3.004 dB | 3.555 dB |
+| fast_hot | -0.635 dB | +2.364 dB | 2.999 dB |
 
 ## Cost
 
