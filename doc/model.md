@@ -200,7 +200,7 @@ the demodulator's gaps and the mirror), and the held-sample gains add
 `tests/faults/track_hold_phase.patch` puts the track-and-hold switch of net
 `tb` in `node_end` on w1, the phase of the line above it. The ratio decks do
 not contain that switch, so the model's gain stays where it was, while the
-filter's rises by about 3.5 dB. With the patch applied to a copy of the tree
+filter's rises by 3.0 to 3.5 dB. With the patch applied to a copy of the tree
 (commit e5e9fbd at slow_cold and fast_hot, 6e908f1 at tt), the agreement read:
 
 | Corner | Model | Transistors | `gain_error_db` |
