@@ -286,17 +286,7 @@ def input_gain(time, modulator, current):
 
 def model_wave(current, errors):
     """The model driven as the deck drives the filter: samples at each phase's end, held for a phase."""
-    first = (stimulus.RELEASE_US + stimulus.SAMPLE_US) * 1e-6
-    samples = first + model.PHASE_S * np.arange(int((DECK_STOP_S - first) / model.PHASE_S) + 1)
-    output = model.simulate(current(samples), errors, True)
-    fine = np.arange(0.0, DECK_STOP_S, 10e-9)
-    time = np.concatenate((fine, samples, samples))
-    after = np.concatenate((np.zeros(len(fine) + len(samples), bool), np.ones(len(samples), bool)))
-    order = np.lexsort((after, time))
-    time, after = time[order], after[order]
-    index = np.where(after, np.searchsorted(samples, time, side="right"), np.searchsorted(samples, time, side="left")) - 1
-    iout = np.where(index >= 0, output[np.clip(index, 0, None)], 0.0)
-    return time, current(time), iout
+    return stimulus.held_wave(current, DECK_STOP_S, lambda samples: model.simulate(samples, errors, True))
 
 
 def agreement(runner):

@@ -223,16 +223,22 @@ class _Parser:
 
 # IDEAL FILTER
 def ideal_wave(current, stop, step=10e-9):
-    """Input and output of the ideal difference equations under a source.
+    """Input and output of the ideal difference equations under a source."""
+    return held_wave(current, stop, lambda samples: equations.simulate(samples, equations.coefficients()), step)
 
-    current is a function of time in s. The filter starts from rest when
-    reset is released, takes one input sample at the end of each phase and
-    holds each output sample for one phase, as the output modulator does.
-    Returns (time, iin, iout) on a grid that holds every hold edge twice.
+
+def held_wave(current, stop, filter_samples, step=10e-9):
+    """Input and output of a sampled filter under a source, as a testbench sees them.
+
+    current is a function of time in s, and filter_samples maps the input
+    samples to the output samples. The filter starts from rest when reset is
+    released, takes one input sample at the end of each phase and holds each
+    output sample for one phase, as the output modulator does. Returns
+    (time, iin, iout) on a grid that holds every hold edge twice.
     """
     first = (RELEASE_US + SAMPLE_US) * US
     samples = first + PHASE_US * US * np.arange(int((stop - first) / (PHASE_US * US)) + 1)
-    output = equations.simulate(current(samples), equations.coefficients())
+    output = filter_samples(current(samples))
 
     fine = np.arange(0.0, stop + step / 2, step)
     time = np.concatenate((fine, samples, samples))

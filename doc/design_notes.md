@@ -317,6 +317,69 @@ notes. These are the failures met while building them.
   show is too loose for figures of 0.1 %. The model uses the fit, since it
   comes from the run whose gain it predicts.
 
+## Sequencer
+
+The sequencer's own benches run the RTL in Icarus, and its flow runs
+`rtl/ctrl.sv` through the stock OpenROAD flow on sky130hd
+(`tools/sequencer_flow.py`, `flow/`). Figures are from `signoff sim` runs of
+the three benches at commit 4a01e48.
+
+- **The clock-tree builder crashed.** With ph1 and ph2 both declared as clocks,
+  the tree builder stopped on signal 11. A backtrace showed its latency
+  balancer recursing around the phase latch's loop in ph1's fan-out. With ph2
+  declared as a clock that drives no flop, it crashed at another point. ph2 now
+  enters the SDC as an input 500 ns after ph1, and the tree is built with
+  `-no_insertion_delay`.
+- **Slow output edges.** The flow's own port buffer, a delay buffer
+  (`clkdlybuf4s15_1`), gave 2.4 ns edges into 0.2 pF at the slow corner. The
+  ports now take `buf_4`, and the SDC sets a maximum transition of 1 ns.
+- **ph2's input delay counted from time zero.** It was first set to 520 ns,
+  the phase's start in the testbench, where the delay counts from ph1's edge.
+  It is 500 ns.
+- **Unknown flops at power-up.** An `en` that starts at 0 gives the RTL's
+  asynchronous clear no edge, so the flops stayed X in Icarus. Both testbenches
+  model the supply ramp as `en` unknown and then low at 100 ns.
+- **The flow's own LVS fails as installed.** `make lvs` stops in KLayout with
+  "Can't find a value for a R, C or L device" in the concatenated CDL. The
+  script skips it and says so. The filter's LVS runs on the drawn core through
+  Magic and netgen.
+- **The flow's netlist is not the filter's.** The flow synthesises the phase
+  latch into its output gates, so its netlist differs from the one that
+  `scripts/synth_ctrl.tcl` makes for the transistor decks. The flow's figures
+  hold the logic, and `ctrl_edges` holds the edges of the netlist that the
+  filter runs on.
+- **Both flow corners are timed on one extraction.** The kit has Liberty at
+  1.60 and 1.95 V, not at the specification's 1.62 and 1.98 V, so the flow
+  takes `ss_100C_1v60` and `ff_n40C_1v95`, timed on the flow's nominal
+  parasitics. The setup slacks (19.9 ns) are set by a 20 ns bound on the
+  clear tree of `en`; the phase outputs carry 475 ns or more.
+
+## Datasheet and noise
+
+- **Floating held nets in the noise deck.** `.noise` needs an operating point
+  with the clock stopped, where the held gates float. A 1 TOhm tie left them
+  66 to 487 mV low and `iout` at 0.2 nA. Each held net is now tied to its
+  written net by a 1e12 H inductor, which is a short at the operating point
+  and open in the band: `iout` reads 2.094 uA and the supply 57.8 uA at tt,
+  against 2.117 uA and 58.2 uA running.
+- **A sign-off deck run by hand.** `run.sp` from a sign-off folder stops in
+  plain ngspice with "Fatal: Pclm = -0.35 is not positive", because it needs
+  the sign-off's `.spiceinit`. Set `SPICE_USERINIT_DIR` to the run's `spice/`
+  folder.
+- **ngspice control quirks.** `echo $&vec[0]` prints nothing, so the deck
+  assigns with `let` first. A `noise` command inside `foreach` with quoted
+  names made no plots, so the deck writes each node out.
+- **Zero input at slow_cold.** The phase levels wander by about 1 nA over
+  20 us, which broke a settling time measured against the whole tail's level.
+  Each phase is now measured against its own period's level.
+- **Noise of the held samples.** The estimate gives node 1's held samples
+  about 28 nA rms a sample (15 nA at node 2, 26 nA at node 3), of which about
+  5 % falls in the band. Referred to `iin` through the input modulator's gain
+  of 0.196, node 1 alone comes to about 32 nA rms in band, a signal-to-noise
+  ratio near 27 dB at 1 uA peak. This is a first-order estimate (`make noise`,
+  commit 22c02e2), and no row holds it; it is the largest open concern of the
+  datasheet.
+
 ## Drawn core
 
 `tools/layout_core.py` draws `node_mid_core` with gdstk (`make core`). Every
