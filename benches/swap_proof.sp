@@ -25,8 +25,10 @@ xsource_schematic iin_schematic vss swap_proof_source
 xsource_wide iin_wide vss swap_proof_source
 
 * FILTERS
-xschematic vdd vss iin_schematic iout_schematic iref_schematic ph1 ph2 en ready_schematic truswap_schematic
-xwide vdd vss iin_wide iout_wide iref_wide ph1 ph2 en ready_wide truswap_wide
+* one sequencer drives both, so their edges are the same
+xctrl vdd vss ph1 ph2 en w1 w1b w2 w2b p1 p1b p2 p2b ma mb rst bias_en bias_enb ready ctrl
+xschematic vdd vss iin_schematic iout_schematic iref_schematic w1 w1b w2 w2b p1 p1b p2 p2b ma mb rst bias_en bias_enb truswap_schematic
+xwide vdd vss iin_wide iout_wide iref_wide w1 w1b w2 w2b p1 p1b p2 p2b ma mb rst bias_en bias_enb truswap_wide
 
 * LOADS
 vmeas_schematic iout_schematic iout_load_schematic 0

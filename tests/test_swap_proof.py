@@ -125,3 +125,13 @@ def test_unshifted_filter_reads_the_whole_swapped_prediction(tmp_path):
     figures = swap_proof.figures(tmp_path)
     assert figures["dc_shift_db"] == pytest.approx(0, abs=1e-9)
     assert figures["swap_on_error_db"] == pytest.approx(max(abs(value) for value in swap_proof.shifts_model(True)))
+
+
+def test_copies_leave_the_sequencer_to_the_testbench():
+    blocks = subcircuits(swap_proof.cells_text(ROOT / "spice"))
+    for top in ("truswap_schematic", "truswap_wide"):
+        assert not any(line.split()[-1:] == ["ctrl"] for line in blocks[top])
+    deck = (ROOT / "benches" / "swap_proof.sp").read_text()
+    (sequencer,) = [line for line in deck.splitlines() if line.split()[-1:] == ["ctrl"]]
+    ports = [line for line in swap_proof.cells_text(ROOT / "spice").splitlines() if line.startswith(".subckt truswap_wide")][0]
+    assert set(ports.split()[7:]) <= set(sequencer.split()[1:-1])

@@ -104,6 +104,28 @@ def renamed(block, cell, name, wider=(), children=()):
     return "\n".join(result) + "\n"
 
 
+def without_sequencer(block):
+    """The top level with its sequencer taken out and the phase lines made ports.
+
+    Both filters hang on one sequencer in the testbench, which halves the
+    sequencer's share of every time step. Its comment lines go with it.
+    """
+    lines = block.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[-1:] == ["ctrl"] and line.lower().startswith("x")]
+    if len(found) != 1:
+        raise ProofError("the top level has no single sequencer instance")
+    index = found[0]
+    nets = lines[index].split()[1:-1]
+    first = index
+    while first > 0 and lines[first - 1].startswith("*"):
+        first -= 1
+    del lines[first:index + 1]
+    header = lines[0].split()
+    outputs = [net for net in nets if net not in header]
+    lines[0] = " ".join([word for word in header if word not in ("ph1", "ph2", "en", "ready")] + outputs)
+    return "\n".join(lines) + "\n"
+
+
 def read(folder, cell):
     path = os.path.join(folder, f"{cell}.sp")
     if not os.path.exists(path):
@@ -131,12 +153,12 @@ def cells_text(folder, include=os.path.join(ROOT, "benches", "include")):
         "* NOMINAL",
         renamed(core, "node_mid_core", "node_mid_core_schematic"),
         renamed(mid, "node_mid", "node_mid_schematic", children=[("node_mid_core", "node_mid_core_schematic")]),
-        renamed(top, "truswap", "truswap_schematic", children=[("node_mid", "node_mid_schematic")]),
+        renamed(without_sequencer(top), "truswap", "truswap_schematic", children=[("node_mid", "node_mid_schematic")]),
         "* WIDER DEVICES",
         renamed(end, "node_end", "node_end_wide", wider=WIDENED["node_end"]),
         renamed(core, "node_mid_core", "node_mid_core_wide", wider=WIDENED["node_mid_core"]),
         renamed(mid, "node_mid", "node_mid_wide", wider=WIDENED["node_mid"], children=[("node_mid_core", "node_mid_core_wide")]),
-        renamed(top, "truswap", "truswap_wide", children=[("node_end", "node_end_wide"), ("node_mid", "node_mid_wide")]),
+        renamed(without_sequencer(top), "truswap", "truswap_wide", children=[("node_end", "node_end_wide"), ("node_mid", "node_mid_wide")]),
         "* SOURCE AND LOAD OF EACH FILTER",
         wrapper(os.path.join(include, "source.sp"), "swap_proof_source", "iin vss"),
         wrapper(os.path.join(include, "load.sp"), "swap_proof_load", "iout_load"),
