@@ -317,6 +317,30 @@ notes. These are the failures met while building them.
   show is too loose for figures of 0.1 %. The model uses the fit, since it
   comes from the run whose gain it predicts.
 
+- **The swap proof on transistors.** The `swap_proof` bench runs two
+  schematic copies of the filter side by side on one sequencer, one with XRP
+  and XIA of nodes 1 and 3, XIA of node 2 and both units of XBP made 5 %
+  wider. At tt (`signoff sim signoff/truswap.toml swap_proof --corner tt`,
+  commit e0d1535, node 2's core from its schematic in both copies) the DC
+  gain moves by 0.227 dB and the 25 kHz gain by 0.234 dB, where the model
+  with swapping on predicts 0.215 and 0.219 dB and without it 0.000 and
+  0.066 dB (or -0.42 and -0.48 dB with the other device of each pair in the
+  ph1 place). The shifts follow the swapped model within 0.015 dB and stand
+  0.168 dB from the nearest unswapped one.
+- **Node 3's inverter reaches the output at first order.** In the model at
+  DC with swapping on, node 3's XIA 5 % wide gives +0.41 dB of the shift and
+  node 1's XRP -0.21 dB, and the other widened devices less than 0.01 dB. The
+  output's path M is steered out in ph1 from two units on `y3`, and path P in
+  ph2 takes the ph1 inverter sample held on a track-and-hold net, so both
+  phases read node 3's XIA over XIB in its ph1 role, and swapping does not
+  move that error to 1 MHz. Without swapping the same device gives 0.00 dB.
+  This error is flat, so the DC-discounted deviation does not see it, but the
+  DC gain's spread does.
+- **Two sequencers in one deck.** The first swap-proof deck gave each copy its
+  own sequencer. One sequencer driving both took the same Newton iterations
+  (137046 against 137547 over 181 us) with half the sequencer devices in each
+  step, and about half the CPU time on this machine.
+
 ## Sequencer
 
 The sequencer's own benches run the RTL in Icarus, and its flow runs
