@@ -54,7 +54,8 @@ def make_run(tmp_path):
 def generate(run, tmp_path, *extra):
     out = tmp_path / "doc" / "datasheet.md"
     out.parent.mkdir(exist_ok=True)
-    code = datasheet.main([str(run), "--run", RUN_NAME, "--out", str(out), *extra])
+    # the case's own pending list, so the project's may change
+    code = datasheet.main([str(run), "--run", RUN_NAME, "--out", str(out), "--pending", str(CASE / "pending"), *extra])
     return code, out.read_text() if out.exists() else ""
 
 
