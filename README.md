@@ -32,6 +32,14 @@ role switches (`p`) and the modulators (`ma`, `mb`) over at the start of the
 next one, 20 ns later, from a set-reset latch: the swap gates break before
 they make and the modulators make before they break.
 
+A real-number model of the difference equations (`model/truswap_model.sv`,
+with its Python twin `tools/model.py`) carries a gain error on every device
+group and swapping on or off. It takes its element errors from block runs at
+each corner, gives the 3-sigma passband deviation, and predicts the
+transistors' gain at 25 kHz. The sequencer has a self-checking testbench
+around the model, a reset test in Icarus and a run through the stock
+OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -46,55 +54,60 @@ they make and the modulators make before they break.
 
 ## Results
 
-Figures of the whole filter on transistors, from the CI run (`.ci/run` on a
-fresh clone, 8 cores) of commit a31dc7f on 23 December 2026, worst corner
-unless noted. Every block is simulated from its schematic with estimated wire
-loads, except node 2's drawn core, which every deck takes from its extracted
-layout. `doc/datasheet.md` gives every corner.
+Figures from the CI run (`.ci/run` on a fresh clone, 8 cores) of commit
+94e73fa on 24 December 2026, worst corner unless noted. The whole-filter decks
+take every block from its schematic with estimated wire loads, except node 2's
+drawn core, which they take from its extracted layout. `doc/datasheet.md`
+gives every corner with its margin.
 
-| Row | Limit | Measured | Bench | State |
+| Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.13 dB at tt (1.09 slow_cold, 0.95 fast_hot) | `passband` | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.35 dB | `passband` | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at tt | `stopband` | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.2 dB at slow_cold | `thd` | met |
-| Supply current, tt | at most 80 uA | 58.2 uA | `supply` | met |
-| Power-down current, fast_hot | at most 2 uA | 0.022 uA | `powerdown` | met |
-| Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | `wakeup` | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.47 dB | `main` | met |
-| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.5 dB at slow_cold | `main` | met |
-| Write-loop phase margin | at least 45 degrees | 61.7 degrees at slow_cold | `memory` | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 3.3 nA at slow_cold | `wakeup` | met |
-| Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | `hold` | open |
-| Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | `hold` | open |
-| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.019 % | `trough` | met |
-| Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | `ctrl_edges` | met |
-| Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | `ctrl_edges` | met |
-| Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | `ctrl_edges` | met |
-| Element ratios, systematic (own rows) | at most 0.5 % | 0.073 % | `ratio_node_end`, `ratio_node_mid` | met |
-| Element ratio spread with mismatch (own rows) | at most 10 % | 6.5 % | `ratio_node_end`, `ratio_node_mid` | met |
-| Input modulator gain spread with mismatch (own row) | at most 10 % | 116.7 % at slow_cold, first sample | `ratio_input_modulator` | open |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.13 dB at tt (1.09 slow_cold, 0.95 fast_hot) | transistors, core extracted | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.35 dB | transistors, core extracted | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at tt | transistors, core extracted | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.2 dB at slow_cold | transistors, core extracted | met |
+| Supply current, tt | at most 80 uA | 58.2 uA | transistors, core extracted | met |
+| Power-down current, fast_hot | at most 2 uA | 0.022 uA | transistors, core extracted | met |
+| Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | transistors, core extracted | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.47 dB | transistors, core extracted | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.5 dB at slow_cold | transistors, core extracted | met |
+| Write-loop phase margin | at least 45 degrees | 61.7 degrees at slow_cold | transistors | met |
+| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.77 dB at slow_cold (0.69 tt, 0.57 fast_hot) | model | open |
+| Deviation with swapping over without (stretch) | at most 0.6 | 0.60 at slow_cold (0.56 to 0.60 over every corner and sample) | model | met |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.037 dB at fast_hot (0.008 tt, 0.021 slow_cold) | model and transistors | met |
+| Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
+| Routing violations | 0 | 0 | OpenROAD flow | met |
+| Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 19.9 ns, hold 0.19 ns at fast (0.65 ns at slow) | OpenROAD flow | met |
+| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.015 dB at tt | transistors, schematic core | met |
+| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.168 dB at tt | transistors, schematic core | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 3.3 nA at slow_cold | transistors, core extracted | met |
+| Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | transistors, core extracted | open |
+| Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | transistors, core extracted | open |
+| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.019 % | transistors | met |
+| Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | transistors | met |
+| Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | transistors | met |
+| Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | transistors | met |
+| Element ratios, systematic (own rows) | at most 0.5 % | 0.073 % | transistors | met |
+| Element ratio spread with mismatch (own rows) | at most 10 % | 6.5 % | transistors | met |
+| Input modulator gain spread with mismatch (own row) | at most 10 % | 116.7 % at slow_cold, first sample | transistors | open |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS, and its write loop keeps 64.4 to 67.0 degrees of phase margin on the extracted
-netlist (at least 45, `node_mid_core` configuration, same CI run). The logic
-rows and the logic fault are not built yet. They stand, with every row not
-met, in `signoff/pending`, which CI prints.
+LVS, and its write loop keeps 64.4 to 67.0 degrees of phase margin on the
+extracted netlist (at least 45, `node_mid_core` configuration, same CI run).
+The four open rows stand in `signoff/pending`, which CI prints, each with its
+reason. The planted faults (a C2 unit typed narrow, a track-and-hold switch on
+the wrong phase, two sequencer slips and a dummy wired into the core's
+memory) were each caught in the same run.
 
-The z-domain model (`model/truswap_model.sv`, `tools/model.py`) takes its
-element errors from block runs at each corner. Its rows, from `signoff sim`
-runs of the `model` bench at commit f12c265 and of the `agreement` bench at
-commit e5e9fbd, not yet from a CI run:
+The swap proof widens one device of each swapped pair and of each inverter by
+5 % in a second copy of the filter. On transistors the DC and 25 kHz gains
+move by 0.227 and 0.234 dB, where the model predicts 0.215 and 0.219 dB with
+swapping and 0.000 and 0.066 dB without it. The model, its benches and the
+sources of its element errors are described in `doc/model.md`, and the
+noise estimate (`make noise`, not in CI) in the datasheet.
 
-| Row | Limit | Measured | Bench | State |
-|---|---|---|---|---|
-| Untrimmed 3-sigma passband deviation, swapping on (model) | at most 0.3 dB | 0.77 dB at slow_cold (0.69 tt, 0.57 fast_hot) | `model` | open |
-| Deviation with swapping over without (model, stretch) | at most 0.6 | 0.60 at slow_cold | `model` | met |
-| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.037 dB at fast_hot (0.008 tt, 0.021 slow_cold) | `agreement` | met |
-
-The model, its benches and their figures are described in `doc/model.md`.
-
-![Measured tone gains over the ideal response at tt](doc/response_tt.png)
+![Measured tone gains over the ideal response at three corners](doc/response.png)
 
 ## Use
 
@@ -115,25 +128,28 @@ Run every test, then sign off (what CI runs):
     bash .ci/run
 
 The unit tests alone are `make test`. The element-ratio and modulator gain
-decks (`benches/ratio_*.sp`) are written from the cells' device lines by
-`make ratio`, and a test fails when the committed decks differ from freshly
-written ones. `make crossings` runs each block's shortest bench at the
-crossings of the ranges (record in `doc/crossings.md`).
+decks (`benches/ratio_*.sp`) and the swap proof's two filter copies
+(`benches/include/swap_proof_cells.sp`) are written from the cells' device
+lines by `make ratio` and `make swap`, and CI fails when the committed files
+differ from freshly written ones. Outside CI, `make crossings` runs each
+block's shortest bench at the crossings of the ranges (record in
+`doc/crossings.md`), and `make noise` runs the noise estimate into
+`doc/noise_estimate.csv`. After a whole sign-off run, the datasheet and its
+plots are made from the run's folder:
 
-The CI run of commit a31dc7f took 25 minutes on 8 cores and 145 CPU-minutes,
-as `.ci/run` prints at its end, against a budget of 30 minutes and 160
-CPU-minutes; the run of commit 1c27872, the same decks with the documents of
-that run, took 28 minutes and 165 CPU-minutes, and that of commit 35b7ae0,
-documents again, 24 minutes and 138 CPU-minutes, and that of commit 5c5e90a,
-documents again, 28 minutes and 164 CPU-minutes, so the budget held in two of
-the four. Its last lines were SIGNOFF PASS for the drawn core and SIGNOFF
-OPEN for the filter, whose open rows are all in `signoff/pending`. The eight
-passband runs are half of the CPU time. The response, wake-up and supply decks
-run at `trtol=3` with a guard that keeps the sequencer's flops in fine time
-steps, and `.ci/run` lets `signoff` run six simulations at once, which on this
-machine do the work of eight for a quarter less CPU; the same decks at eight
-at once took 188 CPU-minutes in the CI run of commit dea50b6 (design notes,
-CPU time).
+    make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
+
+The CI run of commit 94e73fa took 44 minutes of wall time on 8 cores and
+184 CPU-minutes, as `.ci/run` prints at its end. Its last lines were SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the filter, whose open rows are
+all in `signoff/pending`. The sign-off's simulations took 35 minutes and the
+planted faults 8 more, most of it the track-and-hold fault, which reruns the
+agreement's whole-filter deck at each corner one after another. In that run
+the swap proof, the longest single deck, started last; it is now listed first.
+By each run's own wall time, the eight passband runs took 80 of the 184
+CPU-minutes and the swap proof 8. `.ci/run` lets
+`signoff` run six simulations at once, which on this machine do the work of
+eight for a quarter less CPU (design notes, CPU time).
 
 ## Layout of the repository
 
@@ -142,8 +158,9 @@ CPU time).
 | `spice/` | one block a file, and the top level `truswap.sp` |
 | `rtl/` | the sequencer |
 | `model/` | the z-domain model in SystemVerilog |
-| `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli, `benches/crossings/` the configurations of `make crossings` |
+| `flow/` | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
+| `benches/` | ngspice decks; `benches/include/` holds the source, load, clock and generated stimuli, `benches/logic/` the sequencer's SystemVerilog testbenches, `benches/noise/` the noise estimate, `benches/crossings/` the configurations of `make crossings` |
 | `tools/` | difference equations, the model's Python twin and benches, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
 | `tests/` | unit tests of the tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes, the crossings' record and the core's layout plot |
+| `doc/` | datasheet and its plots, the model's notes, design review, design notes, the crossings' record and the noise record |
