@@ -52,14 +52,18 @@ limit of the specification was eased.
      - blocks
      - ``en`` low clears every flop asynchronously; only its rising edge is
        synchronised.
-     - ``powerdown`` starts with the clock stopped and ``en`` low; the
-       Icarus reset test of the sequencer is not built yet
+     - ``powerdown`` starts with the clock stopped and ``en`` low;
+       ``sequencer_reset`` (``logic_reset``) and ``sequencer_bench``
+       (``logic_bench``) drop ``en`` with the clock stopped
    * - 6
      - Flat gain losses (demodulator gaps, input 1/gm) missing from the model.
      - risks model agreement
      - The model takes the input, output and held-sample gains from block
        benches at each corner.
-     - not built yet: the model is pending
+     - ``agreement`` (``model_agreement``): the output gain from its block
+       deck, the input and held-sample gains sensed in the agreement's own
+       whole-filter run, since the input modulator's block deck reads 0.178
+       at slow_cold against 0.196 in the filter (design notes, model)
    * - 7
      - One unit device for every node: a first budget of 85 uA.
      - blocks supply
@@ -88,7 +92,8 @@ limit of the specification was eased.
      - risks model agreement
      - Held-sample gain per memory from the hold bench with the swap network
        running.
-     - ``hold``; the model is pending
+     - ``hold``; ``agreement`` fits each memory's held-sample gain in the
+       running filter and feeds it to the model
    * - 12
      - DC gain read from an operating point reads zero.
      - risks ripple, stopband
@@ -113,7 +118,8 @@ limit of the specification was eased.
      - risks matching
      - A whole-filter bench with one device of each swapped pair and inverter
        made 5 % wider, compared with the model with swapping on.
-     - not built yet: listed in ``signoff/pending`` with the model
+     - ``swap_proof`` (own rows ``swap_proof_match`` and
+       ``swap_proof_separation``), at tt
    * - 16
      - Signal polarity neither defined nor checked: every row is a magnitude.
      - risks users
