@@ -29,6 +29,18 @@ def _pyplot():
     return plt
 
 
+def _finish(figure, axes, out, legend=None):
+    """Grid and ticks on every axis, a legend on the first where asked, and the file written."""
+    for axis in axes:
+        axis.grid(True, color="0.9")
+        axis.tick_params(labelsize=8)
+    if legend:
+        axes[0].legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    _pyplot().close(figure)
+
+
 def _style(corner):
     return MARKERS.get(corner, ("x", "0.3"))
 
@@ -82,12 +94,7 @@ def response(run, out, measured):
     zoom.set_ylim(-2.0, 0.5)
     zoom.set_xlabel("frequency (kHz)")
     zoom.set_title("passband", fontsize=9)
-    for axis in (full, zoom):
-        axis.grid(True, color="0.9")
-        axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    _finish(figure, [full, zoom], out)
 
 
 # THD SPECTRUM
@@ -111,12 +118,7 @@ def thd(run, out, corners, benches):
     axis.set_xlim(0, 500)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("iout over the 10 kHz tone (dB)")
-    axis.grid(True, color="0.9")
-    axis.legend(loc="upper right", fontsize=8)
-    axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    _finish(figure, [axis], out, "upper right")
 
 
 # WAKE-UP
@@ -145,12 +147,7 @@ def wake(run, out, corners, settings, benches):
     current.legend(loc="lower right", fontsize=8)
     ready_axis.set_ylabel("ready / vdd")
     ready_axis.set_xlabel("time (us); en rises at 1 us; iout averaged over each clock period")
-    for axis in (current, close, ready_axis):
-        axis.grid(True, color="0.9")
-        axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    _finish(figure, [current, close, ready_axis], out)
 
 
 # ZERO INPUT
@@ -171,12 +168,7 @@ def settled_periods(run, out, corners, periods=2):
     axis.set_xlim(0, periods * period * 1e9)
     axis.set_xlabel("time in the period (ns); ph1 light, ph2 darker")
     axis.set_ylabel("iout (uA)")
-    axis.grid(True, color="0.9")
-    axis.legend(loc="lower right", fontsize=8)
-    axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    _finish(figure, [axis], out, "lower right")
 
 
 # LAYOUT
