@@ -118,8 +118,8 @@ that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
 into `build/response_tt.png`. The command installs the Python packages it
-plots with, and runs its two decks side by side (10 minutes and 18 CPU-minutes
-on a fresh clone of commit d5edd3a):
+plots with, and runs its two decks side by side (8 minutes and 16 CPU-minutes
+on a fresh clone of commit d20e0ff):
 
     make response
 

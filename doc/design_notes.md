@@ -245,6 +245,15 @@ was extracted.
   operating point with both write switches open, memory B of node 1 started
   near zero and memory A near twice its bias, a mode of the lone node that
   decays over about 14 phases.
+- **The reference pin far above the supply in power-down (open).** Every whole-filter deck
+  feeds `iref` from an ideal 1 uA source with 1 pF beside it. While `en` is
+  low the bias tree's clamps leave the pin with no path, so the initial
+  transient solution puts it at 57.9 V at tt, 252 V at slow_cold and 71 V at
+  fast_hot (wake-up run logs of the CI run of commit 94e73fa). When the bias is enabled, that charge goes into the
+  bias tree, and in the same run the wake-up deck's first output periods reach
+  17 uA at slow_cold before settling. A real reference saturates near its
+  supply, so the bench should give the source a compliance. It is not mended
+  here, because it moves every deck's wake-up and operating point.
 
 ## Matching
 
