@@ -139,15 +139,18 @@ plots are made from the run's folder:
 
     make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
 
-The CI run of commit 94e73fa took 44 minutes of wall time on 8 cores and
-184 CPU-minutes, as `.ci/run` prints at its end. Its last lines were SIGNOFF
-PASS for the drawn core and SIGNOFF OPEN for the filter, whose open rows are
-all in `signoff/pending`. The sign-off's simulations took 35 minutes and the
-planted faults 8 more, most of it the track-and-hold fault, which reruns the
-agreement's whole-filter deck at each corner one after another. In that run
-the swap proof, the longest single deck, started last; it is now listed first.
-By each run's own wall time, the eight passband runs took 80 of the 184
-CPU-minutes and the swap proof 8. `.ci/run` lets
+The CI run of commit 86d0bb0 took 34 minutes of wall time on 8 cores and
+156 CPU-minutes, as `.ci/run` prints at its end, and that of commit 94e73fa,
+the same decks, 44 minutes and 184 CPU-minutes. The last lines of both were
+SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the filter, whose open
+rows are all in `signoff/pending`. In the first the planted faults took
+6 minutes after the simulations, most of it the track-and-hold fault, which
+reruns the agreement's whole-filter deck at each corner one after another.
+The sign-off starts the benches of the specification's rows before those of
+the project's own, so the swap proof, the longest single deck, still starts
+after 23 minutes even though it is listed first. By each run's own wall time
+in the run of 94e73fa, the eight passband runs took 80 of the 184 CPU-minutes
+and the swap proof 8. `.ci/run` lets
 `signoff` run six simulations at once, which on this machine do the work of
 eight for a quarter less CPU (design notes, CPU time).
 
