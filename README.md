@@ -147,8 +147,8 @@ rows are all in `signoff/pending`. In the first the planted faults took
 6 minutes after the simulations, most of it the track-and-hold fault, which
 reruns the agreement's whole-filter deck at each corner one after another.
 The sign-off starts the benches of the specification's rows before those of
-the project's own, so the swap proof, the longest single deck, still starts
-after 23 minutes even though it is listed first. By each run's own wall time
+the project's own, so the swap proof, the longest single deck, starts after
+23 minutes wherever it stands in the configuration. By each run's own wall time
 in the run of 94e73fa, the eight passband runs took 80 of the 184 CPU-minutes
 and the swap proof 8. `.ci/run` lets
 `signoff` run six simulations at once, which on this machine do the work of
