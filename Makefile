@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 RUN_FOLDER ?= build/signoff/truswap
 
-.PHONY: all ctrl core gmid size stimuli ratio swap test signoff check datasheet response crossings noise clean
+.PHONY: all ctrl core gmid size stimuli ratio swap stress test signoff check datasheet response crossings noise hold-series slow-cold-run slow-cold-record clean
 
 all: ctrl core
 
@@ -41,6 +41,10 @@ ratio:
 # the swap-proof bench's two filter copies are written from the cells too
 swap:
 	$(PYTHON) tools/swap_proof.py write
+
+# the node stress bench is the node hold deck with the sequencer on a low rail
+stress:
+	$(PYTHON) tools/node_stress.py write
 
 # TESTS AND SIGN-OFF
 test:
@@ -85,6 +89,29 @@ crossings: ctrl core
 	$(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 2
 	$(SIGNOFF) sim benches/crossings/core.toml core_loop --corner $(CROSSING_CORNERS) --out build/crossings_core -j 2
 	cat build/crossings/spec/table.md build/crossings_core/spec/table.md
+
+# HELD-SAMPLE TOLERANCE SERIES
+# the node hold bench at three solver tolerances, outside CI; the table goes into the design notes by hand with its run
+HOLD_SERIES_CORNERS ?= tt,slow_cold,fast_hot
+
+hold-series: ctrl core
+	$(PYTHON) tools/hold_series.py run --corners $(HOLD_SERIES_CORNERS) --signoff $(SIGNOFF)
+
+# FUNCTION AT SLOW_COLD WITH MISMATCH
+# the main bench without mismatch and with fixed-seed samples, outside CI; the record is committed
+# A sample that fails its rows still gets its line, so the run's exit status is not checked here.
+SLOW_COLD_SAMPLES ?= 5
+SLOW_COLD_OUT ?= build/slow_cold
+SLOW_COLD_COMMAND ?= `signoff sim signoff/truswap.toml main --corner slow_cold --samples $(SLOW_COLD_SAMPLES) -j 2` on commit $(shell git rev-parse --short HEAD)
+# through the environment, as RUN above
+export SLOW_COLD_COMMAND
+
+slow-cold-run: ctrl core
+	-$(SIGNOFF) sim signoff/truswap.toml main --corner slow_cold --samples $(SLOW_COLD_SAMPLES) -j 2 --out $(SLOW_COLD_OUT)
+	$(MAKE) slow-cold-record
+
+slow-cold-record:
+	$(PYTHON) tools/slow_cold_record.py $(SLOW_COLD_OUT) --command "$$SLOW_COLD_COMMAND" --out doc/slow_cold_record.md
 
 clean:
 	rm -rf build

@@ -39,5 +39,7 @@ save @bsig[i] i(vmeas) i(vs1ma) i(vs1mb) i(vs2ma) i(vs2mb) i(vs3ma) i(vs3mb) i(v
 tran 10n 91u 0 50n
 wrdata wave.txt @bsig[i] i(vmeas)
 wrdata memories.txt i(vs1ma) i(vs1mb) i(vs2ma) i(vs2mb) i(vs3ma) i(vs3mb) i(vsin)
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

@@ -65,5 +65,7 @@ let margin = 180 + crossing_phase
 echo "dc_gain_db = $&gain_db"
 echo "unity_gain_hz = $&ugf_hz"
 echo "phase_margin_deg = $&margin"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

@@ -81,5 +81,7 @@ echo "break_before_make_ps = $&break_before_make_ps"
 echo "make_before_break_ps = $&make_before_break_ps"
 echo "late_to_write_ns = $&late_to_write_ns"
 echo "write_pair_skew_ns = $&skew_ns"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

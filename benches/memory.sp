@@ -107,5 +107,7 @@ let pm2 = 180 + node2_phase
 let pm1 = 180 + node1_phase
 echo "phase_margin_deg = $&pm1"
 echo "phase_margin_deg = $&pm2"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

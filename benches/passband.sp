@@ -15,5 +15,7 @@ option method=gear trtol=3
 save @bsig[i] i(vmeas)
 tran 10n 341u 0 50n
 wrdata wave.txt @bsig[i] i(vmeas)
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

@@ -15,5 +15,7 @@ meas tran ready_v max v(ready) from=10u to=20u
 let idd = -idd_a*1e6
 echo "idd_ua = $&idd"
 echo "ready_v = $&ready_v"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

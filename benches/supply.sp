@@ -20,5 +20,7 @@ let idd = -idd_a*1e6
 let iout_q = iout_a*1e6
 echo "idd_ua = $&idd"
 echo "iout_quiescent_ua = $&iout_q"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

@@ -124,5 +124,7 @@ if residue > worst
   let worst = residue
 end
 echo "trough_residue_pct = $&worst"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

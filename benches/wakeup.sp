@@ -22,5 +22,7 @@ wrdata wave.txt i(vmeas) v(ready)
 meas tran release_s when v(xdut.rst)=0.9 fall=1
 let reset_release_us = release_s*1e6
 echo "reset_release_us = $&reset_release_us"
+* the run's Newton iterations, which .ci/run sums over the sign-off
+rusage totiter
 .endc
 .end

@@ -58,10 +58,12 @@ Xpath_a_sink2b path_a_sink2 flip_gate vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 
 
 * SWITCH QUAD
 * polarity: with ma high alone, out = I0 + s*iin, iin positive into the pin
-Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
-Xswitch_b_dump path_b ma dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
-Xswitch_b_out path_b mb out vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
-Xswitch_a_dump path_a mb dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+* Low-threshold devices, because the regular NMOS with its threshold 3 sigma high
+* leaves path A's cascode in triode behind it at slow_cold (stress_input bench).
+Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kit minimum, least channel charge; 3 sigma is 65 mV
+Xswitch_b_dump path_b ma dump vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as switch_a_out, so both phases load the paths alike
+Xswitch_b_out path_b mb out vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as switch_a_out, so out sees the same charge each phase
+Xswitch_a_dump path_a mb dump vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as switch_a_out, carries 3.2 J into the dump
 
 * DUMP
 Xdump dump dump vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1.6 units, at out's voltage at I0

@@ -2,8 +2,10 @@
 + dummy_width=0.84
 * NODE BIAS
 * sum of every sink on s: 2 x 27 memory, 2 x 2 swapped, 4 x 1 switched, 2 x 4 C2 = 70 units
-XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=104.3 l=6 nf=70 ad=15.33 as=15.33 pd=126.3 ps=126.3
-XPC n pc pbs vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=10 ad=4.5 as=4.5 pd=38 ps=38
+* The source is 70 repeated PMOS units, because a multi-finger source strays from its units'
+* sum by up to 1.5 % over the corners on the kit's models.
+XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=70 mult=70 $ 70 units, one a sink unit
+XPC n pc pbs vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=70 mult=70 $ cascode unit at J, so every PMOS source sits at the same drop
 * one cascode for every sink keeps the held memory's drain still
 XNC n nc s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 
@@ -24,8 +26,8 @@ XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_
 XIA sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 XIB sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 XIC y nc sy vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 nf=4 ad=1.088 as=1.088 pd=8.72 ps=8.72
-XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units for the two 2-unit devices
+XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ cascode unit at J, so every PMOS source sits at the same drop
 * role switches move with the late phases, after the track-and-hold nets have let go of y
 XS1N n p1 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1Y y p2 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,8 +1,10 @@
 .subckt node_mid vdd vss n y ga gb ta tb y1 y3 g1a g1b g3a g3b p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc sma smb sbp sbq sb1a sb1b sc3a sc3b
 * NODE BIAS
 * sum of every sink on s: 2 x 10 memory, 2 x 2 swapped b-c, 4 x 1 switched b and c = 28 units
-XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=42.6 l=6 nf=28 ad=6.398 as=6.398 pd=52.53 ps=52.53
-XPC n pc pbs vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=4 ad=1.8 as=1.8 pd=15.2 ps=15.2
+* The source is 28 repeated PMOS units, because a multi-finger source strays from its units'
+* sum by up to 2.2 % over the corners on the kit's models.
+XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=28 mult=28 $ 28 units, one a sink unit
+XPC n pc pbs vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=28 mult=28 $ cascode unit at J, so every PMOS source sits at the same drop
 * one cascode for every sink keeps the held memory's drain still
 XNC n nc s vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=10.2 ps=10.2
 
@@ -16,8 +18,8 @@ XCORE vdd vss s n ga gb y1 y3 p1 p1b p2 p2b w1 w1b w2 w2b sma smb sbp sbq node_m
 XIA sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 XIB sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 XIC y nc sy vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 nf=4 ad=1.088 as=1.088 pd=8.72 ps=8.72
-XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=3 l=1.5 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units for the two 2-unit devices
+XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ cascode unit at J, so every PMOS source sits at the same drop
 * role switches move with the late phases, after the track-and-hold nets have let go of y
 XS1N n p1 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1Y y p2 gi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

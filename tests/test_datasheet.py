@@ -75,10 +75,10 @@ def test_case_rows_margins_states_and_sources(tmp_path):
     code, text = generate(make_run(tmp_path), tmp_path)
     assert code == 0
     assert RUN_NAME in text
-    # the case measures one own row, so the rest of the project's rows read as not measured
+    # the case measures three own rows, so the rest of the project's rows read as not measured
     own = own_rows()
     assert ("Of the specification's 20 rows, 2 met, 1 missed and pending, 4 partly measured, 12 not measured and 1 stretch. "
-            f"Of the project's own {own} rows, 1 missed and pending and {own - 1} not measured.") in text
+            f"Of the project's own {own} rows, 2 missed, 1 missed and pending and {own - 3} not measured.") in text
     assert line(text, "| THD for a 10 kHz tone") == (
         "| THD for a 10 kHz tone at 1 uA peak (transistors) (`thd`) | tt | -52.22 dB | at most -40 dB | +12.2 dB | met | extracted core |")
     assert "| slow_cold | 1.086 dB | at most 1.5 dB | +0.414 dB | met | schematic |" in text
@@ -127,6 +127,61 @@ def test_pins_follow_the_top_level(tmp_path):
     assert datasheet.read_pins(ROOT / datasheet.TOP) == [name for name, _, _ in datasheet.PINS]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pins_table(["vdd", "vss", "iin", "iout", "iref", "ph2", "ph1", "en", "ready"])
+
+
+# DC GAIN SPREAD
+def test_dc_gain_spread(tmp_path):
+    code, text = generate(make_run(tmp_path), tmp_path)
+    assert code == 0
+    # tt: the input's worst is sample 1 and the output's sample 2; slow_cold the other way round
+    # 3 sigma of hypot(2, 10) = 10.198 % is 30.59 %: 20 log10(0.6941) and 20 log10(1.3059)
+    assert "| tt | 2 % | 10 % | 10.2 % | -3.17 dB | +2.32 dB |" in text
+    # 3 sigma of hypot(40, 12) = 41.76 % passes zero gain: 20 log10(2.2528) above
+    assert "| slow_cold | 40 % | 12 % | 41.76 % | zero gain | +7.05 dB |" in text
+    assert "Not measured in this run at fast_hot." in text
+    assert f"`input_gain_spread` and `output_gain_spread` of {RUN_NAME}, simulated on the schematic." in text
+
+
+def test_dc_gain_spread_known_answer():
+    _, rows, _ = datasheet.read_config(datasheet.CONFIG)
+    corners = [("tt", {}), ("fast_hot", {})]
+    values = {"input_gain_spread": {"tt": [(1.5, "tt sample 1"), (3.0, "tt sample 2")]},
+              "output_gain_spread": {"tt": [(4.0, "tt sample 1"), (3.0, "tt sample 2")]}}
+    assert datasheet.gain_spread(rows, corners, values) == {"tt": (3.0, 4.0, 5.0)}
+    low, high = datasheet.gain_range_db(5.0)
+    assert low == pytest.approx(-1.412, abs=1e-3)
+    assert high == pytest.approx(1.214, abs=1e-3)
+    assert datasheet.gain_range_db(34.0)[0] is None
+
+
+@pytest.mark.parametrize("change", [
+    # a sample missing from one of the two rows
+    ("output_gain_spread,tt sample 2,10.0,%,schematic\n", ""),
+    # one row measured at a corner where the other is not
+    ("output_gain_spread,slow_cold sample 1,12.0,%,schematic\noutput_gain_spread,slow_cold sample 2,8.0,%,schematic\n", ""),
+    # a negative or zero sigma, and one from a deck without its mismatch models
+    ("input_gain_spread,tt sample 2,1.5,", "input_gain_spread,tt sample 2,-1.5,"),
+    ("output_gain_spread,tt sample 1,9.0,", "output_gain_spread,tt sample 1,0,"),
+    ("output_gain_spread,tt sample 1,9.0,", "output_gain_spread,tt sample 1,0.0015,"),
+    ("output_gain_spread,tt sample 1,9.0,", "output_gain_spread,tt sample 1,nine,"),
+])
+def test_missing_or_garbled_gain_spread_fails(tmp_path, change):
+    run = make_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    text = path.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1]))
+    assert generate(run, tmp_path)[0] == 1
+
+
+def test_a_run_without_gain_spreads_fails(tmp_path):
+    run = make_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "_gain_spread," not in line))
+    assert generate(run, tmp_path)[0] == 1
+    _, rows, _ = datasheet.read_config(datasheet.CONFIG)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gain_spread([row for row in rows if row.name != "output_gain_spread"], [("tt", {})], {})
 
 
 # ZERO INPUT AND PLOTS

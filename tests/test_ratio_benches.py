@@ -1,5 +1,8 @@
+import math
 import os
+import re
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -15,6 +18,16 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "ratio_cells")
 def copy_cells(tmp_path):
     folder = tmp_path / "spice"
     shutil.copytree(SPICE, folder)
+    return folder
+
+
+def edited_cells(tmp_path, name, old, new, count=-1):
+    """A copy of the cells with one edit in one file, which must change it."""
+    folder = copy_cells(tmp_path)
+    path = folder / name
+    text = path.read_text().replace(old, new, count)
+    assert text != path.read_text()
+    path.write_text(text)
     return folder
 
 
@@ -67,22 +80,39 @@ def test_missing_cell_fails(tmp_path):
 
 
 def test_fingered_element_fails(tmp_path):
-    folder = copy_cells(tmp_path)
-    path = folder / "node_end.sp"
-    text = path.read_text().replace("XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3",
-                                    "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2")
-    assert text != path.read_text()
-    path.write_text(text)
+    folder = edited_cells(tmp_path, "node_end.sp", "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3",
+                          "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2")
     with pytest.raises(ratio_benches.CellError, match="one-finger"):
         ratio_benches.write_all(str(folder))
 
 
-def test_repeat_without_its_mismatch_scale_fails(tmp_path):
+def test_sources_are_copied_unit_by_unit():
+    cells = ratio_benches.read_cells(SPICE)
+    end = ratio_benches.node_end_deck(cells).splitlines()
+    mid = ratio_benches.node_mid_deck(cells).splitlines()
+    copies = ratio_benches.COPIES
+    assert sum(line.startswith("xsrc_xpb") for line in end) == 70 * copies
+    assert sum(line.startswith("xsrc_xpb") for line in mid) == 28 * copies
+    assert sum(bool(re.match(r"xip_xip\d+_", line)) for line in end) == 4 * copies
+    for deck in (end, mid):
+        assert 'echo "source_error_pct = $&worst_source"' in deck
+        # the model pools element ratios only
+        assert not any(line.startswith('echo "node_source_ratio') for line in deck)
+
+
+def test_fingered_source_fails(tmp_path):
     folder = copy_cells(tmp_path)
-    path = folder / "node_end.sp"
-    text = path.read_text().replace("m=27 mult=27", "m=27", 1)
-    assert text != path.read_text()
-    path.write_text(text)
+    path = folder / "node_mid.sp"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("XPB "))
+    lines[index] = "XPB pbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=42.6 l=6 nf=28 ad=6.398 as=6.398 pd=52.53 ps=52.53"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ratio_benches.CellError, match="XPB"):
+        ratio_benches.write_all(str(folder))
+
+
+def test_repeat_without_its_mismatch_scale_fails(tmp_path):
+    folder = edited_cells(tmp_path, "node_end.sp", "m=27 mult=27", "m=27", 1)
     with pytest.raises(ratio_benches.CellError, match="mult"):
         ratio_benches.write_all(str(folder))
 
@@ -100,3 +130,95 @@ def test_stale_deck_fails(tmp_path):
     path = out / "ratio_node_mid.sp"
     path.write_text(path.read_text().replace("w=1.5 l=3", "w=1.5 l=2", 1))
     assert ratio_benches.main(["--check", "--out", str(out)]) == 1
+
+
+# INPUT MODULATOR
+def run_control(tmp_path, lines):
+    """Runs control lines after an empty operating point and returns the echoed figures."""
+    deck = tmp_path / "control.sp"
+    deck.write_text("* control check\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, check=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value and " " not in name.strip():
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def after(text, marker):
+    lines = text.splitlines()
+    start = lines.index(marker)
+    return [line for line in lines[start:] if line not in (".endc", ".end") and not line.startswith("rusage")]
+
+
+def phase_lets(gains):
+    """Phase means that give each copy the gain asked for, with an offset of 0.4 uA."""
+    lines = []
+    for copy, gain in enumerate(gains, 1):
+        lines += [f"let ap_{copy} = {0.4e-6 + gain * 0.5e-6}", f"let am_{copy} = {0.4e-6 - gain * 0.5e-6}",
+                  f"let bp_{copy} = {0.4e-6 - gain * 0.5e-6}", f"let bm_{copy} = {0.4e-6 + gain * 0.5e-6}"]
+    return lines
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("low, high", [(0.15, 0.21), (0.25, 0.19)])
+def test_worst_copy_is_the_largest_error_either_way(tmp_path, low, high):
+    deck = ratio_benches.input_modulator_deck(ratio_benches.read_cells(SPICE))
+    gains = [0.2] * ratio_benches.COPIES
+    gains[3], gains[11] = low, high
+    figures = run_control(tmp_path, phase_lets(gains) + after(deck, "* GAIN"))
+    assert figures["input_gain_error_4_pct"] == pytest.approx(100 * (low / 0.2 - 1))
+    assert figures["input_gain_error_12_pct"] == pytest.approx(100 * (high / 0.2 - 1))
+    assert figures["input_gain_error_1_pct"] == pytest.approx(0, abs=1e-9)
+    worst = max(abs(low / 0.2 - 1), abs(high / 0.2 - 1))
+    assert figures["input_gain_worst_pct"] == pytest.approx(100 * worst)
+
+
+def test_gain_deck_reads_whole_phases():
+    deck = ratio_benches.input_modulator_deck(ratio_benches.read_cells(SPICE))
+    assert "option method=gear" in deck
+    assert " find " not in deck
+    # ma alone from 1.011 to 1.510 us, mb alone from 1.511 to 2.010 us
+    assert "meas tran ap_1 avg i(vout_1) from=1.015e-06 to=1.495e-06" in deck
+    assert "meas tran bp_1 avg i(vout_1) from=1.515e-06 to=1.995e-06" in deck
+
+
+def test_switch_sigma_follows_the_kit():
+    cells = ratio_benches.read_cells(SPICE)
+    sigma = ratio_benches.switch_sigma(cells)
+    model, parameters = ratio_benches.device(cells, "input_modulator", "XSWITCH_A_OUT")
+    assert model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert "W=0.42 L=0.15" in parameters
+    assert sigma == pytest.approx(5.456e-3 / math.sqrt(0.42 * 0.15))
+    cells["input_modulator"]["XSWITCH_A_OUT"] = [word.replace("_lvt", "") for word in cells["input_modulator"]["XSWITCH_A_OUT"]]
+    with pytest.raises(ratio_benches.CellError, match="mismatch"):
+        ratio_benches.switch_sigma(cells)
+
+
+def test_switch_of_unknown_mismatch_fails(tmp_path):
+    folder = edited_cells(tmp_path, "input_modulator.sp", "Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8_lvt",
+                          "Xswitch_a_out path_a ma out vss sky130_fd_pr__nfet_01v8_hvt")
+    with pytest.raises(ratio_benches.CellError, match="mismatch"):
+        ratio_benches.write_all(str(folder))
+
+
+def test_stress_deck_lowers_only_its_copy():
+    deck = ratio_benches.stress_input_deck(ratio_benches.read_cells(SPICE))
+    rail = 3 * 5.456e-3 / math.sqrt(0.42 * 0.15)
+    assert f"vvdd_stress vdd_stress 0 {{vdd - {rail:.4f}}}" in deck
+    assert "xin_nominal vdd vss iin_nominal out_nominal ma mb pb pc input_modulator" in deck
+    assert "xin_stress vdd vss iin_stress out_stress ma_stress mb_stress pb pc input_modulator" in deck
+    assert "xma_driver_stress ph2_late_stress 0 0 vdd_stress vdd_stress ma_stress sky130_fd_sc_hd__inv_4" in deck
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("margins", [(0.30, 0.12, 0.25, 0.40), (0.40, 0.25, 0.12, 0.30)])
+def test_stress_margin_is_the_worst_phase(tmp_path, margins):
+    deck = ratio_benches.stress_input_deck(ratio_benches.read_cells(SPICE))
+    lines = deck.splitlines()
+    start = lines.index("let worst_stress = ap_margin_stress")
+    block = lines[start:lines.index('echo "cascode_margin_mv = $&worst_stress"') + 1]
+    lets = [f"let {phase}_margin_stress = {value}" for phase, value in zip(("ap", "bp", "am", "bm"), margins)]
+    figures = run_control(tmp_path, lets + block)
+    assert figures["cascode_margin_mv"] == pytest.approx(1e3 * min(margins))

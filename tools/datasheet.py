@@ -324,6 +324,71 @@ def pins_table(ports):
     return "\n".join(text) + "\n"
 
 
+# DC GAIN SPREAD
+SPREADS = ("input_gain_spread", "output_gain_spread")
+# A modulator deck run without the mismatch models reads about 0.001 %, so a spread
+# under this is no mismatch figure and would read a false zero.
+LEAST_SPREAD_PCT = 0.1
+
+
+def gain_spread(rows, corners, values):
+    """Per corner, the worst sample of each modulator's gain sigma and their root sum of squares, in percent."""
+    named = {row.name for row in rows}
+    absent = [name for name in SPREADS if name not in named]
+    if absent:
+        raise DatasheetError(f"the configuration has no row {' or '.join(absent)}")
+    spreads = {}
+    for corner, _ in corners:
+        found = [values.get(name, {}).get(corner, []) for name in SPREADS]
+        if not any(found):
+            continue
+        if sorted(where for _, where in found[0]) != sorted(where for _, where in found[1]):
+            raise DatasheetError(f"at {corner} the input and output gain spreads are not from the same samples")
+        for name, measured in zip(SPREADS, found):
+            for value, where in measured:
+                if value < LEAST_SPREAD_PCT:
+                    raise DatasheetError(f"{name} at {where}: {value:g} % is no spread with mismatch")
+        worst = [max(value for value, _ in measured) for measured in found]
+        spreads[corner] = (worst[0], worst[1], math.hypot(*worst))
+    if not spreads:
+        raise DatasheetError("the run holds no input or output gain spread")
+    return spreads
+
+
+def gain_range_db(sigma_pct):
+    """The 3-sigma gain range in dB about the nominal, with None for a low end at or below zero gain."""
+    spread = 3 * sigma_pct / 100
+    low = 20 * math.log10(1 - spread) if spread < 1 else None
+    return low, 20 * math.log10(1 + spread)
+
+
+def gain_spread_section(run, rows, corners, values, run_name):
+    spreads = gain_spread(rows, corners, values)
+    sources = sorted({source(run, row.bench, where) for row in rows if row.name in SPREADS
+                      for corner in spreads for _, where in values[row.name][corner]})
+    text = [
+        "## DC gain spread",
+        "",
+        "The DC gain scales with the input modulator's gain and with the output modulator's, and mismatch "
+        "spreads both. At each corner the DC gain's sigma is taken as the root of the sum of their squares, each "
+        f"the worst of the corner's mismatch samples in `{SPREADS[0]}` and `{SPREADS[1]}` of {run_name}, "
+        f"simulated on the {' and '.join(sources)}. The range is one plus and minus three sigma, in dB about the "
+        "nominal DC gain. The node elements' own share of the DC gain error is not included.",
+        "",
+        "| Corner | Input gain sigma | Output gain sigma | DC gain sigma | 3-sigma low | 3-sigma high |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, (input_pct, output_pct, total_pct) in spreads.items():
+        low, high = gain_range_db(total_pct)
+        low = "zero gain" if low is None else f"{low:+.2f} dB"
+        text.append(f"| {corner} | {number(input_pct)} % | {number(output_pct)} % | {number(total_pct)} % | {low} | {high:+.2f} dB |")
+    unmeasured = [name for name in dict.fromkeys(corner for row in rows if row.name in SPREADS for corner in row_corners(row, corners))
+                  if name not in spreads]
+    if unmeasured:
+        text += ["", f"Not measured in this run at {_series(unmeasured)}."]
+    return "\n".join(text + [""])
+
+
 # ZERO INPUT
 def zero_input_section(run, corners, rows, values, run_name, plot=""):
     """The settled output at zero input, from the wake-up bench's waves."""
@@ -593,6 +658,7 @@ def document(run, run_name, config=CONFIG, pending_path=PENDING, top=TOP, noise=
             reason = row.reason or f"{row.samples} fixed-seed mismatch samples at the typical corner"
             text += [f"- `{row.name}` at {_series(row_corners(row, corners))}: {reason}."]
         text += [""]
+    text += [gain_spread_section(run, rows, corners, values, run_name)]
     zero = ""
     if plots:
         import datasheet_plots

@@ -70,7 +70,8 @@ class Runner:
         end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".endc"), default=None)
         if end is None:
             raise BenchError(f"{name}: no .control section")
-        lines.insert(end, "rusage totiter")
+        if not any(line.strip().lower().startswith("rusage") for line in lines):
+            lines.insert(end, "rusage totiter")
         body = [lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
@@ -89,16 +90,21 @@ class Runner:
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
         figures = {}
+        iterations = None
         for line in output:
             if FAILURE.match(line):
                 raise BenchError(f"{name}: {line.strip()[:80]}")
             found = ITERATIONS.match(line)
             if found:
-                self.iterations += int(found.group(1))
+                # the count is the circuit's running total, so the last line holds the run's
+                iterations = int(found.group(1))
                 continue
             found = FIGURE.match(line)
             if found:
                 figures[found.group(1)] = float(found.group(2))
+        if iterations is None:
+            raise BenchError(f"{name}: printed no Newton iteration count")
+        self.iterations += iterations
         missing = [figure for figure in expected if figure not in figures]
         if missing:
             raise BenchError(f"{name}: printed no {', '.join(missing)}")

@@ -3,7 +3,8 @@
 
 Every device of a bench is a copy of a device line of the cells, found by its
 instance name, so a bench always measures the cells as they are drawn in the
-schematic. `--check` compares the committed decks with freshly written ones.
+schematic. The input modulator's stress testbench is written the same way.
+`--check` compares the committed decks with freshly written ones.
 """
 
 import argparse
@@ -118,6 +119,11 @@ def group(cells, cell, prefix):
     return [name for _, name in sorted(names)]
 
 
+def instances(cells, cell, name):
+    """A device that is one line, or the units of a repeated one."""
+    return [name.upper()] if name.upper() in cells[cell] else group(cells, cell, name)
+
+
 # DECK WRITING
 class Deck:
     def __init__(self, cells):
@@ -187,8 +193,8 @@ def header(deck, cell):
 def summing_net(deck, cell, node_cell, copy, memory):
     """The node's bias, cascode and writing memory, diode-connected through its write switch."""
     s, n, gate = f"s_{copy}", f"n_{copy}", f"ga_{copy}"
-    deck.mosfet(node_cell, "XPB", "node", copy, f"pbs_{copy}", "pb", "vdd", "vdd", ratioed=False)
-    deck.mosfet(node_cell, "XPC", "node", copy, n, "pc", f"pbs_{copy}", "vdd", ratioed=False)
+    pmos_source(deck, node_cell, copy, "XPB", "XPC", n, "src")
+    pmos_unit(deck, node_cell, copy, f"src_middle_{copy}")
     deck.mosfet(node_cell, "XNC", "node", copy, n, "nc", s, "vss", ratioed=False)
     deck.mosfet(cell, "XSA", "node", copy, n, "w", gate, "vss", ratioed=False)
     for name in memory:
@@ -198,10 +204,34 @@ def summing_net(deck, cell, node_cell, copy, memory):
     return s, n, gate
 
 
+def pmos_source(deck, node_cell, copy, prefix, cascode, drain, label):
+    """A PMOS source of the node and its cascodes, unit by unit, sensed at vdd."""
+    top = f"s{label}_{copy}"
+    middle = f"{label}_middle_{copy}"
+    names = group(deck.cells, node_cell, prefix)
+    for name in names:
+        deck.mosfet(node_cell, name, label, copy, middle, "pb", top, "vdd")
+    for name in instances(deck.cells, node_cell, cascode):
+        deck.mosfet(node_cell, name, label, copy, drain, "pc", middle, "vdd", ratioed=False)
+    deck.add(f"vs{label}_{copy} vdd {top} 0")
+    deck.units[label] = len(names)
+
+
+def pmos_unit(deck, node_cell, copy, drain):
+    """One unit of the node source, its drain held at the node source's own, the J that
+    every sink unit copies."""
+    top = f"spu_{copy}"
+    deck.mosfet(node_cell, group(deck.cells, node_cell, "XPB")[0], "pu", copy, f"dpu_{copy}", "pb", top, "vdd")
+    deck.add(f"epu_{copy} dpu_{copy} vss {drain} vss 1")
+    deck.add(f"vspu_{copy} vdd {top} 0")
+    deck.units["pu"] = 1
+
+
 def inverter(deck, node_cell, copy, gate):
     """Both inverter pairs in the input role, drains on sy behind the inverter cascode."""
     sy, y = f"sy_{copy}", f"y_{copy}"
     deck.add(f"ey_{copy} {y} vss n_{copy} vss 1")
+    pmos_source(deck, node_cell, copy, "XIP", "XIPC", y, "ip")
     deck.mosfet(node_cell, "XIC", "node", copy, y, "nc", sy, "vss", ratioed=False)
     for pair, letter in (("1", "A"), ("2", "B")):
         for half in ("1", "2"):
@@ -219,10 +249,32 @@ def elements(deck, cell, copy, names, gate, drain, label):
 
 
 # STATISTICS
-def statistics(deck, ratios):
+def ratio_lines(deck, figure, top, bottom, worst_mean, worst_sigma, element=True):
+    """One ratio's errors over the copies. The model takes element ratios from the
+    figures named *_ratio_*, so a source, whose unit is the PMOS one, is named
+    without it."""
+    top_units, bottom_units = deck.units[top], deck.units[bottom]
+    deck.add(f"let r = vector({COPIES})")
+    for copy in range(1, COPIES + 1):
+        deck.add(f"let r[{copy - 1}] = 100*(i(vs{top}_{copy})/i(vs{bottom}_{copy})*{bottom_units}/{top_units} - 1)")
+    deck.add("let m = mean(r)")
+    deck.add(f"let sd = sqrt(mean((r - m)*(r - m))*{COPIES}/{COPIES - 1})")
+    name = f"{figure}_ratio" if element else figure
+    deck.add(f'echo "{name}_mean_pct = $&m"')
+    deck.add(f'echo "{name}_sigma_pct = $&sd"')
+    deck.add(f"if abs(m) > {worst_mean}")
+    deck.add(f"  let {worst_mean} = abs(m)")
+    deck.add("end")
+    deck.add(f"if sd > {worst_sigma}")
+    deck.add(f"  let {worst_sigma} = sd")
+    deck.add("end")
+
+
+def statistics(deck, ratios, sources=(("node_source", "src", "pu"), ("inverter_source", "ip", "pu"))):
     """Ratio errors in percent for every copy, with their mean and spread.
 
-    ratios: (figure, element label, reference label), each error taken per unit device
+    ratios: (figure, element label, reference label), each error taken per unit device;
+    sources are reported apart from the elements, as source_error_pct
     """
     memory_units = deck.units["ma"]
     deck.add("* START")
@@ -251,22 +303,14 @@ def statistics(deck, ratios):
     deck.add("let worst_mean = 0")
     deck.add("let worst_sigma = 0")
     for figure, top, bottom in ratios:
-        top_units, bottom_units = deck.units[top], deck.units[bottom]
-        deck.add(f"let r = vector({COPIES})")
-        for copy in range(1, COPIES + 1):
-            deck.add(
-                f"let r[{copy - 1}] = 100*(i(vs{top}_{copy})/i(vs{bottom}_{copy})*{bottom_units}/{top_units} - 1)"
-            )
-        deck.add("let m = mean(r)")
-        deck.add(f"let sd = sqrt(mean((r - m)*(r - m))*{COPIES}/{COPIES - 1})")
-        deck.add(f'echo "{figure}_ratio_mean_pct = $&m"')
-        deck.add(f'echo "{figure}_ratio_sigma_pct = $&sd"')
-        deck.add("if abs(m) > worst_mean")
-        deck.add("  let worst_mean = abs(m)")
-        deck.add("end")
-        deck.add("if sd > worst_sigma")
-        deck.add("  let worst_sigma = sd")
-        deck.add("end")
+        ratio_lines(deck, figure, top, bottom, "worst_mean", "worst_sigma")
+    deck.add()
+    deck.add("* SOURCES")
+    deck.add("* each PMOS source of the node against as many units at the node source's drain voltage")
+    deck.add("let worst_source = 0")
+    deck.add("let worst_source_sigma = 0")
+    for figure, top, bottom in sources:
+        ratio_lines(deck, figure, top, bottom, "worst_source", "worst_source_sigma", element=False)
     deck.add()
     deck.add("* SUMMARY")
     deck.add("* A copy off its operating point voids every ratio, so the summary figures fail.")
@@ -274,13 +318,25 @@ def statistics(deck, ratios):
     deck.add('  echo "operating point lost in $&faults copies"')
     deck.add("  let worst_mean = 1000")
     deck.add("  let worst_sigma = 1000")
+    deck.add("  let worst_source = 1000")
     deck.add("end")
     deck.add('echo "ratio_mean_error_pct = $&worst_mean"')
     deck.add('echo "ratio_sigma_pct = $&worst_sigma"')
+    deck.add('echo "source_error_pct = $&worst_source"')
     deck.add("let memory_ua = 1e6*i(vsma_1)")
     deck.add("let summing_v = v(s_1)")
+    deck.add("let node_v = v(n_1)")
+    deck.add("let source_drop_v = v(vdd) - v(src_middle_1)")
+    deck.add("let cascode_drop_v = v(src_middle_1) - v(n_1)")
     deck.add('echo "memory_current_ua = $&memory_ua"')
     deck.add('echo "summing_net_v = $&summing_v"')
+    deck.add('echo "node_net_v = $&node_v"')
+    deck.add('echo "source_drop_v = $&source_drop_v"')
+    deck.add("let inverter_drop_v = v(vdd) - v(ip_middle_1)")
+    deck.add('echo "inverter_source_drop_v = $&inverter_drop_v"')
+    deck.add('echo "source_cascode_drop_v = $&cascode_drop_v"')
+    deck.add("* the run's Newton iterations, which .ci/run sums over the sign-off")
+    deck.add("rusage totiter")
     deck.add(".endc")
     deck.add(".end")
 
@@ -389,21 +445,24 @@ def node_mid_deck(cells):
 
 
 # MODULATOR GAINS
-def clock(deck):
+def clock(deck, supply="vdd_clk", level="{vdd}", suffix=""):
     """The modulator phases as the sequencer gives them, from kit inverters.
 
     ma is low while the late copy of ph2 is high and mb while that of ph1 is.
     The late copies change over at the start of each phase, the falling one
     about 1 ns ahead, so both modulator phases are high during the change-over.
+    A suffix gives a second set of phases, on a supply of its own.
     """
     deck.add("* MODULATOR PHASES")
-    deck.add("vclk_supply vdd_clk 0 {vdd}")
-    deck.add("vph1_late ph1_late_source 0 pulse(0 {vdd} 11n 0.2n 0.2n 498.8n 1u)")
-    deck.add("vph2_late ph2_late_source 0 pulse(0 {vdd} 511n 0.2n 0.2n 498.8n 1u)")
+    source = "vclk_supply" if supply == "vdd_clk" else f"v{supply}"
+    deck.add(f"{source} {supply} 0 {level}")
+    for phase, start in (("ph1", "11n"), ("ph2", "511n")):
+        deck.add(f"v{phase}_late{suffix} {phase}_late_source{suffix} 0 pulse(0 {level} {start} 0.2n 0.2n 498.8n 1u)")
     for phase, out in (("ph1", "mb"), ("ph2", "ma")):
-        deck.add(f"x{phase}_first {phase}_late_source 0 0 vdd_clk vdd_clk {phase}_bar sky130_fd_sc_hd__inv_2")
-        deck.add(f"x{phase}_second {phase}_bar 0 0 vdd_clk vdd_clk {phase}_late sky130_fd_sc_hd__inv_2")
-        deck.add(f"x{out}_driver {phase}_late 0 0 vdd_clk vdd_clk {out} sky130_fd_sc_hd__inv_4")
+        bar, late = f"{phase}_bar{suffix}", f"{phase}_late{suffix}"
+        deck.add(f"x{phase}_first{suffix} {phase}_late_source{suffix} 0 0 {supply} {supply} {bar} sky130_fd_sc_hd__inv_2")
+        deck.add(f"x{phase}_second{suffix} {bar} 0 0 {supply} {supply} {late} sky130_fd_sc_hd__inv_2")
+        deck.add(f"x{out}_driver{suffix} {late} 0 0 {supply} {supply} {out}{suffix} sky130_fd_sc_hd__inv_4")
 
 
 def gain_statistics(deck, figure, values, nominal):
@@ -420,13 +479,7 @@ def gain_statistics(deck, figure, values, nominal):
     deck.add(f'echo "{figure}_ratio_sigma_pct = $&spread"')
 
 
-def input_modulator_deck(cells):
-    deck = Deck(cells)
-    mirror = len(group(cells, "input_modulator", "XMIRROR"))
-    device(cells, "input_modulator", "XCOPY_B", ratioed=False)
-    nominal = 1 / mirror  # one copy against the mirror's input cells
-    deck.add(GAIN_TITLE.format(cell="input_modulator", copies=COPIES))
-    deck.add()
+def supplies(deck):
     deck.add("* SUPPLIES AND BIAS")
     deck.add("vdd vdd 0 {vdd}")
     deck.add("vss vss 0 0")
@@ -436,9 +489,9 @@ def input_modulator_deck(cells):
     deck.add("rref vdd iref 100Meg")
     deck.add("cref iref vss 0.2p")
     deck.add("xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree")
-    deck.add()
-    clock(deck)
-    deck.add()
+
+
+def node_one(deck, cells):
     deck.add("* NODE 1")
     deck.add("* The writing memory of node 1 sets the out pin. A copy at its node current, held at")
     deck.add("* the summing net's voltage, gives the level, which a follower holds on every copy.")
@@ -446,6 +499,39 @@ def input_modulator_deck(cells):
     deck.add("vsumming summing vss 0.25")
     gate = deck.reference("node", 1, "node_end", memory, "summing", len(memory) * UNIT_A)
     deck.add(f"enode node vss {gate} vss 1")
+
+
+def gear(deck):
+    deck.add("* Gear integration: the trapezoidal rule rings on the phase lines, which every copy")
+    deck.add("* shares, and moved all 16 gains at once in a slow_cold mismatch sample.")
+    deck.add("option method=gear")
+
+
+def phase_means(deck, label, current, level):
+    """Means of a current over the last ma and mb phases of both input levels.
+
+    Each window takes 480 ns of the 499 ns phase, from 4 ns after its start.
+    """
+    starts = {"ap": level - 0.985e-6, "bp": level - 0.485e-6, "am": 2 * level - 0.985e-6, "bm": 2 * level - 0.485e-6}
+    for name, start in starts.items():
+        deck.add(f"meas tran {name}_{label} avg {current} from={start:g} to={start + 0.48e-6:g}")
+
+
+MODULATOR_GAIN = "((ap_{copy} - am_{copy}) - (bp_{copy} - bm_{copy}))/2/{step:g}"
+
+
+def input_modulator_deck(cells):
+    deck = Deck(cells)
+    mirror = len(group(cells, "input_modulator", "XMIRROR"))
+    device(cells, "input_modulator", "XCOPY_B", ratioed=False)
+    nominal = 1 / mirror  # one copy against the mirror's input cells
+    deck.add(GAIN_TITLE.format(cell="input_modulator", copies=COPIES))
+    deck.add()
+    supplies(deck)
+    deck.add()
+    clock(deck)
+    deck.add()
+    node_one(deck, cells)
     deck.add()
     deck.add("* COPIES")
     deck.add(f"* each with the source's 2 MOhm and 0.5 pF, stepped by {2 * LEVEL_S * 1e6 / 4:g} uA at {LEVEL_S * 1e6:g} us")
@@ -458,23 +544,122 @@ def input_modulator_deck(cells):
     deck.add()
     deck.add(".control")
     deck.add("set num_threads=1")
+    gear(deck)
+    for copy in range(1, COPIES + 1):
+        deck.add(f"save vout_{copy}#branch")
     deck.add(f"tran 5n {2 * LEVEL_S:g}")
     deck.add()
-    deck.add("* END OF PHASE SAMPLES")
-    deck.add("* ma alone at 0.48 us into a period, mb alone at 0.98 us, in the last period of each level")
-    times = {"ap": LEVEL_S - 0.52e-6, "bp": LEVEL_S - 0.02e-6, "am": 2 * LEVEL_S - 0.52e-6, "bm": 2 * LEVEL_S - 0.02e-6}
+    deck.add("* PHASE MEANS")
+    deck.add("* ma alone and mb alone, in the last period of each level")
     for copy in range(1, COPIES + 1):
-        for label, time in times.items():
-            deck.add(f"meas tran {label}_{copy} find i(vout_{copy}) at={time:g}")
+        phase_means(deck, copy, f"i(vout_{copy})", LEVEL_S)
     deck.add()
     deck.add("* GAIN")
     deck.add("* out's change over the input's, the mb phase's sign turned")
-    gain_statistics(deck, "input_gain", "((ap_{copy} - am_{copy}) - (bp_{copy} - bm_{copy}))/2/1u", nominal)
+    gain_statistics(deck, "input_gain", MODULATOR_GAIN.format(copy="{copy}", step=1e-6), nominal)
     deck.add("let quiet_ua = 1e6*(ap_1 + am_1)/2")
     deck.add('echo "input_quiescent_ua = $&quiet_ua"')
+    deck.add()
+    deck.add("* WORST COPY")
+    deck.add("* each copy's gain error against the nominal, and the largest in size")
+    deck.add("let worst = 0")
+    for copy in range(1, COPIES + 1):
+        deck.add(f"let copy_error = 100*(g[{copy - 1}]/{nominal:g} - 1)")
+        deck.add(f'echo "input_gain_error_{copy}_pct = $&copy_error"')
+        deck.add("if abs(copy_error) > worst")
+        deck.add("  let worst = abs(copy_error)")
+        deck.add("end")
+    deck.add('echo "input_gain_worst_pct = $&worst"')
+    deck.add()
     deck.add("let error = abs(error)")
     deck.add('echo "ratio_mean_error_pct = $&error"')
     deck.add('echo "ratio_sigma_pct = $&spread"')
+    deck.add("* the run's Newton iterations, which .ci/run sums over the sign-off")
+    deck.add("rusage totiter")
+    deck.add(".endc")
+    deck.add(".end")
+    return deck.text()
+
+
+STRESS_TITLE = "input_modulator with its switch quad's gates 3 sigma low, generated by tools/ratio_benches.py"
+STRESS_LEVEL = 1e-6  # input levels at the specification's 1 uA peak
+CASCODE = "m.xin_{label}.xpath_a_cascode.msky130_fd_pr__pfet_01v8"
+
+
+def switch_sigma(cells):
+    """The kit's threshold sigma of the quad's switch, in volts.
+
+    The continuous models give the low-threshold NMOS's delvto a mismatch of
+    sw_mm_vth0/sqrt(l*w*mult) with l and w in um, sw_mm_vth0 5.456 mV. The
+    regular NMOS scales its draw by a factor of its model bin, which this does
+    not read, so it is refused.
+    """
+    model, parameters = device(cells, "input_modulator", "XSWITCH_A_OUT")
+    sizes = {word.split("=")[0].lower(): float(word.split("=")[1]) for word in parameters.split() if "=" in word}
+    mismatch = {"sky130_fd_pr__nfet_01v8_lvt": 5.456e-3}
+    if model not in mismatch:
+        raise CellError(f"input_modulator: no threshold mismatch known for {model}")
+    return mismatch[model] / (sizes["w"] * sizes["l"] * sizes.get("mult", 1)) ** 0.5
+
+
+def stress_input_deck(cells):
+    deck = Deck(cells)
+    sigma = switch_sigma(cells)
+    deck.add(STRESS_TITLE)
+    deck.add()
+    supplies(deck)
+    deck.add()
+    clock(deck)
+    deck.add("* The stressed phases come from a rail 3 sigma of the switch's threshold below vdd,")
+    deck.add(f"* {3 * sigma * 1e3:.1f} mV, from the kit's mismatch coefficient over the root of the switch's area.")
+    clock(deck, "vdd_stress", f"{{vdd - {3 * sigma:.4f}}}", "_stress")
+    deck.add()
+    node_one(deck, cells)
+    deck.add()
+    deck.add("* COPIES")
+    deck.add("* one on each set of phases, with the source's 2 MOhm and 0.5 pF, stepped from")
+    deck.add(f"* {STRESS_LEVEL * 1e6:g} uA to -{STRESS_LEVEL * 1e6:g} uA at {LEVEL_S * 1e6:g} us")
+    for label, phases in (("nominal", "ma mb"), ("stress", "ma_stress mb_stress")):
+        deck.add(f"xin_{label} vdd vss iin_{label} out_{label} {phases} pb pc input_modulator")
+        deck.add(f"vout_{label} out_{label} node 0")
+        deck.add(f"rsource_{label} iin_{label} vss 2meg")
+        deck.add(f"csource_{label} iin_{label} vss 0.5p")
+        deck.add(f"isig_{label} vss iin_{label} pwl(0 {STRESS_LEVEL:g} {LEVEL_S:g} {STRESS_LEVEL:g} {LEVEL_S + 10e-9:g} {-STRESS_LEVEL:g})")
+    deck.add()
+    deck.add(".control")
+    deck.add("set num_threads=1")
+    gear(deck)
+    for label in ("nominal", "stress"):
+        for value in ("vds", "vdsat"):
+            deck.add(f"save @{CASCODE.format(label=label)}[{value}]")
+        deck.add(f"save vout_{label}#branch")
+    deck.add(f"tran 5n {2 * LEVEL_S:g}")
+    deck.add()
+    deck.add("* CASCODE MARGIN")
+    deck.add("* path A's cascode, its source-drain voltage less its saturation voltage")
+    for label in ("nominal", "stress"):
+        cascode = CASCODE.format(label=label)
+        deck.add(f"let margin_{label} = abs(@{cascode}[vds]) - abs(@{cascode}[vdsat])")
+        phase_means(deck, f"margin_{label}", f"margin_{label}", LEVEL_S)
+        deck.add(f"let worst_{label} = ap_margin_{label}")
+        for phase in ("bp", "am", "bm"):
+            deck.add(f"if {phase}_margin_{label} < worst_{label}")
+            deck.add(f"  let worst_{label} = {phase}_margin_{label}")
+            deck.add("end")
+        deck.add(f"let worst_{label} = 1e3*worst_{label}")
+    deck.add('echo "cascode_margin_mv = $&worst_stress"')
+    deck.add('echo "cascode_margin_nominal_mv = $&worst_nominal"')
+    deck.add()
+    deck.add("* GAIN")
+    for label in ("nominal", "stress"):
+        phase_means(deck, label, f"i(vout_{label})", LEVEL_S)
+        deck.add(f"let gain_{label} = " + MODULATOR_GAIN.format(copy=label, step=2 * STRESS_LEVEL))
+    deck.add("let error = 100*abs(gain_stress/gain_nominal - 1)")
+    deck.add('echo "input_gain_nominal = $&gain_nominal"')
+    deck.add('echo "input_gain_stress = $&gain_stress"')
+    deck.add('echo "stress_gain_error_pct = $&error"')
+    deck.add("* the run's Newton iterations, which .ci/run sums over the sign-off")
+    deck.add("rusage totiter")
     deck.add(".endc")
     deck.add(".end")
     return deck.text()
@@ -559,6 +744,8 @@ def output_modulator_deck(cells):
     deck.add("let error = abs(error)")
     deck.add('echo "ratio_mean_error_pct = $&error"')
     deck.add('echo "ratio_sigma_pct = $&spread"')
+    deck.add("* the run's Newton iterations, which .ci/run sums over the sign-off")
+    deck.add("rusage totiter")
     deck.add(".endc")
     deck.add(".end")
     return deck.text()
@@ -569,6 +756,7 @@ DECKS = {
     "ratio_node_mid.sp": node_mid_deck,
     "ratio_input_modulator.sp": input_modulator_deck,
     "ratio_output_modulator.sp": output_modulator_deck,
+    "stress_input.sp": stress_input_deck,
 }
 
 

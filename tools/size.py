@@ -8,12 +8,15 @@ node at 1 uA peak plus the source's DC draw, and every element's width is its
 coefficient times the unit width, one finger a unit. The script checks that
 the netlists carry those widths, that the index and the supply budget hold,
 and prints the operating point of the unit at each corner from the tables.
+The headroom table comes from an operating-point deck of each node at each corner.
 """
 
 import argparse
 import math
 import os
+import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -30,6 +33,9 @@ ROOT = os.path.dirname(HERE)
 UNIT_W = 1.5  # um, inside the 1 to 3 um bin
 UNIT_L = 3.0  # um, inside the 2 to 4 um bin
 UNIT_CURRENT = 0.25e-6  # J
+PMOS_UNIT_W = 1.5  # um, the sources' unit
+PMOS_UNIT_L = 6.0
+CASCODE_UNIT_L = 1.5
 ATTENUATION = 0.2  # s, input copies 1:5
 PEAK_INPUT = 1e-6
 PIN_VOLTAGE = 0.3  # highest the input may hold the pin
@@ -129,12 +135,202 @@ def check_netlists(sizes):
         for width, length, fingers in devices:
             if (width, length, fingers) != (UNIT_W, UNIT_L, 1):
                 failures.append(f"{cell} {prefix}: w={width} l={length} nf={fingers} is not the unit")
+    # each PMOS source is as many PMOS units as it feeds sink units, each behind a cascode unit
+    node_end_sinks = 2 * sizes["a1"][1] + 2 * sizes["swap"][1] + 4 * sizes["switched"][1] + 2 * sizes["b"][1]
+    node_mid_sinks = 2 * sizes["aL"][1] + 2 * sizes["swap"][1] + 4 * sizes["switched"][1]
+    inverter_sinks = 2 * sizes["inverter"][1]
+    for cell, source, cascode, units in (("node_end", "XPB", "XPC", node_end_sinks),
+                                         ("node_mid", "XPB", "XPC", node_mid_sinks),
+                                         ("node_end", "XIP", "XIPC", inverter_sinks),
+                                         ("node_mid", "XIP", "XIPC", inverter_sinks)):
+        for prefix, geometry in ((source, (PMOS_UNIT_W, PMOS_UNIT_L, 1)), (cascode, (PMOS_UNIT_W, CASCODE_UNIT_L, 1))):
+            devices = netlist_units(cell, prefix)
+            if len(devices) != units:
+                failures.append(f"{cell} {prefix}: {len(devices)} devices for {units} sink units")
+            if any(device != geometry for device in devices):
+                failures.append(f"{cell} {prefix}: not the unit {geometry[0]:g} by {geometry[1]:g} um")
     for cell, device in (("node_end", "XGTA"), ("node_mid", "XB1A")):
         path = os.path.join(ROOT, "spice", f"{cell}.sp")
         with open(path) as handle:
             line = next((line for line in handle if line.split() and line.split()[0] == device), "")
         if f"w={UNIT_W:g} l={UNIT_L:g} " not in line or "nf=" in line:
             failures.append(f"{cell} {device}: not one unit")
+    return failures
+
+
+# HEADROOM
+# memory current over its bias; 0.3 and 1.7 are the trough bench's steps
+LEVELS = (0.3, 1.0, 1.7)
+HEADROOM_NODES = (("1,3", "node_end", "node_end"), ("2", "node_mid", "node_mid_core"))
+HEADROOM_BUDGET = 0.1  # V on every saturated device at slow_cold
+HEADROOM_NETS = ("pb", "pc", "nc", "pbs", "n", "s", "yps", "y", "sy")
+HEADROOM_DEVICES = (  # label, cell of the device, group, polarity
+    ("source", "node", "XPB", "pfet"), ("source_cascode", "node", "XPC", "pfet"),
+    ("summing_cascode", "node", "XNC", "nfet"), ("memory", "memory", "XMA", "nfet"),
+    ("inverter_source", "node", "XIP", "pfet"), ("inverter_source_cascode", "node", "XIPC", "pfet"),
+    ("inverter_cascode", "node", "XIC", "nfet"), ("inverter_input", "node", "XIA", "nfet"),
+    ("inverter_diode", "node", "XIB", "nfet"))
+
+# the sign-off's corners: the kit's continuous models, its process, rescap set, temperature and supply
+HEADROOM_CORNERS = {
+    "tt": ("tt", "nom", "typical", 27, 1.8),
+    "slow_cold": ("ss", "high", "high", -20, 1.62),
+    "fast_hot": ("ff", "low", "low", 105, 1.98),
+}
+MODELS = "sky130A/libs.tech/combined"
+
+HEADROOM_DECK = """\
+* node headroom at {corner}, written by tools/size.py
+{models}
+.temp {temp}
+.param vdd={vdd}
+.include {root}/spice/bias_tree.sp
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vw w 0 {{vdd}}
+ven bias_en 0 {{vdd}}
+venb bias_enb 0 0
+iref vdd iref 1u
+xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree
+{body}
+.control
+set num_threads=1
+op
+{report}
+rusage totiter
+.endc
+.end
+"""
+
+
+def model_lines(corner):
+    process, parameters, rescap, _, _ = HEADROOM_CORNERS[corner]
+    folder = pathlib.Path(os.environ["PDK_ROOT"]) / MODELS
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return "\n".join([f".param {switch}" for switch in switches] + [f".include {folder / name}" for name in files])
+
+
+def instance(cells, cell, prefix):
+    """The device line itself, or its first unit."""
+    return ratio_benches.instances(cells, cell, prefix)[0]
+
+
+def headroom_copy(deck, cells, node_cell, memory_cell, copy, level):
+    """One node at a memory level: its source and cascodes, the writing memory diode-connected
+    through its write switch, the other sinks as one current that scales with a source unit,
+    and the inverter with its input device on the node net."""
+    n, s, pbs = f"n_{copy}", f"s_{copy}", f"pbs_{copy}"
+    y, sy, yps = f"y_{copy}", f"sy_{copy}", f"yps_{copy}"
+    source = ratio_benches.group(cells, node_cell, "XPB")
+    memory = ratio_benches.group(cells, memory_cell, "XMA")
+    for name in source:
+        deck.mosfet(node_cell, name, "h", copy, pbs, "pb", "vdd", "vdd")
+    for name in ratio_benches.instances(cells, node_cell, "XPC"):
+        deck.mosfet(node_cell, name, "h", copy, n, "pc", pbs, "vdd", ratioed=False)
+    deck.mosfet(node_cell, "XNC", "h", copy, n, "nc", s, "vss", ratioed=False)
+    deck.mosfet(memory_cell, "XSA", "h", copy, n, "w", f"ga_{copy}", "vss", ratioed=False)
+    for name in memory:
+        deck.mosfet(memory_cell, name, "h", copy, s, f"ga_{copy}", "vss", "vss")
+
+    deck.mosfet(node_cell, instance(cells, node_cell, "XPB"), "unit", copy, f"unit_{copy}", "pb", "vdd", "vdd")
+    deck.add(f"eunit_{copy} unit_hold_{copy} 0 {pbs} 0 1")
+    deck.add(f"vunit_{copy} unit_{copy} unit_hold_{copy} 0")
+    deck.add(f"frest_{copy} {s} 0 vunit_{copy} {len(source) - len(memory) * level:g}")
+
+    for name in ratio_benches.group(cells, node_cell, "XIP"):
+        deck.mosfet(node_cell, name, "h", copy, yps, "pb", "vdd", "vdd")
+    for name in ratio_benches.instances(cells, node_cell, "XIPC"):
+        deck.mosfet(node_cell, name, "h", copy, y, "pc", yps, "vdd", ratioed=False)
+    deck.mosfet(node_cell, "XIC", "h", copy, y, "nc", sy, "vss", ratioed=False)
+    for name in ratio_benches.group(cells, node_cell, "XIA"):
+        deck.mosfet(node_cell, name, "h", copy, sy, n, "vss", "vss")
+    for name in ratio_benches.group(cells, node_cell, "XIB"):
+        deck.mosfet(node_cell, name, "h", copy, sy, y, "vss", "vss")
+
+
+def headroom_report(cells, node_cell, memory_cell, copy):
+    lines = []
+    for net in HEADROOM_NETS:
+        name = net if net in ("pb", "pc", "nc") else f"{net}_{copy}"
+        lines.append(f"let value = v({name})")
+        lines.append(f'echo "{copy} net {net} = $&value"')
+    for label, where, prefix, polarity in HEADROOM_DEVICES:
+        cell = node_cell if where == "node" else memory_cell
+        device = f"@m.xh_{instance(cells, cell, prefix).lower()}_{copy}.msky130_fd_pr__{polarity}_01v8"
+        lines.append(f"let value = abs({device}[vds])")
+        lines.append(f'echo "{copy} vds {label} = $&value"')
+        lines.append(f"let value = abs({device}[vdsat])")
+        lines.append(f'echo "{copy} vdsat {label} = $&value"')
+    return lines
+
+
+def headroom(folder):
+    """Node nets and each device's drain voltage over its saturation voltage, from an
+    operating-point deck at every corner and memory level. Returns rows and failures."""
+    cells = ratio_benches.read_cells(os.path.join(ROOT, "spice"))
+    work = pathlib.Path(folder) / "headroom"
+    work.mkdir(parents=True, exist_ok=True)
+    # the kit's models read the 1e-6 scale only in this compatibility mode
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    rows, failures = [], []
+    for corner, (_, _, _, temp, vdd) in HEADROOM_CORNERS.items():
+        deck = ratio_benches.Deck(cells)
+        report, copies = [], []
+        for node, node_cell, memory_cell in HEADROOM_NODES:
+            for level in LEVELS:
+                copy = f"{node.replace(',', '')}_{round(level * 10)}"
+                headroom_copy(deck, cells, node_cell, memory_cell, copy, level)
+                report += headroom_report(cells, node_cell, memory_cell, copy)
+                copies.append((node, level, copy))
+        text = HEADROOM_DECK.format(corner=corner, models=model_lines(corner), temp=temp, vdd=vdd, root=ROOT,
+                                    body=deck.text(), report="\n".join(report))
+        (work / f"{corner}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{corner}.sp"], cwd=work, capture_output=True, text=True)
+        (work / f"{corner}.log").write_text(result.stdout + result.stderr)
+        values = {}
+        for line in result.stdout.splitlines():
+            match = re.match(r"^(\S+) (net|vds|vdsat) (\S+) = (\S+)$", line.strip())
+            if match:
+                values[match.group(1, 2, 3)] = float(match.group(4))
+        if result.returncode != 0 or not values:
+            failures.append(f"headroom deck failed at {corner}, see {work / corner}.log")
+            continue
+        for node, level, copy in copies:
+            nets = {net: values.get((copy, "net", net), math.nan) for net in HEADROOM_NETS}
+            devices = {label: (values.get((copy, "vds", label), math.nan), values.get((copy, "vdsat", label), math.nan))
+                       for label, *_ in HEADROOM_DEVICES}
+            rows.append((corner, node, level, nets, devices))
+    return rows, failures
+
+
+def print_headroom(rows):
+    print("\nheadroom from an operating-point deck at each corner's supply (written under the tables' folder)")
+    print("the node in its write phase, memory diode-connected at the level given, the inverter's")
+    print("input device on the node net, nets in V")
+    print("corner     node level " + " ".join(f"{net:>5s}" for net in HEADROOM_NETS))
+    for corner, node, level, nets, _ in rows:
+        print(f"{corner:10s} {node:4s} {level:5.1f} " + " ".join(f"{nets[net]:5.3f}" for net in HEADROOM_NETS))
+
+    print("\n|vds| / vdsat in V at the trough, bias and peak, and the least margin |vds| - vdsat")
+    print(f"({HEADROOM_BUDGET * 1e3:g} mV is the budget at slow_cold, marked where short)")
+    print("corner     node device                        0.3          1.0          1.7   margin")
+    failures = []
+    table = {}
+    for corner, node, level, _, devices in rows:
+        for label, values in devices.items():
+            table.setdefault((corner, node, label), {})[level] = values
+    for (corner, node, label), levels in table.items():
+        margin = min(vds - vdsat for vds, vdsat in levels.values())
+        cells = "  ".join(f"{levels[level][0]:5.3f}/{levels[level][1]:5.3f}" for level in LEVELS)
+        short = " short" if corner == "slow_cold" and margin < HEADROOM_BUDGET else ""
+        print(f"{corner:10s} {node:4s} {label:24s} {cells}  {margin:6.3f}{short}")
+        if not margin > 0:
+            failures.append(f"{corner} node {node}: {label} out of saturation")
     return failures
 
 
@@ -185,6 +381,12 @@ def main(argv=None):
         print(f"{corner:10s} {vgs:8.3f} {ratio:6.1f} {gm * 1e6:6.2f} {cgg * 1e15:7.1f} {cgg / gm * 1e9:8.2f}")
         if not math.isfinite(cgg) or cgg <= 0:
             failures.append(f"{corner}: no gate capacitance in the table")
+
+    if "PDK_ROOT" not in os.environ:
+        failures.append("PDK_ROOT is not set, no headroom table")
+    else:
+        rows, deck_failures = headroom(arguments.tables)
+        failures += deck_failures + print_headroom(rows)
 
     for failure in failures:
         print(f"size: {failure}", file=sys.stderr)

@@ -14,7 +14,6 @@ too, so the distance from the unswapped filter is the smaller of the two.
 """
 
 import argparse
-import difflib
 import math
 import os
 import re
@@ -23,6 +22,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import generated  # noqa: E402
 import model  # noqa: E402
 import spectrum  # noqa: E402
 import stimulus  # noqa: E402
@@ -217,19 +217,9 @@ def figures(folder):
 
 # COMMAND LINE
 def write(arguments):
-    text = cells_text(arguments.spice)
     path = os.path.join(arguments.out, os.path.basename(CELLS_FILE))
-    if arguments.check:
-        with open(path) as handle:
-            committed = handle.read()
-        if committed != text:
-            sys.stdout.writelines(difflib.unified_diff(committed.splitlines(True), text.splitlines(True), path, "fresh"))
-            print(f"swap_proof: {path} differs from the cells; run make swap", file=sys.stderr)
-            return 1
-        return 0
-    with open(path, "w") as handle:
-        handle.write(text)
-    return 0
+    return generated.write_or_check(path, cells_text(arguments.spice), arguments.check, "swap_proof",
+                                    "differs from the cells; run make swap")
 
 
 def main(argv=None):

@@ -1,2 +1,2 @@
-* The cells of bench hold
+* The cells of bench node_hold
 * node_mid_core, extracted by Magic

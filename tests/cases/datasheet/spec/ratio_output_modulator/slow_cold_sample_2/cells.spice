@@ -1,0 +1,1 @@
+* The cells of bench ratio_output_modulator

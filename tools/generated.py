@@ -1,0 +1,23 @@
+"""Writing a generated file, or checking the committed copy against a fresh one."""
+
+import difflib
+import sys
+
+
+def write_or_check(path, text, check, tool, remedy):
+    """Write text to path, or with check compare it with the committed file.
+
+    A difference is printed as a unified diff and returns 1; tool and remedy
+    name the generator and what to run in the message.
+    """
+    if check:
+        with open(path) as handle:
+            committed = handle.read()
+        if committed != text:
+            sys.stdout.writelines(difflib.unified_diff(committed.splitlines(True), text.splitlines(True), path, "fresh"))
+            print(f"{tool}: {path} {remedy}", file=sys.stderr)
+            return 1
+        return 0
+    with open(path, "w") as handle:
+        handle.write(text)
+    return 0
