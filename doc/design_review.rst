@@ -232,3 +232,131 @@ accepted.
      - ``make response`` installs the plotting package and runs both decks
        side by side.
      - ``tests/test_plot_response.py`` (the plot script on a committed case)
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The landed filter, with node 2's core drawn and extracted, was read again with
+its CI run, and the revision of the plan that followed was read once more.
+The findings below are those taken up so far. R11, V1 and V4 (the matching
+budget and the unit) are still open, and the row that they move,
+``gain_deviation_3sigma``, is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The function deck at slow_cold with five fixed-seed samples read the
+       25 kHz gain at -1.74, -1.53, -5.71, -1.64 and -11.40 dB against
+       -0.49 dB, the fifth with 14.1 dB of rejection, and the input
+       modulator's gain bench lost a quarter to a half of the gain in 1 to 4
+       of 16 copies.
+     - blocks function rows with mismatch, input_gain_spread
+     - Samples 3 and 5 were traced to one input-quad switch each (path B's
+       and path A's switch into node 1, drawn 1.9 and 2.4 sigma high), whose
+       cascode then fell into triode. The quad is now the kit's
+       low-threshold NMOS at its minimum size. The gain bench's 116.7 %
+       sample was its own trapezoidal ringing on the shared phase lines; it
+       now integrates with Gear and reads phase-window averages. The record
+       after the change reads -1.68 to +0.56 dB at 25 kHz and 28.9 to
+       29.8 dB of rejection in the same five samples.
+     - ``input_gain_spread``, ``input_gain_worst_copy``,
+       ``doc/slow_cold_record_before.md`` and ``doc/slow_cold_record.md``
+       (``make slow-cold-run``, ``tests/test_slow_cold_record.py``)
+   * - R15
+     - Each node's PMOS source was one multi-finger device against one-finger
+       sinks, 0.985 to 1.022 of its units' sum over the corners.
+     - risks held-sample error
+     - The node and inverter sources and their cascodes are the PMOS unit
+       and its cascode repeated with ``m`` and ``mult``. The ratio decks copy
+       each source unit by unit and read it against its units at the node
+       source's drain voltage.
+     - ``source_ratio_node_end``, ``source_ratio_node_mid``
+       (``tests/test_ratio_benches.py``)
+   * - R12
+     - At slow_cold the whole-filter hold bench read node 2's memory A at
+       -1.11 % at its own tolerance and +0.03 % at ``reltol=1e-4``, against
+       a 0.15 % limit, and the settling residue moved between 0.21 and
+       0.37 % the same way. Single time points carried the solver's error.
+     - blocks held_sample_error, settling_residue
+     - Both rows read ``node_hold``: each node cell alone on the synthesised
+       sequencer's edges, its neighbours as stand-ins and loads, the input
+       modulator at node 1 and the output modulator at node 3, at
+       ``reltol=1e-5``, every figure a 30 ns window average over three
+       periods at two levels, the held gain from the level difference and
+       the residue from the node net beside the memories. Node 1's and
+       node 3's dummies were retrimmed on it to 0.90 and 0.92 um. The whole
+       filter's hold run stays as the row ``hold_cross_check``, held to
+       1.5 %, the band of its solver spread. Held-sample error is still open
+       at 0.172 % (node 1, fast_hot), since node 1 moves 0.34 % over the
+       corners; settling residue is met at 0.013 %.
+     - ``held_sample_error``, ``settling_residue``, ``hold_cross_check``;
+       the convergence series in the design notes (``make hold-series``,
+       ``tests/test_hold_series.py``)
+   * - R13
+     - Four CI runs of commits that changed only documents took 24 to 28
+       minutes and 138 to 165 CPU-minutes, each recorded in the README.
+     - risks CI cost
+     - Every deck ends with ``rusage totiter``, and ``.ci/run`` prints the
+       Newton iterations summed over every ngspice run of the sign-off,
+       faults included, beside its minutes. A run that prints no count fails
+       CI. One run's minutes are recorded, at the close of a change.
+     - ``.ci/run`` (``tools/newton_count.py``, ``tests/test_newton_count.py``)
+   * - R14
+     - The output modulator's gain deck ran in no row, so its spread over
+       mismatch and the DC gain's spread were printed nowhere.
+     - risks datasheet
+     - The row ``output_gain_spread`` holds the output gain's sigma over 16
+       copies to 10 %, two fixed-seed samples at every corner. It misses at
+       tt and slow_cold (up to 13.5 %), because the output mirror's
+       minimum-length PMOS devices give 14 to 17 % from the kit's threshold
+       mismatch; the row is open in ``signoff/pending`` until the mirror is
+       redrawn with the output path's headroom. The datasheet gives the DC
+       gain's 3-sigma range from the input and output gain spreads.
+     - ``output_gain_spread``, the datasheet's DC gain spread
+       (``tests/test_datasheet.py``)
+   * - V2
+     - A higher gate voltage on the node nets takes the switches' drive, and
+       a transmission gate's PMOS half gives none back at 0.65 to 0.9 V and
+       slow_cold.
+     - risks headroom
+     - ``make size`` prints every node net and saturation margin at 0.3, 1.0
+       and 1.7 of bias at each corner from an operating-point deck; the
+       least at slow_cold is 153 mV. The input quad is low-threshold. The
+       node switches stay regular, because with the sequencer 167 mV low
+       they still settle each node within 0.091 % at slow_cold. Path A
+       cannot pass a 0.9 V node net with the quad alone, so the summing nets
+       at 0.4 V wait for the new unit.
+     - ``input_cascode_margin``, ``node_stress_residue``, the headroom table
+   * - V3
+     - No random draw tests a 3-sigma threshold often enough, and a 16-copy
+       spread row passes a copy that lost a quarter of its gain.
+     - risks a slow_cold tail
+     - Two stress benches set the threshold 3 sigma high for every switch at
+       once: ``stress_input`` drives the quad from a rail 65 mV low, and
+       ``node_stress`` runs the sequencer 167 mV low, three times the sigma
+       of the smallest node switch in the kit's model. A worst-copy row
+       holds each of the 16 input copies to 12 %.
+     - ``input_cascode_margin``, ``input_stress_gain``,
+       ``node_stress_residue``, ``input_gain_worst_copy``
+       (``tests/test_node_stress.py``)
+   * - V5
+     - Halving the tolerances once could not decide the whole-filter hold
+       bench: a fifth of the 0.15 % limit is about 15 uV on a held gate,
+       where ``reltol=1e-3`` allows about 0.65 mV, and at ``reltol=1e-4``
+       the whole deck still moved 0.71 % with the clock ramp and stopped on a
+       time step too small at fast_hot.
+     - blocks held_sample_error
+     - A three-point series at ``reltol`` 1e-4, 3e-5 and 1e-5, abstol and
+       vntol scaled alike, of every figure at every corner of the reduced
+       deck; ``tools/hold_series.py`` judges each series monotone, its last
+       step under a fifth of the limit. Every last step was under 0.005 %;
+       one series (node 2's memory B at tt) moved by 0.0025 % with the sign
+       changing and is listed as the judge's miss.
+     - the convergence series in the design notes

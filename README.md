@@ -22,7 +22,11 @@ iref -> bias_tree (power-down clamps) -> pb pc nc to every block
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized by
 `tools/size.py` from gm/ID tables. Every ratioed NMOS is a number of
 one-finger unit devices (1.5 by 3 um), given as one kit instance with `m` and
-`mult` equal, because ngspice bins a multi-finger device by its whole width. Node 2's memory pair and its b-c pair form the
+`mult` equal, because ngspice bins a multi-finger device by its whole width,
+and every node and inverter source is the PMOS unit (1.5 by 6 um) and its
+cascode repeated the same way. The input modulator's switch quad is the kit's
+low-threshold NMOS, so that it passes its current at slow_cold with its
+threshold 3 sigma high. Node 2's memory pair and its b-c pair form the
 leaf `node_mid_core`, drawn in common centroid by `tools/layout_core.py`
 (`make core`), and every whole-filter deck simulates its extracted netlist.
 The sequencer is `rtl/ctrl.sv`, synthesised to sky130_fd_sc_hd cells and
@@ -55,54 +59,61 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 ## Results
 
 Figures from the CI run (`.ci/run` on a fresh clone, 8 cores) of commit
-94e73fa on 24 December 2026, worst corner unless noted. The whole-filter decks
+888b426 on 24 December 2026, worst corner unless noted. The whole-filter decks
 take every block from its schematic with estimated wire loads, except node 2's
 drawn core, which they take from its extracted layout. `doc/datasheet.md`
 gives every corner with its margin.
 
 | Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.13 dB at tt (1.09 slow_cold, 0.95 fast_hot) | transistors, core extracted | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.35 dB | transistors, core extracted | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at tt | transistors, core extracted | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.2 dB at slow_cold | transistors, core extracted | met |
-| Supply current, tt | at most 80 uA | 58.2 uA | transistors, core extracted | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.24 dB at tt (1.11 slow_cold, 1.11 fast_hot) | transistors, core extracted | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.32 dB | transistors, core extracted | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at slow_cold | transistors, core extracted | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.9 dB at slow_cold | transistors, core extracted | met |
+| Supply current, tt | at most 80 uA | 58.6 uA | transistors, core extracted | met |
 | Power-down current, fast_hot | at most 2 uA | 0.022 uA | transistors, core extracted | met |
 | Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | transistors, core extracted | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.47 dB | transistors, core extracted | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.39 dB | transistors, core extracted | met |
 | Gain at 25 kHz over 150 kHz | at least 26 dB | 29.5 dB at slow_cold | transistors, core extracted | met |
-| Write-loop phase margin | at least 45 degrees | 61.7 degrees at slow_cold | transistors | met |
-| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.77 dB at slow_cold (0.69 tt, 0.57 fast_hot) | model | open |
+| Write-loop phase margin | at least 45 degrees | 62.3 degrees at slow_cold | transistors | met |
+| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.66 dB at slow_cold (0.59 tt, 0.50 fast_hot) | model | open |
 | Deviation with swapping over without (stretch) | at most 0.6 | 0.60 at slow_cold (0.56 to 0.60 over every corner and sample) | model | met |
-| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.037 dB at fast_hot (0.008 tt, 0.021 slow_cold) | model and transistors | met |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.028 dB at fast_hot (0.009 tt) | model and transistors | met |
 | Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | Routing violations | 0 | 0 | OpenROAD flow | met |
 | Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 19.9 ns, hold 0.19 ns at fast (0.65 ns at slow) | OpenROAD flow | met |
-| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.015 dB at tt | transistors, schematic core | met |
-| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.168 dB at tt | transistors, schematic core | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 3.3 nA at slow_cold | transistors, core extracted | met |
-| Held-sample error (own row) | at most 0.15 % | 1.11 % at slow_cold (0.25 % at fast_hot, 0.14 % at tt) | transistors, core extracted | open |
-| Settling residue at 400 ns (own row) | at most 0.3 % | 0.34 % at slow_cold, at the +1 uA level | transistors, core extracted | open |
-| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.019 % | transistors | met |
+| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.012 dB at tt | transistors, schematic core | met |
+| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.166 dB at tt | transistors, schematic core | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 3.0 nA at tt | transistors, core extracted | met |
+| Held-sample error, each node alone (own row) | at most 0.15 % | 0.164 % at tt, node 2 (every other memory within 0.14 %) | transistors, core extracted | open |
+| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.015 % at fast_hot | transistors, core extracted | met |
+| Held-sample error in the whole filter, cross-check (own row) | at most 1.5 % | 0.44 % at slow_cold | transistors, core extracted | met |
+| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.020 % | transistors | met |
 | Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | transistors | met |
 | Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | transistors | met |
 | Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | transistors | met |
 | Element ratios, systematic (own rows) | at most 0.5 % | 0.073 % | transistors | met |
-| Element ratio spread with mismatch (own rows) | at most 10 % | 6.5 % | transistors | met |
-| Input modulator gain spread with mismatch (own row) | at most 10 % | 116.7 % at slow_cold, first sample | transistors | open |
+| Element ratio spread with mismatch (own rows) | at most 10 % | 6.0 % | transistors | met |
+| Input modulator gain spread with mismatch (own row) | at most 10 % | 2.1 % at slow_cold | transistors | met |
+| Input modulator's worst copy of 16 with mismatch (own row) | at most 12 % | 5.4 % at slow_cold | transistors | met |
+| Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 542 mV at slow_cold | transistors | met |
+| Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0015 % at slow_cold | transistors | met |
+| Node sources against their units' sum (own rows) | at most 0.5 % | below 1e-8 % | transistors | met |
+| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.091 % | transistors, core extracted | met |
+| Output modulator gain spread with mismatch (own row) | at most 10 % | 13.5 % at slow_cold, first sample (12.5 % tt) | transistors | open |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS, and its write loop keeps 64.4 to 67.0 degrees of phase margin on the
+LVS, and its write loop keeps 64.9 to 67.8 degrees of phase margin on the
 extracted netlist (at least 45, `node_mid_core` configuration, same CI run).
-The four open rows stand in `signoff/pending`, which CI prints, each with its
+The three open rows stand in `signoff/pending`, which CI prints, each with its
 reason. The planted faults (a C2 unit typed narrow, a track-and-hold switch on
 the wrong phase, two sequencer slips and a dummy wired into the core's
 memory) were each caught in the same run.
 
 The swap proof widens one device of each swapped pair and of each inverter by
 5 % in a second copy of the filter. On transistors the DC and 25 kHz gains
-move by 0.227 and 0.234 dB, where the model predicts 0.215 and 0.219 dB with
+move by 0.223 and 0.231 dB, where the model predicts 0.215 and 0.219 dB with
 swapping and 0.000 and 0.066 dB without it. The model, its benches and the
 sources of its element errors are described in `doc/model.md`, and the
 noise estimate (`make noise`, not in CI) in the datasheet.
@@ -128,10 +139,12 @@ Run every test, then sign off (what CI runs):
     bash .ci/run
 
 The unit tests alone are `make test`. The element-ratio and modulator gain
-decks (`benches/ratio_*.sp`) and the swap proof's two filter copies
-(`benches/include/swap_proof_cells.sp`) are written from the cells' device
-lines by `make ratio` and `make swap`, and CI fails when the committed files
-differ from freshly written ones. Outside CI, `make crossings` runs each
+decks with the input stress deck (`benches/ratio_*.sp`,
+`benches/stress_input.sp`), the swap proof's two filter copies
+(`benches/include/swap_proof_cells.sp`) and the node stress deck
+(`benches/node_stress.sp`) are written from the cells' device lines by
+`make ratio`, `make swap` and `make stress`, and CI fails when the committed
+files differ from freshly written ones. Outside CI, `make crossings` runs each
 block's shortest bench at the crossings of the ranges (record in
 `doc/crossings.md`), and `make noise` runs the noise estimate into
 `doc/noise_estimate.csv`. After a whole sign-off run, the datasheet and its
@@ -139,20 +152,8 @@ plots are made from the run's folder:
 
     make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
 
-The CI run of commit 86d0bb0 took 34 minutes of wall time on 8 cores and
-156 CPU-minutes, as `.ci/run` prints at its end, and that of commit 94e73fa,
-the same decks, 44 minutes and 184 CPU-minutes. The last lines of both were
-SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the filter, whose open
-rows are all in `signoff/pending`. In the first the planted faults took
-6 minutes after the simulations, most of it the track-and-hold fault, which
-reruns the agreement's whole-filter deck at each corner one after another.
-The sign-off starts the benches of the specification's rows before those of
-the project's own, so the swap proof, the longest single deck, starts after
-23 minutes wherever it stands in the configuration. By each run's own wall time
-in the run of 94e73fa, the eight passband runs took 80 of the 184 CPU-minutes
-and the swap proof 8. `.ci/run` lets
-`signoff` run six simulations at once, which on this machine do the work of
-eight for a quarter less CPU (design notes, CPU time).
+The CI run of commit 888b426 made 5,059,698 Newton iterations in 120 ngspice
+runs and took 41 minutes of wall time on 8 cores, as `.ci/run` prints at its end.
 
 ## Layout of the repository
 

@@ -28,13 +28,18 @@
   10 nA of the mean of the last 20 us and `ready` is high. The output at zero
   input is read from the same wave, over its last 20 us.
 - The held-sample error is the signal part of a memory's held current over its
-  written current, minus one, from two DC levels in the `hold` bench, which runs
-  on the synthesised sequencer's edges.
+  written current, minus one, from two DC levels in the `node_hold` bench: each
+  node cell alone on the synthesised sequencer's edges with its neighbours as
+  stand-ins, at `reltol=1e-5`, read as 30 ns window averages over three
+  periods. The settling residue comes from the same runs, on the node net and
+  the memories. The whole filter's `hold` bench is its cross-check, held to
+  the 1.5 % band of its own solver spread.
 - The element-ratio rows come from arrays of 16 independent copies of every
   element: the mean rows without mismatch, the spread rows with two fixed-seed
   mismatch samples at every corner.
 - The response, wake-up and supply decks run ngspice with gear integration at
   `trtol=3`, with a breakpoint guard through the sequencer flops' switching;
-  the hold bench runs at `trtol=1`. Against runs at `reltol=1e-4`, the 25 kHz
+  the whole filter's hold bench runs at `trtol=1`, and the node hold bench at
+  `trtol=3` with the same guard and `reltol=1e-5`. Against runs at `reltol=1e-4`, the 25 kHz
   gain reads 0.031 dB high at tt and THD 4.1 dB worse at slow_cold, so the
-  THD figures are pessimistic (design notes, CPU time).
+  THD figures are pessimistic (design notes, Cost).

@@ -158,8 +158,99 @@ was extracted.
   at slow_cold (0.27 % at tt, 0.013 % at fast_hot), against 0.3 %, where the
   first cut read 0.04 % at +0.3 uA after 60 us. The one-node trough bench reads
   0.018 % at slow_cold, so the filter's own ringing after the step is not yet
-  separated from the write loop's settling. The row stands open with this
-  figure.
+  separated from the write loop's settling. The row now reads the reduced deck
+  below, where it is met.
+- **Held-sample error on the reduced deck.** Since the whole filter's hold
+  run could not decide the rows, both now read `node_hold`: each node cell
+  alone on the synthesised sequencer's edges, its neighbours as stand-ins and
+  loads, the input modulator at node 1 and the output modulator at node 3, at
+  `reltol=1e-5` with abstol and vntol scaled alike. Each figure is a 30 ns
+  window average over three periods at each of two levels, and the held gain
+  is the held current's change between the levels over the written current's.
+  Two faults of the first cut of this deck: it read the residue only from the
+  memories' currents, where the row defines it on the node net, so the net's
+  windows were added beside them; and the first series judge failed node 3's
+  memory A at tt, whose steps grew from 0.0014 to 0.0017 %, the solver's own
+  scatter, so a last step under a fiftieth of the limit now counts as
+  settled. The attempts below trim the dummies of nodes 1 and 3, whose cell
+  takes the width as a parameter; node 2's are drawn in its core and stay at
+  0.49 um. Signed errors of memories A and B, limit 0.15 %.
+  1. Both widths together at `reltol=1e-4` (runs of 24 December before
+     06:00). At tt, 0.80 um read node 1 -0.20/-0.20 % and node 3
+     -0.26/-0.24 %, 0.88 um -0.004/+0.011 and -0.067/-0.034 %, 0.96 um
+     +0.19/+0.22 and +0.13/+0.17 %; at slow_cold 0.88 um read node 1
+     +0.10/+0.13 %, node 2 -0.03/+0.13 %, node 3 -0.03/+0.02 %.
+  2. Node 3 at 0.90 um and node 1 stepped, `reltol=1e-4` (runs of
+     24 December from 06:00 to 06:10). At fast_hot node 1 read -0.34/-0.32 %
+     at 0.84 um, -0.22/-0.20 % at 0.88 um and -0.10/-0.08 % at 0.92 um; at
+     slow_cold 0.84 um read +0.03/+0.05 %. Node 1 moves about 0.33 %
+     between slow_cold and fast_hot at every width, and its slope is 2.0 %
+     per um at slow_cold, 2.5 at tt and 3.0 at fast_hot, so the uncancelled
+     charge is amplified by a memory gm/ID that moves with the corner. That
+     spread is wider than the 0.30 % between the limits, so the best width
+     centres it: 0.90 um at node 1, and 0.92 um at node 3 from its own
+     slope.
+  3. The widths of attempt 2 in the tolerance series below (`make
+     hold-series`, runs of 24 December from 06:12 to 06:19). Worst 0.172 %:
+     node 1's memory A at fast_hot (-0.172 %) and memory B at slow_cold
+     (+0.166 %), node 2's memory A -0.154 % at fast_hot, every other memory
+     within 0.14 %. The row stays open with this figure. Node 1 takes the
+     input modulator's steering edge 2 to 3 ns after its write switch opens
+     and runs at the input's quiescent current; a write switch whose charge
+     does not move with the corner, or a smaller swing of node 1's net at
+     that edge, is the next thing to try. The settling residue is met:
+     0.013 % at worst (node 2, fast_hot), against 0.3 %.
+
+  The series, `signoff sim` of the node hold deck at three tolerances,
+  schematics with node 2's core extracted, figures in %:
+
+  | Corner | Figure | reltol 1e-4 | reltol 3e-5 | reltol 1e-5 | Last step | Converged |
+  |---|---|---|---|---|---|---|
+  | tt | node 1 A | +0.0451 | +0.0486 | +0.0506 | +0.0020 | yes |
+  | tt | node 1 B | +0.0625 | +0.0672 | +0.0667 | -0.0006 | yes |
+  | tt | node 2 A | +0.0176 | +0.0211 | +0.0235 | +0.0024 | yes |
+  | tt | node 2 B | +0.1277 | +0.1302 | +0.1285 | -0.0017 | no |
+  | tt | node 3 A | +0.0299 | +0.0324 | +0.0335 | +0.0012 | yes |
+  | tt | node 3 B | +0.0675 | +0.0709 | +0.0711 | +0.0002 | yes |
+  | tt | residue, node 1 | 0.0031 | 0.0030 | 0.0030 | 0.0000 | yes |
+  | tt | residue, node 2 | 0.0020 | 0.0019 | 0.0021 | +0.0002 | yes |
+  | tt | residue, node 3 | 0.0030 | 0.0029 | 0.0030 | 0.0000 | yes |
+  | slow_cold | node 1 A | +0.1351 | +0.1377 | +0.1388 | +0.0011 | yes |
+  | slow_cold | node 1 B | +0.1552 | +0.1648 | +0.1660 | +0.0012 | yes |
+  | slow_cold | node 2 A | -0.0268 | -0.0237 | -0.0222 | +0.0015 | yes |
+  | slow_cold | node 2 B | +0.1258 | +0.1341 | +0.1348 | +0.0007 | yes |
+  | slow_cold | node 3 A | +0.0443 | +0.0458 | +0.0464 | +0.0006 | yes |
+  | slow_cold | node 3 B | +0.0902 | +0.0957 | +0.0958 | +0.0001 | yes |
+  | slow_cold | residue, node 1 | 0.0035 | 0.0035 | 0.0035 | 0.0000 | yes |
+  | slow_cold | residue, node 2 | 0.0027 | 0.0027 | 0.0025 | -0.0001 | yes |
+  | slow_cold | residue, node 3 | 0.0033 | 0.0034 | 0.0034 | -0.0001 | yes |
+  | fast_hot | node 1 A | -0.1650 | -0.1687 | -0.1718 | -0.0031 | yes |
+  | fast_hot | node 1 B | -0.1387 | -0.1538 | -0.1556 | -0.0018 | yes |
+  | fast_hot | node 2 A | -0.1494 | -0.1527 | -0.1539 | -0.0012 | yes |
+  | fast_hot | node 2 B | -0.0465 | -0.0602 | -0.0644 | -0.0042 | yes |
+  | fast_hot | node 3 A | -0.1127 | -0.1145 | -0.1152 | -0.0007 | yes |
+  | fast_hot | node 3 B | -0.0679 | -0.0758 | -0.0776 | -0.0018 | yes |
+  | fast_hot | residue, node 1 | 0.0046 | 0.0050 | 0.0039 | -0.0011 | yes |
+  | fast_hot | residue, node 2 | 0.0118 | 0.0128 | 0.0121 | -0.0006 | yes |
+  | fast_hot | residue, node 3 | 0.0046 | 0.0053 | 0.0037 | -0.0016 | yes |
+
+  Every last step is under 0.005 %, a thirtieth of the held-sample limit.
+  One series is a listed miss of the judge, which is left as it is: node 2's
+  memory B at tt moved +0.0025 and then -0.0017 %, both steps above its
+  floor of a hundredth of the limit and of opposite sign, so it is not
+  monotone; its whole range is 0.0025 %, which decides nothing about the
+  row. The Newton iterations of one run were 29,820, 43,178 and 61,430 at
+  tt, 31,954, 46,382 and 65,909 at slow_cold and 48,130, 90,983 and 167,561
+  at fast_hot; the sign-off runs the last column.
+
+  The whole filter's hold run, with the same widths, read node 1's memory A
+  at +0.51 % at slow_cold and +0.35 % at tt, node 2's memory A -0.46 % at
+  slow_cold, and 0.21 % at worst at fast_hot; its settling residue read
+  0.46 % at slow_cold (`signoff sim` of the hold bench, 24 December 06:12 to
+  06:15, schematics, core extracted). Those figures stand within the whole
+  deck's solver spread of about 1 % (the entry above), so the whole run stays
+  in the sign-off as the row `hold_cross_check`, held to 1.5 %, which it would
+  leave if a node's memories or its swap network stopped holding at all.
 - **Input switch quad in triode at slow_cold with mismatch.** The input
   modulator's gain bench, with mismatch at slow_cold, lost a quarter to a half
   of the gain in one to four of 16 copies, where path A's cascode left its
@@ -174,6 +265,259 @@ was extracted.
   of spread, with every copy wrong in the same direction, and the second
   13.6 %. A draw that moves all 16 copies at once points at a part they
   share (the bias tree or the bench's phase drivers), which is not found yet.
+- **Function at slow_cold with mismatch.** The `main` bench at slow_cold,
+  without mismatch and with five fixed-seed samples, is kept in
+  `doc/slow_cold_record.md`, which `make slow-cold-run` writes (outside CI)
+  so that the same record can be made again after a circuit change. The
+  record before the quad's change stays in `doc/slow_cold_record_before.md`. On
+  commit 3190e03 (`signoff sim signoff/truswap.toml main --corner slow_cold
+  --samples 5 -j 2`, 24 December from 07:18 to 07:31, schematics, core
+  extracted) the nominal run reads -0.44 dB at 25 kHz and 29.59 dB of
+  rejection. The samples read -1.65, -1.49, -5.66, -1.58 and -11.32 dB, with
+  27.08, 29.34, 29.64, 29.45 and 14.22 dB of rejection, within 0.12 dB of
+  the figures of older commits. Samples 3 and 5 fail. Both lie more than 2 dB
+  under the nominal gain, and sample 5 also misses the 26 dB of
+  `function_rejection`. To find the block, we reran each sample from a
+  scratch copy of its deck that saves node 1's net, the input quad's nets and
+  currents, the node memories' currents and gates, node 3's nets and the
+  output modulator's nodes, and prints every device's threshold shift. The
+  copies wrote the sign-off runs' output waveform byte for byte and took the
+  same Newton iterations, so their draws are the same. A draw below is the
+  threshold shift against the nominal run, in sigma of the kit's mismatch
+  for that geometry: 55 mV for the minimum NMOS switch, 10.7 mV for the
+  output mirror's input device and 3.2 mV for its eleven output copies.
+- **Sample 3 loses 5.2 dB flat at path B's switch into node 1.** Path B's
+  switch to `out` (`Xswitch_b_out`) drew +106 mV (1.9 sigma) over the
+  corner's own +62 mV. Its gate sits at 1.62 V and its source on node 1's
+  net at 0.65 V, and with 0.97 V of gate drive it no longer passes path B's
+  0.38 uA. In every phase 2 (mb high) `path_b` climbs to 1.52 V within about
+  150 ns (0.68 V in the nominal run) and `b_mid` to 1.53 V, which leaves
+  path B's cascode 10 mV and its source device 90 mV, both in triode. Path B
+  then delivers 0.29 uA and 14 % of its signal into node 1 (a slope of
+  -0.027 on the input current against -0.196), while phase 1 is untouched.
+  The chopped current into node 1 reads -19.3 dB at 25 kHz against -14.5 dB
+  nominal, and this loss carries through nodes 1 to 3 and the output at both
+  tones. With only this switch's draw taken back (its gate raised by 106 mV
+  in the scratch copy, every other draw unchanged), the sample reads -0.35 dB
+  and 28.74 dB.
+- **Sample 5 loses its shape at path A's switch into node 1.** Path A's
+  switch to `out` (`Xswitch_a_out`) drew +133 mV (2.4 sigma). In every
+  phase 1 (ma high) `path_a` settles at 1.53 V (0.68 V nominal) and `a_mid`
+  at 1.54 V (1.31 V), so path A's cascode keeps 7 mV and its unit sources
+  80 mV. Path A delivers 0.16 uA instead of 0.39 uA and none of its signal
+  (slope 0.001 against 0.195). The chopped input into node 1 reads -20.4 dB
+  at 25 kHz and -19.9 dB at 150 kHz. The shape is lost inside the nodes and
+  not at the output, since node 3's memory difference already shows 13.8 dB
+  of rejection against 29.8 dB nominal. Node 1 misses 0.23 uA in every phase 1,
+  and this step at half the clock rate demodulates into an offset, so node
+  1's memories sit at 6.1 and 7.4 uA (6.8 and 6.7 uA nominal) and node 3's at
+  7.4 and 5.7 uA. The switch, now in saturation, passes a current set by its
+  own gate-source voltage, that is by node 1's net, in place of the input's.
+  Regressed over the record's 40 periods, its phase-1 current falls by about
+  4 uS with node 1's net, against 133 uS for node 1's memory A, so the memory
+  written in phase 1 keeps about 3 % less than its inflow. That is twenty
+  times the held-sample budget of 0.15 %, and we take it as the reason for
+  the lost shape, though no run isolates it yet. With only this
+  switch's draw taken back, the sample reads -2.21 dB and 29.76 dB of
+  rejection, so the switch alone costs the shape and 9.1 dB.
+- **Sample 5's remaining 1.8 dB is the output mirror.** The mirror's input
+  device drew +9.7 mV (0.9 sigma) and its eleven output copies -5.3 mV
+  (1.6 sigma), so the ratio is 8.79 against 11.0 (-2.0 dB). The output mean
+  is 1.0 uA low from both causes. The offset left by the lost switch brings
+  the mirror input's mean to 0.135 uA (0.199 uA nominal), and the ratio takes
+  20 % off the rest. With the switch's draw taken back the mean is 1.83 uA.
+  Over the five samples the ratio is 10.78, 10.32, 11.6, 9.35 and
+  8.79, a spread of about 10 % (sigma), as in the matching entries below.
+- **The quad has little margin at slow_cold.** The loss starts well under
+  3 sigma. Sample 1's `Xswitch_b_out` at +82 mV (1.5 sigma) keeps 86 % of
+  path B's signal, with `path_b` at 1.22 V on average in phase 2 and 1.51 V
+  at the signal's peak. Sample 2's `Xswitch_a_out` at +0.85 sigma already
+  gives up 8.5 % of path A's signal. Two switches of 55 mV sigma each decide
+  the input gain at this corner, which agrees with the quad's block bench
+  above.
+- **Output steps between phases.** Sample 1's output is 0.26 uA higher in
+  phase 2 than in phase 1, with the same mirror ratio (10.78) in both. The
+  mirror's input takes 0.199 uA from path M and 0.223 uA from path P, because
+  path P's bias subtraction drew weak (its cascode -2.3 sigma and one stack
+  unit -2.35 sigma). The subtraction takes 3.25 J out of a path current of
+  about 1 uA and leaves 0.2 uA, so a 3 % error in it is 12 % at the mirror.
+  Sample 4 (mean 1.50 uA, 0.40 uA higher in phase 2) combines a mirror ratio of 9.35
+  with 0.139 and 0.182 uA at the mirror input. Neither sample fails a row.
+
+  The scratch runs are `ngspice -b` of copies of each sample's `run.sp`
+  under `build/`, with the sign-off's `.spiceinit` (24 December, 07:32 to
+  07:55). Each took the same Newton iterations as its sign-off run (94,517
+  for the nominal run and 99,549, 98,040, 99,712, 97,168 and 103,561 for the
+  samples), and the two runs with a draw taken back took 100,471 (sample 5)
+  and 100,433 (sample 3). The fix belongs to the quad, and the record is to
+  be made again once the switches change.
+- **Trapezoidal ringing on the shared phase lines.** The slow_cold sample
+  that moved all 16 copies was the bench's integration, not the circuit. The
+  gain bench ran the default trapezoidal rule, and the low one of the two
+  phase lines, which every copy shares, rang by 30 to 50 mV from one time step
+  to the next through the whole run. Each copy's out current rang with it,
+  between about -2.6 and +3.6 uA, and the bench read it at single points, so
+  every copy took the same wrong sign (`ngspice` on the sample's own deck
+  with the phase lines and copy 1's nets written out, 24 December 07:20).
+  The second sample rang as well and read 13.6 % of spread. With
+  `method=gear`, as the filter's decks use, the ringing is gone and the same
+  sample reads a mean gain 5 % under the nominal and 11 % of spread, the
+  quad's own failure below. The bench now integrates with Gear and reads
+  each phase as a window average over the last ma-alone and mb-alone phase
+  of each level, 480 ns of the 499 ns phase from 4 ns after its start.
+  The output modulator's gain deck shares its phase lines the same way but
+  reads averages over whole periods. A scratch copy of it with Gear read 11.7
+  to 13.4 % of spread at tt and slow_cold over two samples, against 11.7 to
+  13.5 % with the trapezoidal rule in the CI run of commit 4d7dda7
+  (`signoff sim` of the copy, 24 December near 08:15, schematic), so the
+  output gain's pending figure is the circuit's own.
+- **Input quad on low-threshold switches.** The stress bench
+  (`stress_input`) drives one copy of the input modulator from phase lines
+  on a rail 3 sigma of the switch's threshold below vdd, beside a copy on the
+  normal phases, with the source stepped between +1 and -1 uA. The sigma
+  comes from the kit's continuous models, whose threshold mismatch is
+  `sw_mm_vth0` (3.356 mV for `nfet_01v8`, 5.456 mV for `nfet_01v8_lvt`) over
+  the root of W L mult in um. For the low-threshold device that term is the
+  whole draw. The regular NMOS's draw is further scaled by its model bin's
+  threshold factor, which at the minimum size gives about 55 mV a sigma, as
+  the record above finds, so the bench's 40 mV for the regular switch
+  stressed it less than 1 sigma. Even so, at slow_cold the minimum regular
+  switch 40 mV low left path A's cascode 47 mV inside saturation in the mb
+  phase, where path A goes into the dump, against 458 mV on the normal phases
+  (`signoff sim signoff/truswap.toml stress_input --corner
+  slow_cold,tt,fast_hot`, 24 December 07:21, schematic). The quad is now the
+  kit's low-threshold NMOS at its minimum size (0.42 by 0.15 um, whose
+  3 sigma is 65 mV), which keeps its channel charge near the regular
+  switch's. The results below are runs of 24 December from 07:34, schematic.
+
+  | Corner | Cascode margin, gates 3 sigma low | Same, normal gates | Gain change under stress | Newton iterations |
+  |---|---|---|---|---|
+  | tt | 736 mV | 736 mV | 0.0001 % | 2913 |
+  | slow_cold | 542 mV | 549 mV | 0.0015 % | 3019 |
+  | fast_hot | 928 mV | 928 mV | 0.0001 % | 2980 |
+
+  At `reltol` 1e-4 and 1e-5 the margins move by less than 0.1 mV and the
+  gain change by less than 0.0003 %, so the deck runs at the default
+  tolerance. With the mismatch models (`signoff sim ...
+  ratio_input_modulator --samples 2`) the gain bench reads:
+
+  | Corner | Sample | Spread | Worst copy | Mean gain error | Newton iterations |
+  |---|---|---|---|---|---|
+  | tt | 1 | 1.88 % | 4.58 % | -1.47 % | 3064 |
+  | tt | 2 | 1.69 % | 5.03 % | -2.16 % | 3025 |
+  | slow_cold | 1 | 2.08 % | 4.87 % | -1.44 % | 2622 |
+  | slow_cold | 2 | 1.87 % | 5.37 % | -2.22 % | 3470 |
+  | fast_hot | 1 | 1.64 % | 4.34 % | -1.60 % | 3312 |
+  | fast_hot | 2 | 1.48 % | 4.73 % | -2.21 % | 3268 |
+
+  The regular switches, on the same bench at slow_cold, read 11.5 % of
+  spread in both samples and worst copies of -43.6 and -48.7 %. The rows
+  `input_gain_worst_copy`, `input_cascode_margin` and `input_stress_gain`
+  hold these figures, and `input_gain_spread` is met. The quad's charge
+  moved node 1's held sample by 0.005 % at most (node hold deck below), so
+  node 1's dummy stays at 0.90 um.
+
+  | Corner | Node 1 A before | Node 1 A after | Node 1 B before | Node 1 B after |
+  |---|---|---|---|---|
+  | tt | +0.0506 % | +0.0517 % | +0.0667 % | +0.0675 % |
+  | slow_cold | +0.1388 % | +0.1347 % | +0.1660 % | +0.1634 % |
+  | fast_hot | -0.1718 % | -0.1679 % | -0.1556 % | -0.1564 % |
+
+  Before is the `reltol=1e-5` column of the series above, after is `signoff
+  sim signoff/truswap.toml node_hold --corner tt,slow_cold,fast_hot`
+  (24 December 07:23 to 07:33, schematics, node 2's core extracted, 61438,
+  65742 and 165092 Newton iterations). The function deck at tt reads
+  -0.410 dB at 25 kHz and 29.67 dB of rejection (`signoff sim ... main
+  --corner tt`, 07:27, 95263 Newton iterations). At slow_cold the five
+  fixed-seed samples that read -1.74, -1.53, -5.71, -1.64 and -11.40 dB at
+  25 kHz with the regular quad now read -1.63, -0.93, +0.58, -1.98 and
+  -0.07 dB, with 28.9 to 29.8 dB of rejection, against -0.44 dB and 29.6 dB
+  without mismatch (`signoff sim ... main --corner slow_cold --samples 5`,
+  07:41 to 07:52, 95126 to 100438 Newton iterations a run). The spread left,
+  1.06 dB sigma, is of the size of the output modulator's gain spread (13 %
+  sigma, about 1.1 dB), which stands on the pending list.
+- **The record after the low-threshold quad and the unit sources.** On
+  commit e7a9690 (`signoff sim signoff/truswap.toml main --corner slow_cold
+  --samples 5 -j 4`, 24 December, runs ending 08:07, schematics, core
+  extracted) the nominal run reads -0.47 dB at 25 kHz and 29.47 dB of
+  rejection, and the five samples read -1.68, -0.96, +0.56, -2.01 and
+  -0.08 dB with 28.86 to 29.76 dB of rejection. No sample lies more than
+  1.54 dB under the nominal gain, and every one passes. What is left is the
+  output modulator's spread: sample 1 steps by 0.46 uA between phases and
+  sample 3 reads 0.56 dB over unity, both from the output mirror and path
+  P's subtraction (the entries above), which `output_gain_spread` holds open.
+- **Node switches 3 sigma weak.** The node cells' write, track-and-hold,
+  role and swap switches are the kit's regular NMOS, whose threshold draw the
+  model scales by a factor of length and width, so a minimum switch has
+  55.5 mV of sigma and the 1.68 um write switch 12.9 mV. The `node_stress`
+  bench is the node hold deck at `reltol=1e-4` with the synthesised
+  sequencer on a rail 167 mV below vdd, three times the smallest switch's
+  sigma, so every node switch closes at least 3 sigma weak
+  (`tools/node_stress.py` writes it from the cells). A first run on the
+  regular quad's tree read every node's residue within 0.075 % at slow_cold
+  (scratch copy of the deck, 24 December near 08:00). On commit e7a9690 with
+  the deck as committed (`signoff sim signoff/truswap.toml node_stress
+  --corner slow_cold`, 24 December, 34,070 Newton iterations, schematics,
+  core extracted) the residue reads 0.091 % at worst (node 1), against
+  0.002 % on full gates, and the held samples move by up to 0.1 %, since the
+  weaker gates carry less channel charge. The row `node_stress_residue`
+  holds the residue to the settling row's 0.3 % at slow_cold. At today's
+  node nets (0.60 to 0.67 V at slow_cold, `make size`) the regular switches
+  therefore pass, and only the input quad needed the low-threshold device.
+- **Path A has no headroom at the revision's node net.** With out held at
+  0.9 V instead of node 1's 0.65 V, the stress deck at slow_cold shows two
+  limits (its slow_cold deck of 07:34 with node 1's level replaced by 0.9 V,
+  run alone). The minimum low-threshold switch, with 0.72 V of gate drive,
+  no longer passes path A even on normal gates: path A's drain rises to
+  1.56 V and the gain falls to 2 % of the nominal. A 2 um switch passes it
+  on normal gates (gain 0.191), but path A's drain then sits at 1.20 V, 0.11 V
+  below the cascode's source, and the cascode's margin reads -310 mV. With the
+  gates 3 sigma low that copy's gain falls to 0.015. The quad alone cannot
+  meet the revision's node nets, so the input modulator's path A and its
+  cascode bias must be redrawn with them.
+- **The unit cascodes moved the held samples.** With the node and inverter
+  sources and their cascodes built from units (Matching, below), the node hold
+  deck's signed held-sample errors moved by +0.01 to +0.04 % at tt, -0.01 to
+  -0.03 % at slow_cold and +0.05 to +0.11 % at fast_hot. Every memory's
+  spread over the three corners narrowed from 0.16 to 0.32 % to 0.11 to
+  0.18 %, and the worst figure fell from 0.172 % (node 1, memory A, fast_hot)
+  to 0.164 % (node 2, memory B, tt), still over the 0.15 % row. The sources
+  alone, in units behind the drawn cascodes, read within 0.004 % of the old
+  figures at tt (+0.050/+0.067, +0.028/+0.127 and +0.033/+0.071 % for nodes 1
+  to 3), so the cascodes make the move. They put 3.5 times the old width on
+  each node net and twice on the inverter's output, in junction and overlap
+  capacitance, and they change the sources' drops. Which of these moves the
+  held charge is not separated yet. The dummies were not retrimmed. Nodes 1 and 3
+  hold at every corner, and node 2's memory B sits about 0.1 % above its
+  memory A at every corner (0.024 against 0.129 % at tt before the change),
+  an offset of the drawn core whose dummies are drawn at 0.49 um. Centring
+  node 2 in its core is the next step. Signed errors of memories A and B in %,
+  `signoff sim signoff/truswap.toml node_hold --corner tt,slow_cold,fast_hot
+  -j 2` at reltol 1e-5, schematics with node 2's core extracted, before from
+  the tolerance series above and after from the runs of 24 December near
+  07:30 UTC on the cells of commit dbf161d:
+
+  | Corner | Node 1 before | Node 1 after | Node 2 before | Node 2 after | Node 3 before | Node 3 after |
+  |---|---|---|---|---|---|---|
+  | tt | +0.051/+0.067 | +0.086/+0.107 | +0.024/+0.129 | +0.055/+0.164 | +0.034/+0.071 | +0.042/+0.083 |
+  | slow_cold | +0.139/+0.166 | +0.111/+0.137 | -0.022/+0.135 | -0.042/+0.108 | +0.046/+0.096 | +0.034/+0.083 |
+  | fast_hot | -0.172/-0.156 | -0.069/-0.047 | -0.154/-0.064 | -0.076/+0.028 | -0.115/-0.078 | -0.068/-0.027 |
+
+  The settling residue stays met (0.014 % at worst, node 2 at fast_hot). One
+  run took 61,594, 64,496 and 165,073 Newton iterations at tt, slow_cold and
+  fast_hot. On the same cells the trough bench's residue is 0.010, 0.014 and
+  0.020 % at tt, slow_cold and fast_hot (10,443, 10,701 and 10,378
+  iterations), the write loop's phase margin 62.3 degrees at worst, at
+  slow_cold (1,185, 1,210 and 960 iterations), and the main deck at tt reads a
+  function gain of -0.389 dB and a rejection of 29.62 dB (95,104 iterations),
+  from `signoff sim signoff/truswap.toml trough memory --corner
+  tt,slow_cold,fast_hot -j 2` and `signoff sim signoff/truswap.toml main
+  --corner tt -j 1`, 24 December between 07:37 and 07:47 UTC. The whole
+  filter's hold run reads 0.503 % at worst (node 1, memory A, slow_cold)
+  against its 1.5 % band (42,125, 85,729 and 34,711 iterations), and the
+  swap-proof deck at tt a match of 0.013 dB and a separation of 0.166 dB
+  (136,644 iterations), from the same command with `hold` at the three
+  corners and `swap_proof` at tt, commit 1b2c1d1, 07:53 to 08:00 UTC.
 
 ## Benches
 
@@ -206,7 +550,7 @@ was extracted.
   then skipped states: reset was released late or ready never rose. The
   decks first set `trtol=1` throughout, which doubled the steps at each clock
   edge. The cause, and the guard that now lets the response decks run at
-  `trtol=3`, are under CPU time below.
+  `trtol=3`, are under Cost below.
 - **Clock gaps.** The first phase sources left 40 ns between phases, twice
   the 20 ns of the plan, which doubles the demodulator's gap loss (about
   0.8 dB instead of 0.35 dB). The phases are now 480 ns with 20 ns gaps.
@@ -278,6 +622,95 @@ sim` runs of the ratio decks with two samples at each corner on 23 December.
   Most of it is the minimum-length mirror: a trial with the twelve mirror
   devices four times as long and wide, in a copy of the cell, gave 3.4 %
   at tt, but lost 9 % of gain there, which points at headroom.
+- **The output gain's row misses at tt and slow_cold.** `output_gain_spread`
+  holds the output gain's sigma over the 16 copies to 10 %, the input row's
+  bound. It reads 11.7 to 13.5 % at tt and slow_cold and 9.0 to 9.9 % at
+  fast_hot (table below). The spread is the devices' own, not the bench's.
+  We ran ngspice on copies of the deck that `signoff sim` wrote for the first
+  sample at tt, with chosen devices' draws removed (their `mult` raised 1e8
+  times, which divides a draw by 1e4). With every draw removed the copies agree within 0.0015 %, so the
+  bias tree, phase drivers and summing net that they share add nothing. The
+  mirror's two devices alone read 13.4 % and everything else 3.0 %: the path
+  units with node 3's stand-ins 2.7 %, the mirror cascodes 0.55 % and the bias
+  subtraction 0.015 %.
+- **Why the mirror spreads so.** Its input device is one 2 by 0.15 um PMOS
+  (0.3 um2) and its output eleven of them, so the kit's PMOS threshold
+  mismatch (5.86 mV um) gives 10.7 and 3.2 mV, 11.2 mV between them. The
+  mirror devices sit about 0.1 V of Vsd below their cascodes. In such copies
+  at each corner, with every draw removed, a source of 2 mV in series with the
+  output devices' gate moved the gain by 12.9 % per 10 mV at tt (12.7
+  over plus and minus 10 mV), 14.9 at slow_cold and 9.9 at fast_hot, which
+  makes 14.4, 16.7 and 11.0 % from the mirror. The path gives 0.84 of a unit's
+  sigma: two units on y3 against the two-unit inverter pair, two on n3 against
+  the 27-unit memory, and one unit on each held and track-and-hold net, whose
+  signals cancel in the bench but whose errors do not. At the model's pooled
+  unit sigma that is 2.4 to 3.5 %. The expected figures below add the three
+  parts in power.
+- **State.** The bench reads 0.75 to 0.88 of the expected figure.
+  The seeds are fixed, so the six runs are two draws of 16 copies, and a
+  16-copy sigma carries about 18 % of error. To bring the mirror's part near
+  6 % at slow_cold its devices need about eight times the area at the same
+  sensitivity, and the trial above shows what that costs in headroom. The
+  row stays missed at tt and slow_cold until the mirror is redrawn with the
+  path's headroom recovered, and fast_hot passes by less than the estimate's
+  error.
+
+The runs were made on 24 December with the deck of commit 645748e, on the
+schematics, by `signoff sim signoff/truswap.toml ratio_output_modulator
+--corner CORNER --samples 2`:
+
+| Corner | Sample 1 | Sample 2 | Expected | Newton iterations a run |
+|---|---|---|---|---|
+| tt | 12.52 % | 11.70 % | 14.7 % | 3873, 4175 |
+| slow_cold | 13.47 % | 12.73 % | 17.0 % | 3596, 3549 |
+| fast_hot | 9.91 % | 9.01 % | 11.3 % | 3914, 3851 |
+
+The six runs add 22958 Newton iterations to the sign-off, about a quarter of
+one run of the function deck at tt (Cost, below).
+
+- **Node sources against their units.** Each node's PMOS bias source was one
+  multi-finger device (70 fingers at nodes 1 and 3, 28 at node 2, widths
+  trimmed at tt) and each inverter's source a 4-finger one, where every sink
+  is a one-finger unit. On the kit's continuous models the 70-finger source
+  gave 0.997, 1.012 and 0.985 of its units' sum at tt, slow_cold and fast_hot
+  and the 28-finger one 1.006, 1.022 and 0.994 (design review, R15), so up to
+  0.6 J landed on node 2's 10 J memory at slow_cold. Every node and inverter
+  source is now the PMOS unit (1.5 by 6 um) repeated with `m` and `mult`, as
+  the modulators' sources are. The ratio decks copy each source unit by unit
+  and print `source_error_pct`, the larger of the node and inverter sources'
+  errors against as many units at the node source's drain voltage. The rows
+  `source_ratio_node_end` and `source_ratio_node_mid` hold it to 0.5 %.
+- **The cascodes follow their sources.** With the sources in units and the
+  drawn cascodes kept (the node cascodes at 0.43 um of width per J, the
+  inverter's at 0.75 um, the modulators' unit at 1.5 um), each source sat at
+  its own drop: 0.226 V for the node source and 0.279 V for the inverter
+  source at slow_cold. The inverter source then read +0.52, +0.58 and +0.53 %
+  against the node's units at tt, slow_cold and fast_hot, over the row, and
+  the node source kept 78 mV over its saturation voltage at slow_cold,
+  short of the 100 mV headroom budget (`signoff sim signoff/truswap.toml
+  ratio_node_end ratio_node_mid --corner tt,slow_cold,fast_hot --samples 0`,
+  24 December near 07:35 UTC, schematic, cells with the drawn cascodes). Every
+  cascode is now the unit cascode (1.5 by 1.5 um) at J, so every PMOS source
+  of the filter sits at the same drop (0.313 V at slow_cold, 166 mV over its
+  saturation voltage) and both sources read within 1e-8 % at every corner
+  (`signoff sim signoff/truswap.toml ratio_node_end ratio_node_mid --corner
+  tt,slow_cold,fast_hot -j 2` on commit a870a44, 07:48 UTC, `source_error_pct`
+  4e-10 to 5e-9 %, 20 to 542 Newton iterations a deck). The cost is on the
+  node nets, in the entry on held samples (Corners and mismatch). The added devices
+  change each sample's draws, so the spread rows now read 5.03 to 5.30 % at
+  tt for nodes 1 and 3 and 4.55 to 5.47 % for node 2, where the CI run of
+  commit 4d7dda7 read 5.51 to 5.86 % and 4.20 to 4.26 %, and 6.05 % at worst
+  (node 2, slow_cold). With mismatch the source figures carry one PMOS
+  unit's spread (about 2 %) and so read 0.25 to 1.0 %, which no row holds.
+- **Headroom.** `tools/size.py` prints every node net and every saturation
+  margin at 0.3, 1.0 and 1.7 of bias from an operating-point deck of each
+  node at each corner's supply, with the writing memory diode-connected and
+  the other sinks as one current. On commit a870a44 (`python3 tools/size.py
+  build/gmid`, 07:50 UTC) the summing nets sit at 0.24 to 0.27 V and the node
+  nets move from 0.60 to 0.67 V at slow_cold. The least margin at slow_cold
+  is 153 mV (the inverter's input device at the peak), against the 100 mV
+  budget. At fast_hot the summing cascode keeps 101 mV at the trough and the
+  inverter cascode 99 mV at the peak.
 
 ## Model
 
@@ -478,15 +911,51 @@ schematic. The cell is 63.8 by 55.5 um.
 
 ![node_mid_core](node_mid_core.png)
 
-## CPU time
+## Cost
 
-A whole-filter deck's CPU time is its time steps times the cost of a step,
-and a step's cost is mostly the evaluation of every transistor in every Newton
-iteration. On the first 20 us of the passband deck at tt (runs in a scratch
-copy of the tree, 23 December from 11:50 to 12:30, the first alone and the
-others beside two to six runs, the output compared at the end of every
-phase over the wake-up) these changes took the deck from 8362 accepted
-steps and 110 s of CPU to 4255 steps and about 33 s:
+We count the sign-off's cost in Newton iterations, summed by `.ci/run` over
+every ngspice run, faults included, because CPU-minutes on this machine moved
+by up to 45 % between identical runs (CI runs of commits 8698592, 862df2f
+and 7ad2690 took 160, 166 and 232 CPU-minutes on the same decks). Every deck
+ends with `rusage totiter`, and a run that prints no count fails CI. A
+whole-filter deck's cost is its time steps times the iterations a step takes,
+and every iteration evaluates every transistor, of which the sequencer's 542
+are two thirds.
+
+The sign-off of commit 645748e, whose decks are those of commit 374d660 with
+the count added, took 4763357 Newton iterations in 107 ngspice runs (`.ci/run`
+on a fresh clone, 24 December, 56 minutes and 215 CPU-minutes on five cores
+beside other work). Work that starts from it holds the count within 1.2 times
+that, 5716028. By bench:
+
+| Bench | Runs | Newton iterations | Share |
+|---|---|---|---|
+| passband | 8 | 2126832 | 44.6 % |
+| stopband | 3 | 780605 | 16.4 % |
+| thd | 3 | 436314 | 9.2 % |
+| main | 3 | 284763 | 6.0 % |
+| track_hold_phase fault | 15 | 237893 | 5.0 % |
+| agreement | 15 | 233667 | 4.9 % |
+| wakeup | 3 | 183324 | 3.8 % |
+| hold | 3 | 171735 | 3.6 % |
+| swap_proof | 1 | 137046 | 2.9 % |
+| supply | 1 | 55249 | 1.2 % |
+| ctrl_edges | 3 | 50830 | 1.1 % |
+| trough | 3 | 30682 | 0.6 % |
+| every other bench and fault | 46 | 34417 | 0.7 % |
+
+The CI run of commit 4d7dda7, which added the node hold bench at
+`reltol=1e-5` beside the whole filter's hold run, took 5019983 iterations in
+116 runs, 1.05 times the starting count. The node hold bench took 294900 of
+them in its three runs, two thirds of those at fast_hot.
+The CI run of commit 888b426, with the low-threshold quad, the unit sources,
+the input stress, worst-copy and source rows and the node stress bench, took
+5059698 iterations in 120 runs, 1.008 times that of commit 4d7dda7. The node
+stress bench took 34070 of them at slow_cold.
+
+On the first 20 us of the passband deck at tt (runs in a scratch copy of the
+tree on 23 December, output compared at the end of every phase over the
+wake-up) these changes halved the steps:
 
 | Change | Accepted steps | CPU s | Output against the run before |
 |---|---|---|---|
@@ -495,47 +964,16 @@ steps and 110 s of CPU to 4255 steps and about 33 s:
 | Repeated units as one instance with `m` | 4141 | 41 | 0.3 nA rms |
 | Clock source ramps of 0.2 ns into the kit inverters | 4266 | 34 | 1.8 nA rms |
 
-Four settings were tried and dropped, each against the `main` deck at tt with
-`reltol=1e-4` as the reference (gain at 25 kHz -0.501 dB, rejection
-29.57 dB). The deck as committed reads -0.486 dB and 29.54 dB.
-
-- **Bypass** (`bypass=1`) saved 37 % on the old netlist but moved the
-  rejection to 33.6 dB, because held gate voltages change by less than the
-  tolerance under which a device is not evaluated again.
-- **Trapezoidal integration** saved 30 % but moved the rejection to 30.8 dB.
-- **`trtol=7`** took less than half the time. With trapezoidal integration
-  it moved the 25 kHz gain by 0.14 dB, and at fast_hot the wake-up deck's
-  output did not settle; with gear integration it moved the 150 kHz gain by
-  0.19 dB. At `trtol=2` the
-  counter again never raised `ready` at fast_hot, as below.
-- **`maxord`, `itl4`, `abstol` and `tmax`** changed neither the steps nor the
-  time.
-
-- **`trtol=1` and the counter.** With a looser tolerance, at fast_hot the
-  counter stuck at 1 and reset was never released: the whole rise of `ph1`
-  and the flop's output change fell in one time step of about 0.25 ns, and the
-  counter's next-state feedback reached D within that same step. Every deck
-  kept `trtol=1` until the guard below.
-- **The skip, read off the count bits.** The first 45 us of the wake-up deck
-  at fast_hot and `trtol=3`, with the six count bits saved, counted 31, 34 and
-  35, 38, and never met 37, so ready never rose; reset was released on time.
-  On both edges bit 1 kept its 1 where its input was 0, which is what a coarse
-  step does when it covers the flop's clock edge and bit 0's fall: the
-  next-state gate then gives bit 1's master the following state's value before
-  it closes. In silicon the flops' clock-to-output delay lies between the two;
-  a coarse implicit step does not keep it. `benches/include/flop_guard.sp` is
-  a source on a node of its own with corners 0.2, 0.4, 0.6 and 0.8 ns after
-  each ph1 ramp; ngspice restarts small steps at every corner, through the
-  window where the flops change. With it the count ran from 0 to 38 with no
-  skip at `trtol=3` at tt, slow_cold and fast_hot. The response, wake-up and
-  supply decks now run at `trtol=3` with the guard; the hold bench stays at
-  `trtol=1`, since its held-sample figures move with the solver.
-
-Runs in a scratch folder of this tree on 23 December, 16:30 to 17:25, the
-Newton iterations counted by ngspice (`rusage`), which unlike CPU seconds do
-not move with the machine's load. The wake-up column is the first 45 us of the
-wake-up deck at fast_hot with the count bits saved, the function column the
-whole `main` deck at tt against the `reltol=1e-4` reference above.
+The truncation tolerance was the next lever. With `trtol` above 1 the
+synthesised counter skipped states, because one coarse step covered a flop's
+clock edge and its neighbour's output change, so the next-state gate gave the
+flop the following state's value before its master closed. A breakpoint-only
+source with corners 0.2, 0.4, 0.6 and 0.8 ns after each ph1 ramp
+(`benches/include/flop_guard.sp`) makes ngspice restart small steps through
+that window. The wake-up column below is the first 45 us of the wake-up deck
+at fast_hot with the count bits saved, the function column the whole `main`
+deck at tt against a `reltol=1e-4` reference (-0.501 dB at 25 kHz, 29.57 dB
+of rejection), runs of 23 December from 16:30.
 
 | Setting | Wake-up: iterations, count | Function: iterations | 25 kHz gain, rejection |
 |---|---|---|---|
@@ -550,76 +988,22 @@ whole `main` deck at tt against the `reltol=1e-4` reference above.
 | `trtol=7`, `chgtol=3e-15` | 36224, skips 31 to 34 and 35 to 38 | | |
 | `trtol=5`, `chgtol=2e-15` | 46651, clean | | |
 
-The guard takes 27 % off the wake-up and 30 % off the function deck's
-iterations. Against the reference it reads the 25 kHz gain 0.031 dB high
-where `trtol=1` read 0.015 dB high, and the rejection 0.009 dB high where
-`trtol=1` read 0.028 dB low; every setting looser than `trtol=1` scatters by
-a few hundredths of a dB, none by more than 0.06 dB. A lower charge tolerance
-(`chgtol`) buys accuracy at the same or higher cost, since the small charges
-of the logic's nodes set most of the steps. Three other changes were tried
-and dropped: a clock gate that stops the sequence flops once ready is set
-(60 us of the passband deck at tt: 13639 steps against 13535, no change,
-since the drivers and the latch still move on every edge), smooth `tanh`
-clock sources with no breakpoints (20 us at tt: 31 % fewer steps but 28 %
-more iterations) and clock source ramps of 1, 2 and 4 ns (12 to 16 % more
-iterations).
-- **Where the time goes.** A clock period took about 230 accepted steps at
-  `trtol=1`, of which about 60 follow each phase's rise (the write edges and
-  the latch's change-over) and about 35 each phase's fall. The sequencer's 542
-  transistors, against about 250 in the analog blocks and the clock source,
-  are two thirds of the evaluation at every step. The CI runs of commits
-  8698592, 862df2f and 7ad2690 (`.ci/run` on a fresh clone, 8 cores, stopband
-  on the 10 kHz bin) took 21, 22 and 31 minutes of wall time and 160, 166 and
-  232 CPU-minutes on the same decks, so the machine's speed alone moved the
-  figure by 45 %. With the stopband back on the 5 kHz bin, two whole runs of
-  the filter's configuration (`signoff run signoff/truswap.toml`, 8 cores, on
-  23 December) took 24.8 minutes and 178 CPU-minutes at `trtol=1`, beside
-  scratch runs of up to eight more processes, and 18.9 minutes and
-  147 CPU-minutes at `trtol=3` with the flop guard, alone. In the second, by
-  each run's own wall time, the passband's eight runs took 75 CPU-minutes,
-  the stopband 27, THD 14, the function deck 11, hold 6, wake-up 6, supply 3
-  and every block bench together 5.
-- **What the looser tolerance moves.** Against the first run, the second read
-  the passband ripple 1.133 dB at tt (1.112 before) and 1.352 dB in the worst
-  mismatch sample (1.305), the stopband 30.50 dB worst (30.33), the function
-  gain -0.470 dB (-0.486), and THD at slow_cold -50.2 dB (-51.7). Tone by tone
-  at tt the passband reads +0.003 to +0.048 dB higher, most at 45 and 50 kHz
-  (against a rerun of the passband deck at `trtol=1` after the second run);
-  its reference at `reltol=1e-4` did not finish within the 30 minutes that the
-  scratch run allowed, so the passband has no reference figure. Reference runs
-  at `reltol=1e-4` and `trtol=1` read THD at slow_cold -54.3 dB, so both
-  settings read the distortion pessimistic, by 2.5 and 4.1 dB. The wake-up
-  deck at fast_hot read 44.0 us and 7.5 nA at ready at `trtol=1`, 39.0 us and
-  0.2 nA at `trtol=3`, and 39.0 us and 2.8 nA in the reference: the output's
-  settled value there reads 2.017 uA in the reference and 1.996 uA at
-  `trtol=3`, and the 10 nA window moves with it, so the wake-up row is held by
-  ready at 39.0 us in both the reference and the adopted setting.
-- **Simulations at once.** The same decks took 147 CPU-minutes in a whole run
-  of the filter's configuration and 188 in the CI run of commit dea50b6
-  (`.ci/run` on a fresh clone, 25 minutes), the passband's eight runs 75 and
-  100 CPU-minutes. The machine's eight cores share their caches and memory:
-  the first 20 us of the passband deck at tt (20823 Newton iterations in every
-  copy) took 35 s of CPU alone, 40 s each with four copies at once, 46 s with
-  six and 62 s with eight (44 to 76 s). Six copies finished in 53 s of wall
-  time and eight in 81 s, so six at once do at least as much work in a minute
-  as eight, for a quarter less CPU, and `.ci/run` gives `signoff run` at most
-  six cores. The CI run of commit a31dc7f, with six, took 25 minutes and 145
-  CPU-minutes; by each run's own wall time, the passband's eight runs took 73
-  of them, the stopband 26, THD 15, the function deck 9, wake-up 6, hold 6 and
-  supply 3. The next CI run, of commit 1c27872, which changed only documents,
-  took 28 minutes and 165 CPU-minutes: that of commit 35b7ae0, documents
-  again, 24 minutes and 138 CPU-minutes, and that of commit 5c5e90a, documents
-  again, 28 minutes and 164 CPU-minutes: the machine's speed still moves the
-  same run by up to 20 %, and the budget of 160 CPU-minutes held in two of the
-  four runs.
-- **Schedules.** The passband's first DC window and record start 10 and 24 us
-  earlier (341 us in all), each the shortest on a 5 us grid that the
-  known-answer test accepts. The THD and function decks were already at
-  theirs.
-- **The stopband's bin.** To save time the stopband was moved to a 100 us
-  record on a 10 kHz bin (commit a580a2c, 251 us in all), but the
-  specification reads passband, notch and stopband on a 5 kHz bin. Its seven
-  tones, 100 to 450 kHz on a 10 kHz grid and clear of each other's products,
-  are now read over a 200 us record, 136 to 336 us, the 5 kHz bin, like the
-  passband's; the known-answer test accepts that record within 0.1 dB. Each
-  stopband run is 90 us longer, 341 us in all.
+What we keep from these runs:
+
+- The response, wake-up and supply decks run at `trtol=3` with the guard,
+  which takes 27 to 30 % off their iterations and moves the 25 kHz gain by
+  0.03 dB and THD at slow_cold by 4.1 dB pessimistic against the reference
+  (2.5 dB at `trtol=1`). The hold bench stays at `trtol=1`.
+- Bypass and trapezoidal integration were dropped, since they moved the
+  rejection to 33.6 and 30.8 dB. `maxord`, `itl4`, `abstol` and `tmax`
+  changed nothing, smooth `tanh` clocks cost 28 % more iterations, and clock
+  ramps of 1 to 4 ns 12 to 16 % more.
+- A clock period takes about 230 accepted steps at `trtol=1`, about 60 after
+  each phase's rise and 35 after each fall. The passband's eight runs are
+  half the cost, then the stopband, THD and the function deck.
+- Six simulations at once do the work of eight on this machine for a quarter
+  less CPU, because the cores share caches and memory, so `.ci/run` runs at
+  most six.
+- Each response schedule is the shortest on a 5 us grid that the known-answer
+  test accepts. The stopband was tried on a 10 kHz bin and went back to the
+  specification's 5 kHz bin (341 us).
