@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 RUN_FOLDER ?= build/signoff/truswap
 
-.PHONY: all ctrl core gmid size stimuli ratio swap stress test signoff check datasheet response crossings noise hold-series slow-cold-run slow-cold-record clean
+.PHONY: all ctrl core gmid size stimuli ratio swap stress test signoff check datasheet response crossings noise hold-series slow-cold-run slow-cold-record unit-trade clean
 
 all: ctrl core
 
@@ -45,6 +45,18 @@ swap:
 # the node stress bench is the node hold deck with the sequencer on a low rail
 stress:
 	$(PYTHON) tools/node_stress.py write
+
+# UNIT TRADE
+# one unit NMOS's current sigma, gm/ID and speed for candidate geometries and currents,
+# outside CI; the table is committed with the run that made it
+TRADE_RUN ?= signoff sim of the unit trade deck on this tree
+# through the environment, as RUN below, so backquotes in it stay text
+export TRADE_RUN
+
+unit-trade:
+	$(PYTHON) tools/unit_trade.py write build/unit_trade
+	$(SIGNOFF) sim build/unit_trade/unit_trade.toml unit_trade --corner tt,slow_cold,fast_hot --samples 2 -j 2 --out build/unit_trade/run
+	$(PYTHON) tools/unit_trade.py table build/unit_trade/run --out doc/unit_trade.md --run "$$TRADE_RUN"
 
 # TESTS AND SIGN-OFF
 test:

@@ -5,6 +5,11 @@ and the fix or the state it is left in. Figures come from `signoff sim` runs
 at the corner named, on the schematics unless a note says that node 2's core
 was extracted.
 
+Commits 1b2c1d1, 3190e03, a870a44, 4d7dda7, 645748e, dbf161d, e7a9690 and 888b426, named below
+with the runs made on them, were working commits of 24 December whose history
+was not kept: their changes stand in commits 4856cdb and cd8e122 of main,
+and the tree of 888b426 is that of cd8e122 but for documents.
+
 ## Filter response
 
 - **Ringing at the time step in node waveforms.** The first core transients
@@ -711,6 +716,45 @@ one run of the function deck at tt (Cost, below).
   is 153 mV (the inverter's input device at the peak), against the 100 mV
   budget. At fast_hot the summing cascode keeps 101 mV at the trough and the
   inverter cascode 99 mV at the peak.
+
+- **Unit trade, first data.** The 3-sigma row wants a unit of at most
+  1.5 % sigma (architecture, revision after the corners and the core).
+  `make unit-trade` (tools/unit_trade.py) mirrors 32 copies of a candidate
+  unit from one reference at J, with the kit's mismatch, for fourteen
+  geometries at 0.25 and 0.35 uA; its table is doc/unit_trade.md (run of
+  24 December on commit cd8e122, two samples a corner). The kit does not
+  follow one Pelgrom constant: sigma over gm/ID times the root of the area
+  reads 2.9 to 5.3 mV um, highest for narrow devices, so a narrow long unit
+  buys a low gm/ID but little matching. Today's 1.5 by 3 um unit reads
+  3.69 / 4.09 / 3.11 % (tt / slow_cold / fast_hot). Under 1.5 % at every
+  corner stand only 1 by 12 um (1.37 % at slow_cold at 0.25 uA, gm/ID 12,
+  C/gm 21.5 ns) and 2 by 8 um (1.35 %, gm/ID 18.6, C/gm 17.9 ns); 0.6 by 12 um
+  reads 1.47 % at 0.35 uA, which the supply cannot pay (77 uA estimated
+  against 80).
+  Two trials, each in a scratch copy of commit cd8e122 with every node unit,
+  and the trough bench's stand-ins, redrawn in the candidate (schematic core,
+  24 December from 14:05 UTC):
+  - 1 by 12 um at 0.25 uA: the trough bench misses at slow_cold (node 1 at
+    0.3 of bias reads 2.05 % of residue and a level of 0.22; the row is
+    0.3 %). `make size` gives the cause: the memories, the inverter input
+    and the inverter diode keep 58 to 64 mV over their saturation voltage at
+    slow_cold (0.177 V at the peak against summing nets of 0.24 V), short of
+    the 100 mV budget. This unit needs the summing nets at 0.4 V first.
+  - 2 by 8 um at 0.25 uA, the same gm/ID as today: the trough bench reads
+    0.042 % at tt and slow_cold (0.015 % today). The model bench (two samples
+    a corner) reads `gain_deviation_3sigma` 0.241 to 0.254 dB at tt, 0.268 to
+    0.283 dB at slow_cold and 0.205 to 0.215 dB at fast_hot, met at every
+    corner against 0.3 dB; the swap ratio is 0.569. Its pooled unit sigma,
+    however, reads 1.56 to 1.63 % at tt, 1.74 to 1.81 % at slow_cold and 1.33
+    to 1.38 % at fast_hot, above both the mirror's figure and the 1.5 %
+    budget: in the node decks a unit's ratio also carries its drain's and its
+    reference's offsets, as the revision's V4 reading expects. Neither trial
+    read the inverter output's settling, which the trough bench does not yet
+    measure.
+  The unit for the row is therefore larger still (about 24 um2, for example
+  2 by 12 um) or the 1 by 12 um unit with the summing nets raised, and with
+  either the inverter and its loads are sized again (V1). Neither is built:
+  the netlists, ratio decks and drawn core still carry the 1.5 by 3 um unit.
 
 ## Model
 
