@@ -240,7 +240,12 @@ The landed filter, with node 2's core drawn and extracted, was read again with
 its CI run, and the revision of the plan that followed was read once more.
 The findings below are those taken up so far. R11, V1 and V4 (the matching
 budget and the unit) are still open, and the row that they move,
-``gain_deviation_3sigma``, is in ``signoff/pending``.
+``gain_deviation_3sigma``, is in ``signoff/pending``. The first data of the
+unit trade (a mirror deck of candidate units, and two trial units in the
+model and trough benches) are in the design notes (Matching, unit trade):
+a 2 by 8 um unit meets the 3-sigma row in the model at every corner but reads
+a pooled unit sigma of up to 1.81 %, and a 1 by 12 um unit needs the summing
+nets raised first.
 
 .. list-table::
    :header-rows: 1
