@@ -244,8 +244,9 @@ budget and the unit) are still open, and the row that they move,
 unit trade (a mirror deck of candidate units, and two trial units in the
 model and trough benches) are in the design notes (Matching, unit trade):
 a 2 by 8 um unit meets the 3-sigma row in the model at every corner but reads
-a pooled unit sigma of up to 1.81 %, and a 1 by 12 um unit needs the summing
-nets raised first.
+a pooled unit sigma of up to 1.81 %, a 1 by 12 um unit needs the summing
+nets raised first, and a 2 by 12 um unit meets both (1.31 % and 0.204 dB at
+worst) and the trough row, with the inverter output's settling still unread.
 
 .. list-table::
    :header-rows: 1

@@ -751,10 +751,19 @@ one run of the function deck at tt (Cost, below).
     reference's offsets, as the revision's V4 reading expects. Neither trial
     read the inverter output's settling, which the trough bench does not yet
     measure.
-  The unit for the row is therefore larger still (about 24 um2, for example
-  2 by 12 um) or the 1 by 12 um unit with the summing nets raised, and with
-  either the inverter and its loads are sized again (V1). Neither is built:
-  the netlists, ratio decks and drawn core still carry the 1.5 by 3 um unit.
+  - 2 by 12 um at 0.25 uA (24 um2, the same scratch set-up, from 14:25 UTC):
+    the model bench's pooled unit sigma reads 1.13 to 1.18 % at tt, 1.26 to
+    1.31 % at slow_cold and 0.97 to 1.01 % at fast_hot, under the 1.5 %
+    budget at every corner, and `gain_deviation_3sigma` 0.175 to 0.183 dB,
+    0.194 to 0.204 dB and 0.150 to 0.157 dB, met with about a third of the
+    row to spare. The trough bench reads 0.085 / 0.093 / 0.094 % (tt /
+    slow_cold / fast_hot) against 0.3 %; the inverter output is again not read.
+  This last unit is the candidate: it stays in weak inversion, so the
+  saturation voltages and the summing nets stay where they are, and its cost
+  is area (5.3 times today's unit) and the inverter output's settling, which
+  the trough bench must read with y's real loads before the unit is adopted
+  (V1). It is not built: the netlists, ratio decks and drawn core still carry
+  the 1.5 by 3 um unit.
 
 ## Model
 
