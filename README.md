@@ -146,8 +146,9 @@ decks with the input stress deck (`benches/ratio_*.sp`,
 `make ratio`, `make swap` and `make stress`, and CI fails when the committed
 files differ from freshly written ones. Outside CI, `make crossings` runs each
 block's shortest bench at the crossings of the ranges (record in
-`doc/crossings.md`), and `make noise` runs the noise estimate into
-`doc/noise_estimate.csv`. After a whole sign-off run, the datasheet and its
+`doc/crossings.md`), `make noise` runs the noise estimate into
+`doc/noise_estimate.csv`, and `make unit-trade` mirrors candidate unit NMOS
+devices with the kit's mismatch into `doc/unit_trade.md`. After a whole sign-off run, the datasheet and its
 plots are made from the run's folder:
 
     make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
@@ -167,4 +168,4 @@ runs and took 41 minutes of wall time on 8 cores, as `.ci/run` prints at its end
 | `tools/` | difference equations, the model's Python twin and benches, gm/ID tables, sizing, stimuli, measurements, plots and the core's layout |
 | `tests/` | unit tests of the tools; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
-| `doc/` | datasheet and its plots, the model's notes, design review, design notes, the crossings' record and the noise record |
+| `doc/` | datasheet and its plots, the model's notes, design review, design notes, the crossings' record, the noise record and the unit trade's table |
