@@ -59,7 +59,7 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 ## Results
 
 Figures from the CI run (`.ci/run` on a fresh clone, 8 cores) of commit
-888b426 on 24 December 2026, worst corner unless noted. The whole-filter decks
+cd8e122 on 24 December 2026, worst corner unless noted. The whole-filter decks
 take every block from its schematic with estimated wire loads, except node 2's
 drawn core, which they take from its extracted layout. `doc/datasheet.md`
 gives every corner with its margin.
@@ -153,8 +153,9 @@ plots are made from the run's folder:
 
     make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
 
-The CI run of commit 888b426 made 5,059,698 Newton iterations in 120 ngspice
-runs and took 41 minutes of wall time on 8 cores, as `.ci/run` prints at its end.
+The CI run of commit cd8e122 made 5,059,698 Newton iterations in 120 ngspice
+runs and took 49 minutes of wall time and 235 CPU-minutes on 8 cores, as
+`.ci/run` prints at its end.
 
 ## Layout of the repository
 

@@ -8,7 +8,8 @@ was extracted.
 Commits 1b2c1d1, 3190e03, a870a44, 4d7dda7, 645748e, dbf161d, e7a9690 and 888b426, named below
 with the runs made on them, were working commits of 24 December whose history
 was not kept: their changes stand in commits 4856cdb and cd8e122 of main,
-and the tree of 888b426 is that of cd8e122 but for documents.
+and the CI run of cd8e122 (fresh clone, 24 December from 14:06 UTC) made
+the same 5,059,698 Newton iterations and the same figures as that of 888b426.
 
 ## Filter response
 
