@@ -30,24 +30,24 @@ vs1mb s1mb vss 0
 * stand-ins: node 2's net and track-and-hold nets, node 3's memory gates
 xsource_n2_at1 top_n2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xcascode_n2_at1 n2_at1 pc top_n2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
-xdiode_n2_at1 n2_at1 n2_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
+xdiode_n2_at1 n2_at1 n2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 xsource_t2_at1 top_t2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_t2_at1 t2_at1 pc top_t2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_t2_at1 t2_at1 t2_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_t2_at1 t2_at1 t2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xsource_g3_at1 top_g3_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g3_at1 g3_at1 pc top_g3_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
-xdiode_g3_at1 g3_at1 g3_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
+xdiode_g3_at1 g3_at1 g3_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 xsource_y3_at1 top_y3_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_y3_at1 y3_at1 pc top_y3_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y3_at1 y3_at1 y3_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_y3_at1 y3_at1 y3_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * the neighbours' summing nets, a follower from nc at the node cascodes' density
 xsum_at1 vdd nc s_at1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * loads: node 2's switched parts b and node 3's C2 cross pair on the memory gates
-xload_b_g1a s_at1 g1a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xload_b_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xload_x_g1a s_at1 g1a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-xload_x_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xload_b_g1a s_at1 g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_b_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x_g1a s_at1 g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xload_x_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * loads: node 2's swap gates and b-c pair on y1, the other side on node 3's stand-in
 xload_bpn1_y1 y1 p1 gbp_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bpp1_y1 y1 p1b gbp_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,8 +57,8 @@ xload_bqn1_y1 y3_at1 p1 gbq_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xload_bqp1_y1 y3_at1 p1b gbq_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bqn2_y1 y1 p2 gbq_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bqp2_y1 y1 p2b gbq_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bp_y1 s_at1 gbp_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xload_bq_y1 s_at1 gbq_at1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xload_bp_y1 s_at1 gbp_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xload_bq_y1 s_at1 gbq_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * NODE 2
 xn2 vdd vss n2 y2 g2a g2b t2a t2b y1_at2 y3_at2 g13_at2 g13_at2 g13_at2 g13_at2 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
@@ -70,13 +70,13 @@ vs2mb s2mb vss 0
 * memory gates and nets
 xsource_y1_at2 top_y1_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_y1_at2 y1_at2 pc top_y1_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y1_at2 y1_at2 y1_at2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_y1_at2 y1_at2 y1_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xsource_y3_at2 top_y3_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_y3_at2 y3_at2 pc top_y3_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y3_at2 y3_at2 y3_at2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_y3_at2 y3_at2 y3_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xsource_g13_at2 top_g13_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g13_at2 g13_at2 pc top_g13_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
-xdiode_g13_at2 g13_at2 g13_at2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
+xdiode_g13_at2 g13_at2 g13_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 xsum_at2 vdd nc s_at2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * loads: the swapped pairs of nodes 1 and 3 take n2 as their neighbour's sample
@@ -88,8 +88,8 @@ xload_rqn1_n2 n2 p1 grq_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xload_rqp1_n2 n2 p1b grq_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_rqn2_n2 g13_at2 p2 grq_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_rqp2_n2 g13_at2 p2b grq_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_rp_n2 s_at2 grp_at2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-xload_rq_n2 s_at2 grq_at2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xload_rp_n2 s_at2 grp_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xload_rq_n2 s_at2 grq_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * NODE 3
 * with the output modulator and the load of the filter
@@ -104,23 +104,23 @@ vmeas iout iout_load 0
 * stand-ins: node 2's net and track-and-hold nets, node 1's memory gates and inverter output
 xsource_n2_at3 top_n2_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xcascode_n2_at3 n2_at3 pc top_n2_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
-xdiode_n2_at3 n2_at3 n2_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
+xdiode_n2_at3 n2_at3 n2_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 xsource_t2_at3 top_t2_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_t2_at3 t2_at3 pc top_t2_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_t2_at3 t2_at3 t2_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_t2_at3 t2_at3 t2_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xsource_g1_at3 top_g1_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g1_at3 g1_at3 pc top_g1_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
-xdiode_g1_at3 g1_at3 g1_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
+xdiode_g1_at3 g1_at3 g1_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 xsource_y1_at3 top_y1_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xcascode_y1_at3 y1_at3 pc top_y1_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y1_at3 y1_at3 y1_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xdiode_y1_at3 y1_at3 y1_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xsum_at3 vdd nc s_at3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * loads: node 2's switched parts c and node 1's C2 cross pair on the memory gates
-xload_c_g3a s_at3 g3a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xload_c_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xload_x_g3a s_at3 g3a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-xload_x_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xload_c_g3a s_at3 g3a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_c_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x_g3a s_at3 g3a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xload_x_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * loads: node 2's swap gates and b-c pair on y3, the other side on node 1's stand-in
 xload_bpn1_y3 y1_at3 p1 gbp_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bpp1_y3 y1_at3 p1b gbp_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,8 +130,8 @@ xload_bqn1_y3 y3 p1 gbq_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xload_bqp1_y3 y3 p1b gbq_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bqn2_y3 y1_at3 p2 gbq_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bqp2_y3 y1_at3 p2b gbq_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bp_y3 s_at3 gbp_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xload_bq_y3 s_at3 gbq_at3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xload_bp_y3 s_at3 gbp_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xload_bq_y3 s_at3 gbq_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * LEVELS
 * Each node is held in the pattern that a DC input gives in the filter, memory A at bias

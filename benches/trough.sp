@@ -37,15 +37,15 @@ xp2_driver p2b vss vss vdd vdd p2 sky130_fd_sc_hd__inv_4
 * (node 2 for node 1, nodes 1 and 3 for node 2) and an inverter output or its
 * track-and-hold net. Only their level and impedance matter here, so each is one device.
 imem2 vdd mem2 2.5u
-xmem2 mem2 mem2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmem2 mem2 mem2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 imem13 vdd mem13 6.75u
-xmem13 mem13 mem13 vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=3 ad=11.75 as=11.75 pd=81.58 ps=81.58
+xmem13 mem13 mem13 vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108.58 ps=108.58
 iout2 vdd out2 0.5u
-xout2 out2 out2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout2 out2 out2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iout1 vdd out1 0.5u
-xout1 out1 out1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout1 out1 out1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iout3 vdd out3 0.5u
-xout3 out3 out3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout3 out3 out3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NODES
 * node 1 with the input modulator's quiescent 0.4 uA below, node 2 alone

@@ -12,8 +12,8 @@ XNC n nc s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps
 * MEMORY PAIR
 * a1 = 2 (C1 + C2) / D = 26.66, built as 27 one-finger units each
 * m repeats the unit, and mult = m gives the kit's mismatch the spread of that many units
-XMA s ga sma vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
-XMB s gb smb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
+XMA s ga sma vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
+XMB s gb smb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 * write switches on their own phase lines, so a bench can open the loop
 XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*dummy_width+0.58} ps={2*dummy_width+0.58} $ trimmed a node on the hold bench
@@ -23,8 +23,8 @@ XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_
 * VOLTAGE INVERTER
 * two 2-unit devices trade input and diode roles every phase
 * twice the unit so y drives the track-and-hold caps and swapped gates in about 20 ns
-XIA sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-XIB sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+XIA sy gi1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XIB sy gi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XIC y nc sy vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XIP yps pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units for the two 2-unit devices
 XIPC y pc yps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ cascode unit at J, so every PMOS source sits at the same drop
@@ -46,8 +46,8 @@ XCTB tb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * SWAPPED PAIR 1/R1-A (D-1/R3 AT NODE 3)
 * continuous parts, 2 units each, on the plain present samples of this node and node 2
-XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-XRQ s grq srq vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XRQ s grq srq vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XRPN1 n p1 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPP1 n p1b grp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPN2 nm p2 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,15 +59,15 @@ XRQP2 n p2b grq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * SWITCHED PARTS OF 1/R1 AND A
 * fixed unit pairs on the track-and-hold nets of this node and node 2, never swapped
-XGTA s ta sgta vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XGTB s tb sgtb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XAMA s tma sama vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XAMB s tmb samb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGTA s ta sgta vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGTB s tb sgtb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAMA s tma sama vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAMB s tmb samb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * C2 CROSS PAIR
 * b = 2 C2 / D = 4.095, built as 4 units on the far end node's memory gates
-XXA s gxa sxa vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XXB s gxb sxb vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+XXA s gxa sxa vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XXB s gxb sxb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * ESTIMATED WIRE LOAD
 CWN n vss 10f

@@ -80,8 +80,8 @@ def test_missing_cell_fails(tmp_path):
 
 
 def test_fingered_element_fails(tmp_path):
-    folder = edited_cells(tmp_path, "node_end.sp", "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=1.5 l=3",
-                          "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=2")
+    folder = edited_cells(tmp_path, "node_end.sp", "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=2 l=12",
+                          "XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=2")
     with pytest.raises(ratio_benches.CellError, match="one-finger"):
         ratio_benches.write_all(str(folder))
 
@@ -128,7 +128,7 @@ def test_stale_deck_fails(tmp_path):
     out = tmp_path / "benches"
     assert ratio_benches.main(["--out", str(out)]) == 0
     path = out / "ratio_node_mid.sp"
-    path.write_text(path.read_text().replace("w=1.5 l=3", "w=1.5 l=2", 1))
+    path.write_text(path.read_text().replace("w=2 l=12", "w=2 l=11", 1))
     assert ratio_benches.main(["--check", "--out", str(out)]) == 1
 
 

@@ -40,14 +40,14 @@ def width(lines, device):
 # FILTER COPIES
 def test_copies_differ_only_in_the_widened_devices():
     blocks = subcircuits(swap_proof.cells_text(ROOT / "spice"))
-    assert width(blocks["node_end_wide"], "XRP") == pytest.approx(1.575)
-    assert width(blocks["node_end_wide"], "XIA") == pytest.approx(1.575)
-    assert width(blocks["node_end_wide"], "XRQ") == pytest.approx(1.5)
-    assert width(blocks["node_end_wide"], "XIB") == pytest.approx(1.5)
-    assert width(blocks["node_mid_wide"], "XIA") == pytest.approx(1.575)
-    assert width(blocks["node_mid_core_wide"], "XBP2") == pytest.approx(1.575)
-    assert width(blocks["node_mid_core_wide"], "XBQ1") == pytest.approx(1.5)
-    assert width(blocks["node_mid_core_schematic"], "XBP1") == pytest.approx(1.5)
+    assert width(blocks["node_end_wide"], "XRP") == pytest.approx(2.1)
+    assert width(blocks["node_end_wide"], "XIA") == pytest.approx(2.1)
+    assert width(blocks["node_end_wide"], "XRQ") == pytest.approx(2.0)
+    assert width(blocks["node_end_wide"], "XIB") == pytest.approx(2.0)
+    assert width(blocks["node_mid_wide"], "XIA") == pytest.approx(2.1)
+    assert width(blocks["node_mid_core_wide"], "XBP2") == pytest.approx(2.1)
+    assert width(blocks["node_mid_core_wide"], "XBQ1") == pytest.approx(2.0)
+    assert width(blocks["node_mid_core_schematic"], "XBP1") == pytest.approx(2.0)
     changed = [a for a, b in zip(blocks["node_mid_core_schematic"], blocks["node_mid_core_wide"]) if a != b]
     assert [line.split()[0] for line in changed] == ["XBP1", "XBP2"]
 

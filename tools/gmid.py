@@ -14,7 +14,7 @@ DIFFUSION_END = 0.29  # um of source or drain beyond the gate
 
 # DEVICES AND CORNERS
 DEVICES = {
-    "nmos_unit": ("nfet_01v8", 1.5, 3.0),
+    "nmos_unit": ("nfet_01v8", 2.0, 12.0),
     "pmos_unit": ("pfet_01v8", 1.5, 6.0),
     "pmos_cascode": ("pfet_01v8", 1.5, 1.5),
 }

@@ -8,7 +8,7 @@ import gdstk
 # DEVICE SIZES (um)
 # One line a device kind; the drawing follows this table only.
 SIZES = {
-    "unit": (1.5, 3.0),         # memory, b-c and end dummy fingers
+    "unit": (2.0, 12.0),        # memory, b-c and end dummy fingers
     "switch": (0.84, 0.15),     # write switches
     "switch_dummy": (0.49, 0.15),
     "gate": (0.42, 0.15),       # transmission-gate devices, both types

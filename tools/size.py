@@ -30,8 +30,8 @@ import ratio_benches  # noqa: E402
 ROOT = os.path.dirname(HERE)
 
 # UNIT AND SIGNAL
-UNIT_W = 1.5  # um, inside the 1 to 3 um bin
-UNIT_L = 3.0  # um, inside the 2 to 4 um bin
+UNIT_W = 2.0  # um; 2 by 12 um is the smallest trial unit under 1.5 % pooled sigma
+UNIT_L = 12.0  # um (design notes, Matching, unit trade)
 UNIT_CURRENT = 0.25e-6  # J
 PMOS_UNIT_W = 1.5  # um, the sources' unit
 PMOS_UNIT_L = 6.0
