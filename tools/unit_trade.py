@@ -26,13 +26,13 @@ import sys
 COPIES = 32
 DRAIN_VOLTAGE = 0.5
 CORNERS = ("tt", "slow_cold", "fast_hot")
-# (model, W, L) in um; today's unit first, then longer and narrower ones at about
-# the same area, and larger ones
+# (model, W, L) in um; the first-cut 1.5 by 3 um unit first, then longer and narrower
+# ones at about the same area, larger ones, and last the node unit
 GEOMETRIES = (
     ("nfet_01v8", 1.5, 3), ("nfet_01v8", 1, 4), ("nfet_01v8", 1, 6), ("nfet_01v8", 0.75, 6),
     ("nfet_01v8", 1, 8), ("nfet_01v8", 0.5, 9), ("nfet_01v8", 0.7, 9), ("nfet_01v8", 1.5, 6),
     ("nfet_01v8", 1, 12), ("nfet_01v8", 0.6, 12), ("nfet_01v8", 2, 8), ("nfet_01v8", 1.5, 8),
-    ("nfet_01v8", 1.26, 8), ("nfet_01v8_lvt", 1, 8),
+    ("nfet_01v8", 1.26, 8), ("nfet_01v8_lvt", 1, 8), ("nfet_01v8", 2, 12),
 )
 CURRENTS = (0.25e-6, 0.35e-6)  # today's J and the most the supply allows (architecture, revision)
 DIFFUSION_END = 0.29  # um of source or drain beyond the gate
@@ -171,7 +171,8 @@ def markdown(tables, run):
              f"gate, drains at {DRAIN_VOLTAGE:g} V, with the kit's mismatch models. Sigma is the copies' "
              "current sigma over their mean, pooled over the samples (each sample's copies draw afresh). "
              "gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at "
-             "its operating point. C/gm is one unit's part of the write loop's time constant at bias.", ""]
+             "its operating point in the first sample. That reference draws its own mismatch too, so these "
+             "columns carry that one device's draw, not the nominal device's values. C/gm is one unit's part of the write loop's time constant at bias.", ""]
     for corner, samples, rows in tables:
         lines += [f"## {corner} ({samples} samples, {samples * COPIES} copies a row)", "",
                   "| device | W um | L um | J uA | sigma % | gm/ID 1/V | vdsat V | Vgs V | Cgg fF | C/gm ns |",

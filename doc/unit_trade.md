@@ -4,7 +4,7 @@
 
 Run: `make unit-trade` (signoff sim of the unit trade deck, 2 samples at each corner) on commit cd8e122 with tools/unit_trade.py added, 24 December 2026.
 
-Each row is one candidate unit NMOS at its unit current J: 32 copies on one reference's gate, drains at 0.5 V, with the kit's mismatch models. Sigma is the copies' current sigma over their mean, pooled over the samples (each sample's copies draw afresh). gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at its operating point. C/gm is one unit's part of the write loop's time constant at bias.
+Each row is one candidate unit NMOS at its unit current J: 32 copies on one reference's gate, drains at 0.5 V, with the kit's mismatch models. Sigma is the copies' current sigma over their mean, pooled over the samples (each sample's copies draw afresh). gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at its operating point in the first sample. That reference draws its own mismatch too, so these columns carry one unit's spread (a few percent of gm/ID and Vgs within a few mV of the nominal device). C/gm is one unit's part of the write loop's time constant at bias.
 
 ## tt (2 samples, 64 copies a row)
 
