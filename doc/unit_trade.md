@@ -2,9 +2,9 @@
 
 # Unit trade
 
-Run: `make unit-trade` (signoff sim of the unit trade deck, 2 samples at each corner) on commit cd8e122 with tools/unit_trade.py added, 24 December 2026.
+Run: `make unit-trade` (signoff sim of the unit trade deck, 2 samples at each corner) on commit b98c69e, 24 December 2026.
 
-Each row is one candidate unit NMOS at its unit current J: 32 copies on one reference's gate, drains at 0.5 V, with the kit's mismatch models. Sigma is the copies' current sigma over their mean, pooled over the samples (each sample's copies draw afresh). gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at its operating point in the first sample. That reference draws its own mismatch too, so these columns carry one unit's spread (a few percent of gm/ID and Vgs within a few mV of the nominal device). C/gm is one unit's part of the write loop's time constant at bias.
+Each row is one candidate unit NMOS at its unit current J: 32 copies on one reference's gate, drains at 0.5 V, with the kit's mismatch models. Sigma is the copies' current sigma over their mean, pooled over the samples (each sample's copies draw afresh). gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at its operating point in the first sample. That reference draws its own mismatch too, so these columns carry that one device's draw, not the nominal device's values. C/gm is one unit's part of the write loop's time constant at bias.
 
 ## tt (2 samples, 64 copies a row)
 
@@ -38,6 +38,8 @@ Each row is one candidate unit NMOS at its unit current J: 32 copies on one refe
 | nfet_01v8 | 1.26 | 8 | 0.35 | 1.75 | 12.9 | 0.135 | 0.677 | 53.1 | 11.8 |
 | nfet_01v8_lvt | 1 | 8 | 0.25 | 2.46 | 13.1 | 0.124 | 0.562 | 40.0 | 12.2 |
 | nfet_01v8_lvt | 1 | 8 | 0.35 | 2.15 | 11.5 | 0.143 | 0.593 | 40.7 | 10.2 |
+| nfet_01v8 | 2 | 12 | 0.25 | 1.14 | 15.0 | 0.112 | 0.642 | 124.5 | 33.2 |
+| nfet_01v8 | 2 | 12 | 0.35 | 1.00 | 13.4 | 0.129 | 0.665 | 126.6 | 27.0 |
 
 ## slow_cold (2 samples, 64 copies a row)
 
@@ -71,6 +73,8 @@ Each row is one candidate unit NMOS at its unit current J: 32 copies on one refe
 | nfet_01v8 | 1.26 | 8 | 0.35 | 1.90 | 13.9 | 0.119 | 0.719 | 54.1 | 11.1 |
 | nfet_01v8_lvt | 1 | 8 | 0.25 | 2.66 | 14.1 | 0.110 | 0.608 | 40.8 | 11.5 |
 | nfet_01v8_lvt | 1 | 8 | 0.35 | 2.32 | 12.4 | 0.127 | 0.636 | 41.4 | 9.5 |
+| nfet_01v8 | 2 | 12 | 0.25 | 1.25 | 16.5 | 0.097 | 0.685 | 127.0 | 30.8 |
+| nfet_01v8 | 2 | 12 | 0.35 | 1.09 | 14.7 | 0.111 | 0.706 | 128.9 | 25.1 |
 
 ## fast_hot (2 samples, 64 copies a row)
 
@@ -104,3 +108,5 @@ Each row is one candidate unit NMOS at its unit current J: 32 copies on one refe
 | nfet_01v8 | 1.26 | 8 | 0.35 | 1.55 | 11.4 | 0.162 | 0.624 | 51.9 | 13.0 |
 | nfet_01v8_lvt | 1 | 8 | 0.25 | 2.22 | 11.8 | 0.148 | 0.506 | 39.1 | 13.3 |
 | nfet_01v8_lvt | 1 | 8 | 0.35 | 1.95 | 10.3 | 0.171 | 0.539 | 39.8 | 11.0 |
+| nfet_01v8 | 2 | 12 | 0.25 | 0.99 | 13.0 | 0.137 | 0.587 | 121.7 | 37.5 |
+| nfet_01v8 | 2 | 12 | 0.35 | 0.87 | 11.7 | 0.157 | 0.613 | 123.9 | 30.3 |
