@@ -115,7 +115,7 @@ def with_taps(strips):
 
 
 def memory_row(pattern):
-    """Dummies at both ends, and a tap in the middle that splits the row on a shared drain."""
+    """One strip of shared contacts between two end dummies."""
     source = {"A": "sma", "B": "smb"}
     # memory B's pads face away from the shared gate channel of memory A
     gate = {"A": "ga", "B": ("gb", "flip")}
@@ -123,14 +123,11 @@ def memory_row(pattern):
     for index, finger in enumerate(pattern):
         contacts.append("s" if index % 2 == 0 else source[finger])
     gates = [gate[finger] for finger in pattern]
-    half = len(pattern) // 2
-    return with_taps([
+    return [
         dummy(),
-        strip("n", "unit", contacts[:half + 1], gates[:half]),
-        tap(),
-        strip("n", "unit", contacts[half:], gates[half:]),
+        strip("n", "unit", contacts, gates),
         dummy(),
-    ])
+    ]
 
 
 # Memory A and B interleave ABBA in one row and BAAB in the next, so both centroids sit
@@ -146,11 +143,11 @@ ROWS = [
     ])},
     {"pads": "up", "strips": memory_row("ABBAABBAAB")},
     {"pads": "down", "strips": memory_row("BAABBAABBA")},
-    {"pads": "up", "strips": with_taps([
+    {"pads": "up", "strips": [
         dummy(),
         strip("n", "unit", ["sbp", "s", "sbq", "s", "sbp"], ["gbp", "gbq", "gbq", "gbp"]),
         dummy(),
-    ])},
+    ]},
     {"pads": "up", "strips": with_taps([
         strip("n", "gate", ["y1", "gbp"], ["p1"]),
         strip("n", "gate", ["y3", "gbp"], ["p2"]),
@@ -182,6 +179,14 @@ CHANNELS = [
 
 # memory B's gate is strapped on the right, so no bus of either memory crosses the other's strap
 RIGHT_STRAPS = {"gb"}
+
+# P-TAP STRIPS
+# Taps at the ends of the unit rows would leave the middle fingers beyond LU.2's 15 um, so a
+# p-tap strip runs the array's width under a vss track that no stub crosses. It costs no
+# height, and the strip between the two memory rows is shared by both.
+TAP_TRACKS = [(2, 2), (4, 2)]   # (channel, track)
+TAP_STRIP = 0.5
+TAP_VIA_PITCH = 1.0
 
 
 # DEVICES
@@ -296,12 +301,15 @@ def draw(name):
     # STUBS
     # Each terminal runs on metal 1 to the nearest bus of its net in its channel.
     reach = {}
+    stubs = []
     for net, x0, x1, y0, y1, channel_index in terminals:
         candidates = [b for b in buses if b[0] == net and b[2] == channel_index]
         if not candidates:
             raise SystemExit(f"no bus for {net} in channel {channel_index}")
         target = min(candidates, key=lambda b: min(abs(b[1] - y0), abs(b[1] - y1)))
-        drawing.rect(MET1, x0, min(y0, target[1] - BUS / 2), x1, max(y1, target[1] + BUS / 2))
+        low, high = min(y0, target[1] - BUS / 2), max(y1, target[1] + BUS / 2)
+        drawing.rect(MET1, x0, low, x1, high)
+        stubs.append((net, x0, x1, low, high))
         middle = (x0 + x1) / 2
         drawing.rect(VIA1, middle - VIA / 2, target[1] - VIA / 2, middle + VIA / 2, target[1] + VIA / 2)
         low, high = reach.get(target, (x0, x1))
@@ -347,6 +355,20 @@ def draw(name):
             if ends[bus][1] + 0.3 > ends[partner][0]:
                 raise SystemExit(f"split track {bus[0]}/{partner[0]} overlaps")
 
+    # P-TAP STRIPS
+    for channel_index, track in TAP_TRACKS:
+        centers = sorted({b[1] for b in buses if b[2] == channel_index})
+        center = centers[track]
+        if [b[0] for b in buses if b[1] == center] != ["vss"]:
+            raise SystemExit(f"tap strip in channel {channel_index} is not under a vss track")
+        landing = []
+        for net, x0, x1, low, high in stubs:
+            if low < center + BUS_PITCH / 2 - 0.05 and high > center - BUS_PITCH / 2 + 0.05:
+                if net != "vss":
+                    raise SystemExit(f"a {net} stub crosses the tap strip in channel {channel_index}")
+                landing.append((x0, x1))
+        draw_tap_strip(drawing, center, 0.0, width, landing)
+
     draw_ring(drawing, ring_inner)
 
     # N-WELL
@@ -365,6 +387,27 @@ def draw(name):
             raise SystemExit(f"port {net} has no bus")
         drawing.label(MET2_LABEL, net, ends[found[0]][1] - 0.2, found[0][1])
     return drawing.cell
+
+
+def draw_tap_strip(drawing, y, x0, x1, landing):
+    """A p-tap strip centred on a vss bus, joined to it by metal 1 and vias.
+
+    landing: x spans of vss stubs that bring their own via to this bus.
+    """
+    half = TAP_STRIP / 2
+    drawing.rect(TAP, x0, y - half, x1, y + half)
+    drawing.rect(PSDM, x0 - IMPLANT, y - half - IMPLANT, x1 + IMPLANT, y + half + IMPLANT)
+    drawing.cuts(LICON, x0 + 0.2, x1 - 0.2, y, y, 0.5)
+    drawing.rect(LI, x0 + 0.1, y - 0.165, x1 - 0.1, y + 0.165)
+    drawing.cuts(MCON, x0 + 0.2, x1 - 0.2, y, y, 0.5)
+    drawing.rect(MET1, x0 + 0.1, y - 0.145, x1 - 0.1, y + 0.145)
+    count = int((x1 - x0 - 0.6) / TAP_VIA_PITCH) + 1
+    start = (x0 + x1) / 2 - (count - 1) * TAP_VIA_PITCH / 2
+    for k in range(count):
+        x = start + k * TAP_VIA_PITCH
+        if any(low - 0.4 < x < high + 0.4 for low, high in landing):
+            continue
+        drawing.rect(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def draw_ring(drawing, inner):
