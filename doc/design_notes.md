@@ -913,22 +913,28 @@ edit.
 | Row, bottom to top | Devices |
 |---|---|
 | write switches | `w1` and `w2` switches with their half-size dummies |
-| memory, first row | ABBAABBAAB, end dummies, tap in the middle |
-| memory, second row | BAABBAABBA, end dummies, tap in the middle |
+| memory, first row | ABBAABBAAB in one strip, end dummies |
+| memory, second row | BAABBAABBA in one strip, end dummies |
 | b-c pair | PQQP around two shared drains, end dummies |
 | swap gates, n-type | four 0.42/0.15 devices |
 | swap gates, p-type | four 0.42/0.15 devices and the n-well tap |
 
 The two memory rows place both centroids on the centre of the array. The end
 dummies have gate, drain and source on vss, and a p-tap guard ring with a
-metal 1 ring carries vss around the cell.
+metal 1 ring carries vss around the cell. Two p-tap strips run the width of
+the array, one between the memory rows and one above the b-c pair.
 
 - **Latch-up distance.** The first drawing had taps only in the guard ring,
   and Magic's LU.2 rule found n-diffusion more than 15 um from a p-tap in
-  the middle of the rows. Each row now has a tap at both ends, and each
-  memory row has one in the middle, where the row splits on a shared drain.
-  Both halves hold equal numbers of A and B fingers over the two rows, so the
-  split keeps the common centroid.
+  the middle of the rows. Each row then got a tap at both ends, and each
+  memory row one in the middle. With the 2 by 12 um unit a half row is 63 um
+  long, and LU.2 failed again in 18 places. Taps inside the rows would have
+  been needed every two fingers, which adds about 12 um to the width. We
+  instead placed a p-tap strip under a vss track that no stub crosses, in the
+  channel between the two memory rows and in the channel above the b-c pair.
+  Each strip is tied to its bus by metal 1 and a via every 1 um, and it costs
+  no height. The unit rows have no taps of their own, so each memory row is
+  one unbroken strip.
 - **Coupling between the held gates.** In the first drawing, memory A's and
   B's gate buses were neighbours, and the extraction gave 13.2 fF from `ga`
   to `gb`. That is a few percent of a memory's gate capacitance, enough to
@@ -937,7 +943,9 @@ metal 1 ring carries vss around the cell.
   own between the two rows, and memory B's face outwards, so no gate stub
   crosses the other memory's bus. The write switches' gate buses share one
   track, split in the middle, and `gb` is strapped on the right, away from
-  `ga`. The coupling is now 0.59 fF.
+  `ga`. The coupling was 0.59 fF with the 1.5 by 3 um unit. The 2 by 12 um
+  unit makes the rows about three times as long, and the coupling was 1.5 fF
+  with taps inside the rows and is 0.94 fF with the tap strips.
 - **Node net next to the held gates.** In the hold bench at tt with the core
   extracted, node 2's held-sample errors were -0.448 % (A) and -0.390 % (B),
   against -0.219 % and -0.183 % on the schematic. The cause is 0.38 fF from
@@ -956,12 +964,13 @@ metal 1 ring carries vss around the cell.
   still 0.38 fF.
 - **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
   was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
-  which gives 34 fF against 43 fF. The rest of the difference comes from
-  drain and source stubs crossing memory B's buses.
+  which gave 34 fF against 43 fF with the 1.5 by 3 um unit and gives 97 fF
+  against 121 fF with the 2 by 12 um unit. The rest of the difference comes
+  from drain and source stubs crossing memory B's buses.
 
-With the core extracted, the write-loop phase margin is 66.0 degrees at tt,
-64.4 at slow_cold and 67.0 at fast_hot, 2.6 to 2.8 degrees below the
-schematic. The cell is 63.8 by 55.5 um.
+With the core extracted, the write-loop phase margin is 70.0 degrees at tt,
+70.5 at slow_cold and 70.3 at fast_hot, 0.7 degrees below the schematic. The
+cell is 165.8 by 57.0 um.
 
 ![node_mid_core](node_mid_core.png)
 
