@@ -238,15 +238,10 @@ Review of the corners and the drawn core
 
 The landed filter, with node 2's core drawn and extracted, was read again with
 its CI run, and the revision of the plan that followed was read once more.
-The findings below are those taken up so far. R11, V1 and V4 (the matching
-budget and the unit) are still open, and the row that they move,
-``gain_deviation_3sigma``, is in ``signoff/pending``. The first data of the
-unit trade (a mirror deck of candidate units, and two trial units in the
-model and trough benches) are in the design notes (Matching, unit trade):
-a 2 by 8 um unit meets the 3-sigma row in the model at every corner but reads
-a pooled unit sigma of up to 1.81 %, a 1 by 12 um unit needs the summing
-nets raised first, and a 2 by 12 um unit meets both (1.31 % and 0.204 dB at
-worst) and the trough row, with the inverter output's settling still unread.
+The findings below were each taken up with a change and the row that holds
+it. The trade that chose the node unit (a mirror deck of candidate units, and
+three trial units in the model and trough benches) is in the design notes
+(Matching, unit trade).
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +252,33 @@ worst) and the trough row, with the inverter output's settling still unread.
      - Severity
      - Fix
      - Covered by
+   * - R11
+     - The 1.5 by 3 um unit at gm/ID near 20 spread by 3.1 to 4.7 % in the
+       ratio benches, and the model's 3-sigma deviation with swapping on read
+       0.50 to 0.66 dB against 0.3 dB (CI run of cd8e122).
+     - blocks gain_deviation_3sigma
+     - Every node element, the inverters and node 2's drawn core are now
+       built from a 2 by 12 um unit at 0.25 uA (gm/ID 15.0 at tt). On the
+       model bench (``signoff sim ... model --samples 2`` on commit 1750b85,
+       schematic core) the pooled unit sigma reads 1.13 to 1.18 %, 1.26 to
+       1.31 % and 0.97 to 1.01 % at tt, slow_cold and fast_hot, and the
+       3-sigma deviation 0.175 to 0.183, 0.194 to 0.204 and 0.150 to
+       0.157 dB. The unit stays near weak inversion, so the summing nets stay
+       at 0.24 to 0.27 V and the least headroom margin at slow_cold is 114 mV.
+     - ``unit_sigma``, ``gain_deviation_3sigma``, ``doc/unit_trade.md``
+       (``make unit-trade``, ``tests/test_unit_trade.py``)
+   * - V4
+     - A ratio's sigma over 16 copies is not one unit's. Against a 2-unit
+       reference it reads 1.22 times the unit's, and one ratio carries 18 %
+       of estimation error.
+     - risks the matching budget
+     - The model bench divides each ratio's sigma by the root of 1/n of the
+       element plus 1/n of its reference and pools the result over the 24
+       ratios of the three node decks and both samples, 384 copies a corner.
+       The model draws its element errors from that one figure, and the row
+       ``unit_sigma`` holds it to 1.5 %. The mirror deck of the unit trade
+       reads 1.14, 1.25 and 0.99 % for the same unit.
+     - ``unit_sigma``
    * - R10
      - The function deck at slow_cold with five fixed-seed samples read the
        25 kHz gain at -1.74, -1.53, -5.71, -1.64 and -11.40 dB against
@@ -337,8 +359,10 @@ worst) and the trough row, with the inverter output's settling still unread.
        least at slow_cold is 153 mV. The input quad is low-threshold. The
        node switches stay regular, because with the sequencer 167 mV low
        they still settle each node within 0.091 % at slow_cold. Path A
-       cannot pass a 0.9 V node net with the quad alone, so the summing nets
-       at 0.4 V wait for the new unit.
+       cannot pass a 0.9 V node net with the quad alone. The 2 by 12 um unit
+       stays near weak inversion (its saturation voltage at slow_cold is
+       0.121 V at the peak), so the summing nets stay at 0.24 V and the node
+       nets at 0.62 to 0.72 V at slow_cold.
      - ``input_cascode_margin``, ``node_stress_residue``, the headroom table
    * - V3
      - No random draw tests a 3-sigma threshold often enough, and a 16-copy

@@ -13,16 +13,16 @@ Xbias_drop4 bias_drop3 cascode_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 a
 
 * PATH M
 * -(x3 - p3): two units on y3, one on each memory gate
-Xpath_m_unit path_m_low y3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ unit
-Xpath_m_unit3 path_m_low g3a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
-Xpath_m_unit4 path_m_low g3b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xpath_m_unit path_m_low y3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ unit
+Xpath_m_unit3 path_m_low g3a vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xpath_m_unit4 path_m_low g3b vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 Xpath_m_cascode path_m_high cascode_gate path_m_low vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.83 uA/um, the node cascode's density
 
 * PATH P
 * +(x3 - p3): two units on n3, one on each track-and-hold net
-Xpath_p_unit path_p_low n3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ unit
-Xpath_p_unit3 path_p_low t3a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
-Xpath_p_unit4 path_p_low t3b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xpath_p_unit path_p_low n3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ unit
+Xpath_p_unit3 path_p_low t3a vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xpath_p_unit4 path_p_low t3b vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 Xpath_p_cascode path_p_high cascode_gate path_p_low vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.83 uA/um, the node cascode's density
 
 * STEERING
