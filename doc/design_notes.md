@@ -763,8 +763,38 @@ one run of the function deck at tt (Cost, below).
   saturation voltages and the summing nets stay where they are, and its cost
   is area (5.3 times today's unit) and the inverter output's settling, which
   the trough bench must read with y's real loads before the unit is adopted
-  (V1). It is not built: the netlists, ratio decks and drawn core still carry
-  the 1.5 by 3 um unit.
+  (V1).
+- **The unit adopted.** Every node element, the inverters, the output
+  modulator's path units and node 2's drawn core now use the 2 by 12 um unit
+  at 0.25 uA (commits e6cfa0c and dab0c4f). Its gm/ID is 15.0 / 16.5 / 13.0
+  and its gate capacitance 125 fF at tt / slow_cold / fast_hot (`make size`
+  on e6cfa0c). On the model bench (`signoff sim signoff/truswap.toml model
+  --corner tt,slow_cold,fast_hot --samples 2` on commit 1750b85, 17:00 UTC,
+  schematic core) the pooled unit sigma reads 1.13 to 1.18 %, 1.26 to 1.31 %
+  and 0.97 to 1.01 %, and `gain_deviation_3sigma` 0.175 to 0.183, 0.194 to
+  0.204 and 0.150 to 0.157 dB, as in the trial. The row `unit_sigma` now
+  holds the pooled figure to 1.5 %.
+- **Headroom on the new unit.** The unit stays near weak inversion, so its
+  saturation voltage rises only a little: at slow_cold the memory's is 0.062,
+  0.097 and 0.121 V at 0.3, 1.0 and 1.7 of bias (`make size` on e6cfa0c).
+  The summing nets stay at 0.24 V at slow_cold and the node nets at 0.62 to
+  0.72 V, and the least margin at slow_cold is 114 mV (the inverter's input
+  device at the peak), against 153 mV with the 1.5 by 3 um unit and the
+  100 mV budget. Raising the summing nets to 0.4 V would have lifted the node
+  nets by the same amount and taken drive from every node switch, so they
+  were left where they are. At fast_hot the memory keeps 96 mV, which no
+  budget holds.
+- **The output modulator kept the first unit.** The first pass changed only
+  the device lines written in lower case, and the output modulator's path
+  units, written `W=1.5 L=3`, stayed on the 1.5 by 3 um unit while they copy
+  node 3's memory gates, inverter output, node net and hold nets. On the
+  node hold deck (`signoff sim ... node_hold --corner tt,slow_cold,fast_hot`
+  on commit 6286f65, 17:10 UTC, core extracted) node 3's held samples read
+  -0.45 % and -0.66 % at tt, against at most 0.094 % for nodes 1 and 2.
+  We did not trace the path by which the output path moved them. With the
+  path units on the node unit (commit dab0c4f) node 3 reads -0.093 % and
+  -0.083 % at tt. A search for the old geometry in upper case now finds it
+  only in the input modulator's own sink family, which copies no node net.
 
 ## Model
 
