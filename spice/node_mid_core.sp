@@ -25,9 +25,9 @@ XMB10 s gb smb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4
 * WRITE SWITCHES AND DUMMIES
 * each dummy's complement comes from its own switch's pair driver
 XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ trimmed on the hold bench with the core extracted, on the 10 nm grid; half the switch is 0.42
+XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ trimmed on the node hold deck with the core extracted, on the 10 nm grid; half the switch is 0.42
 XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ trimmed on the hold bench with the core extracted, on the 10 nm grid; half the switch is 0.42
+XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ trimmed on the node hold deck with the core extracted, on the 10 nm grid; half the switch is 0.42
 
 * SWAPPED PAIR B-C
 * continuous parts, 2 units each, on the inverted present samples of nodes 1 and 3

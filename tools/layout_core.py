@@ -10,7 +10,7 @@ import gdstk
 SIZES = {
     "unit": (2.0, 12.0),        # memory, b-c and end dummy fingers
     "switch": (0.84, 0.15),     # write switches
-    "switch_dummy": (0.49, 0.15),
+    "switch_dummy": (0.62, 0.15),
     "gate": (0.42, 0.15),       # transmission-gate devices, both types
 }
 TAP_HEIGHT = 1.0
