@@ -795,6 +795,39 @@ one run of the function deck at tt (Cost, below).
   path units on the node unit (commit dab0c4f) node 3 reads -0.093 % and
   -0.083 % at tt. A search for the old geometry in upper case now finds it
   only in the input modulator's own sink family, which copies no node net.
+- **The inverter output at the trough (V1).** The trough bench now reads the
+  inverter output y of nodes 1 and 2 and the hold net that tracks it, by
+  voltage at the memories' read times, with y's real loads (node 2's swap
+  gates and b-c pair on y1, the neighbours' switched parts on node 2's hold
+  nets) in place of the level-setting diodes. With y in it the row misses at
+  every corner. The step to 1.7 of bias puts y's diode at 0.3 of its bias,
+  where its own gate already gives the unit's C/gm: 79, 72 and 91 ns at tt,
+  slow_cold and fast_hot from the gm/ID tables, against the budget of 55 ns
+  and about 69 ns for 0.3 % at 400 ns. More units only shrink the share of
+  the fixed loads. Three recorded attempts (`signoff sim signoff/truswap.toml
+  trough --corner tt,slow_cold,fast_hot`, schematic, 24 December):
+  - The 2-unit inverter of the first cut, in the cells of commit 9c80957
+    with the new trough bench (18:01 UTC): worst residue 7.00, 7.34 and
+    7.56 % (node 1's hold net at the 1.7 step).
+  - Four units a device at nodes 1 and 3 with role switches of 0.84 um, node
+    2 unchanged (18:01 UTC): 4.76, 4.10 and 5.21 %.
+  - Eight units a device at nodes 1 and 3 and four at node 2, role switches
+    of 0.21 um a driven unit, 4 by 4 um hold caps (about 34 fF): 3.15, 1.58
+    and 3.55 % (17:59 UTC). At tt node 1's y at the 1.7 step went 6.3, 4.2,
+    3.4, 2.95, 2.6, 2.5 and 2.6 % for 2, 4, 6, 8, 10, 16 and 20 units, so the
+    count levels off. Node 2 stays at four because its 10-unit memory shares
+    the node net with the inverter's input gate: its memory residue at the
+    0.3 step went from 0.07 % with 2 units to 0.77 % with 12. The 0.42 um
+    role switches of the first cut were near threshold at 0.72 V and
+    slow_cold and left y1 at 9.7 %.
+  The last is kept, and `trough_settling` stands in `signoff/pending` with
+  it. A shorter inverter device of the unit's W/L (1 by 6 um, a quarter of
+  the gate) would settle y in about a quarter of the time, but at the unit's
+  gate voltage it carries 0.797, 0.741 and 0.856 of the unit's current at
+  the three corners (an operating-point deck on the kit's models), an 11 %
+  spread that no trim follows, so every inverter device stays the unit.
+  What is left is a different inverter, one whose output is driven by a
+  loop rather than by its diode's own gm.
 
 ## Model
 
