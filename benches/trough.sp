@@ -34,24 +34,49 @@ xp2_driver p2b vss vss vdd vdd p2 sky130_fd_sc_hd__inv_4
 
 * NEIGHBOUR STAND-INS
 * Diodes at the neighbours' levels and about their impedance: a memory being written
-* (node 2 for node 1, nodes 1 and 3 for node 2) and an inverter output or its
-* track-and-hold net. Only their level and impedance matter here, so each is one device.
+* (node 2 for node 1, nodes 1 and 3 for node 2). Only their level and impedance matter
+* here, so each is one device.
 imem2 vdd mem2 2.5u
 xmem2 mem2 mem2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 imem13 vdd mem13 6.75u
 xmem13 mem13 mem13 vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108.58 ps=108.58
-iout2 vdd out2 0.5u
-xout2 out2 out2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iout1 vdd out1 0.5u
-xout1 out1 out1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iout3 vdd out3 0.5u
-xout3 out3 out3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Inverter outputs at bias, each one inverter device as a diode behind its share of the
+* inverter source: node 1's y for node 2, node 3's y for node 2 and for the loads on y1,
+* node 2's hold nets for node 1's switched parts.
+xsource_y1_at2 top_y1_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y1_at2 y1_at2 pc top_y1_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y1_at2 y1_at2 y1_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xsource_y3 top_y3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y3 y3 pc top_y3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y3 y3 y3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xsource_t2_at1 top_t2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xcascode_t2_at1 t2_at1 pc top_t2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xdiode_t2_at1 t2_at1 t2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+* the neighbours' summing net, a follower from nc at the node cascodes' density
+xsum vdd nc s_load vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* LOADS ON THE INVERTER OUTPUTS
+* node 2's swap gates and b-c pair on y1, the other side on node 3's stand-in
+xload_bpn1_y1 y1 p1 gbp_load vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpp1_y1 y1 p1b gbp_load vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpn2_y1 y3 p2 gbp_load vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpp2_y1 y3 p2b gbp_load vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn1_y1 y3 p1 gbq_load vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqp1_y1 y3 p1b gbq_load vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn2_y1 y1 p2 gbq_load vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqp2_y1 y1 p2b gbq_load vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bp_y1 s_load gbp_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xload_bq_y1 s_load gbq_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* the switched parts A of nodes 1 and 3 on node 2's hold nets, one unit each
+xload_a_t2a s_load t2a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xload_a_t2b s_load t2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * NODES
 * node 1 with the input modulator's quiescent 0.4 uA below, node 2 alone
-xn1 vdd vss n1 y1 g1a g1b t1a t1b mem2 out2 out2 mem13 mem13 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
+xn1 vdd vss n1 y1 g1a g1b t1a t1b mem2 t2_at1 t2_at1 mem13 mem13 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
 + s1ma s1mb vss vss vss vss vss vss vss vss node_end
-xn2 vdd vss n2 y2 g2a g2b t2a t2b out1 out3 mem13 mem13 mem13 mem13 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
+xn2 vdd vss n2 y2 g2a g2b t2a t2b y1_at2 y3 mem13 mem13 mem13 mem13 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
 + s2ma s2mb vss vss vss vss vss vss node_mid
 vs1ma s1ma vss 0
 vs1mb s1mb vss 0
@@ -73,7 +98,7 @@ bstep2 vdd n2 i = 0.7*v(shape)*i(vs2mb)
 
 .control
 set num_threads=1
-save i(vs1ma) i(vs2ma)
+save i(vs1ma) i(vs2ma) v(y1) v(y2) v(t1a) v(t2a) v(n1) v(n2)
 tran 5n 4.5u
 
 * RESIDUE AT 400 NS
@@ -122,6 +147,33 @@ echo "node2_high_residue_pct = $&residue"
 echo "node2_high_level = $&level"
 if residue > worst
   let worst = residue
+end
+* INVERTER OUTPUTS AND HOLD NETS
+* y and the hold net that tracks it in phase 1, by voltage, read at the memories' times
+foreach node 1 2
+  set label = low
+  foreach start 2 4
+    let held_at = $start*1e-6 - 20e-9
+    let middle_at = $start*1e-6 + 410e-9
+    let final_at = $start*1e-6 + 480e-9
+    meas tran held_y{$node}{$label} find v(y{$node}) at=$&held_at
+    meas tran middle_y{$node}{$label} find v(y{$node}) at=$&middle_at
+    meas tran final_y{$node}{$label} find v(y{$node}) at=$&final_at
+    let residue = 100*abs((middle_y{$node}{$label} - final_y{$node}{$label})/(final_y{$node}{$label} - held_y{$node}{$label}))
+    echo "node{$node}_y_{$label}_residue_pct = $&residue"
+    if residue > worst
+      let worst = residue
+    end
+    meas tran held_t{$node}{$label} find v(t{$node}a) at=$&held_at
+    meas tran middle_t{$node}{$label} find v(t{$node}a) at=$&middle_at
+    meas tran final_t{$node}{$label} find v(t{$node}a) at=$&final_at
+    let residue = 100*abs((middle_t{$node}{$label} - final_t{$node}{$label})/(final_t{$node}{$label} - held_t{$node}{$label}))
+    echo "node{$node}_hold_{$label}_residue_pct = $&residue"
+    if residue > worst
+      let worst = residue
+    end
+    set label = high
+  end
 end
 echo "trough_residue_pct = $&worst"
 * the run's Newton iterations, which .ci/run sums over the sign-off
