@@ -31,15 +31,15 @@ vs1mb s1mb vss 0
 xsource_n2_at1 top_n2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xcascode_n2_at1 n2_at1 pc top_n2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xdiode_n2_at1 n2_at1 n2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-xsource_t2_at1 top_t2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_t2_at1 t2_at1 pc top_t2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_t2_at1 t2_at1 t2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xsource_t2_at1 top_t2_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xcascode_t2_at1 t2_at1 pc top_t2_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xdiode_t2_at1 t2_at1 t2_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xsource_g3_at1 top_g3_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g3_at1 g3_at1 pc top_g3_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xdiode_g3_at1 g3_at1 g3_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
-xsource_y3_at1 top_y3_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_y3_at1 y3_at1 pc top_y3_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y3_at1 y3_at1 y3_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xsource_y3_at1 top_y3_at1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y3_at1 y3_at1 pc top_y3_at1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y3_at1 y3_at1 y3_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 * the neighbours' summing nets, a follower from nc at the node cascodes' density
 xsum_at1 vdd nc s_at1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
@@ -68,12 +68,12 @@ vs2mb s2mb vss 0
 
 * stand-ins: the inverter outputs of nodes 1 and 3, and one memory at bias for their
 * memory gates and nets
-xsource_y1_at2 top_y1_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_y1_at2 y1_at2 pc top_y1_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y1_at2 y1_at2 y1_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-xsource_y3_at2 top_y3_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_y3_at2 y3_at2 pc top_y3_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y3_at2 y3_at2 y3_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xsource_y1_at2 top_y1_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y1_at2 y1_at2 pc top_y1_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y1_at2 y1_at2 y1_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xsource_y3_at2 top_y3_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y3_at2 y3_at2 pc top_y3_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y3_at2 y3_at2 y3_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 xsource_g13_at2 top_g13_at2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g13_at2 g13_at2 pc top_g13_at2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xdiode_g13_at2 g13_at2 g13_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
@@ -105,15 +105,15 @@ vmeas iout iout_load 0
 xsource_n2_at3 top_n2_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xcascode_n2_at3 n2_at3 pc top_n2_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xdiode_n2_at3 n2_at3 n2_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-xsource_t2_at3 top_t2_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_t2_at3 t2_at3 pc top_t2_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_t2_at3 t2_at3 t2_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xsource_t2_at3 top_t2_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xcascode_t2_at3 t2_at3 pc top_t2_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xdiode_t2_at3 t2_at3 t2_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xsource_g1_at3 top_g1_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xcascode_g1_at3 g1_at3 pc top_g1_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=27 mult=27
 xdiode_g1_at3 g1_at3 g1_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
-xsource_y1_at3 top_y1_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xcascode_y1_at3 y1_at3 pc top_y1_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xdiode_y1_at3 y1_at3 y1_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xsource_y1_at3 top_y1_at3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xcascode_y1_at3 y1_at3 pc top_y1_at3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+xdiode_y1_at3 y1_at3 y1_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 xsum_at3 vdd nc s_at3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * loads: node 2's switched parts c and node 1's C2 cross pair on the memory gates

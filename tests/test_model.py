@@ -251,4 +251,5 @@ def test_built_coefficients_follow_the_cells():
     assert (built["a1"], built["a3"], built["aL"], built["b"]) == (27, 27, 10, 4)
     units = model.unit_counts(cells)
     assert units["switched"].tolist() == [[1] * 4] * 3
-    assert units["inverter"][1].tolist() == [2, 2]
+    assert units["inverter"][0].tolist() == [8, 8]
+    assert units["inverter"][1].tolist() == [4, 4]

@@ -93,7 +93,8 @@ def test_sources_are_copied_unit_by_unit():
     copies = ratio_benches.COPIES
     assert sum(line.startswith("xsrc_xpb") for line in end) == 70 * copies
     assert sum(line.startswith("xsrc_xpb") for line in mid) == 28 * copies
-    assert sum(bool(re.match(r"xip_xip\d+_", line)) for line in end) == 4 * copies
+    assert sum(bool(re.match(r"xip_xip\d+_", line)) for line in end) == 16 * copies
+    assert sum(bool(re.match(r"xip_xip\d+_", line)) for line in mid) == 8 * copies
     for deck in (end, mid):
         assert 'echo "source_error_pct = $&worst_source"' in deck
         # the model pools element ratios only

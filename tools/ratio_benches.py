@@ -234,11 +234,18 @@ def inverter(deck, node_cell, copy, gate):
     pmos_source(deck, node_cell, copy, "XIP", "XIPC", y, "ip")
     deck.mosfet(node_cell, "XIC", "node", copy, y, "nc", sy, "vss", ratioed=False)
     for pair, letter in (("1", "A"), ("2", "B")):
-        for half in ("1", "2"):
-            deck.mosfet(node_cell, f"XI{letter}{half}", "i", copy, sy, gate, f"si{pair}_{copy}", "vss")
+        names = group(deck.cells, node_cell, f"XI{letter}")
+        for name in names:
+            deck.mosfet(node_cell, name, "i", copy, sy, gate, f"si{pair}_{copy}", "vss")
         deck.sense(f"si{pair}_{copy}")
-        deck.units[f"i{pair}"] = 2
+        deck.units[f"i{pair}"] = len(names)
     return sy
+
+
+def inverter_reference(deck, label, copy, node_cell, hold):
+    """One inverter device of a node as a diode at its bias, for the parts on its output."""
+    names = group(deck.cells, node_cell, "XIA")
+    return deck.reference(label, copy, node_cell, names, hold, len(names) * UNIT_A)
 
 
 def elements(deck, cell, copy, names, gate, drain, label):
@@ -371,8 +378,8 @@ def node_end_deck(cells):
         mid = deck.reference("m2", copy, "node_mid_core", mid_memory, s, len(mid_memory) * UNIT_A)
         elements(deck, "node_end", copy, group(cells, "node_end", "XRQ"), mid, s, "rq")
         # inverter outputs of nodes 1 and 2, tracked by the switched parts
-        own = deck.reference("y1", copy, "node_end", ["XIA1", "XIA2"], sy, 2 * UNIT_A)
-        far = deck.reference("y2", copy, "node_mid", ["XIA1", "XIA2"], sy, 2 * UNIT_A)
+        own = inverter_reference(deck, "y1", copy, "node_end", sy)
+        far = inverter_reference(deck, "y2", copy, "node_mid", sy)
         elements(deck, "node_end", copy, ["XGTA"], own, s, "gta")
         elements(deck, "node_end", copy, ["XGTB"], own, s, "gtb")
         elements(deck, "node_end", copy, ["XAMA"], far, s, "ama")
@@ -420,7 +427,7 @@ def node_mid_deck(cells):
         elements(deck, "node_mid", copy, ["XC3A"], end, s, "c3a")
         elements(deck, "node_mid", copy, ["XC3B"], end, s, "c3b")
         # inverter output of nodes 1 and 3 for the swapped pair b-c
-        outer = deck.reference("y1", copy, "node_end", ["XIA1", "XIA2"], sy, 2 * UNIT_A)
+        outer = inverter_reference(deck, "y1", copy, "node_end", sy)
         elements(deck, "node_mid_core", copy, group(cells, "node_mid_core", "XBP"), outer, s, "bp")
         elements(deck, "node_mid_core", copy, group(cells, "node_mid_core", "XBQ"), outer, s, "bq")
     deck.add()
@@ -673,7 +680,7 @@ def output_modulator_deck(cells):
     present = len(group(cells, "output_modulator", "XPATH_M_UNIT")) // 2
     nominal = -present * mirror
     memory = group(cells, "node_end", "XMA")
-    diode = ["XIA1", "XIA2"]
+    diode = group(cells, "node_end", "XIA")
     deck.add(GAIN_TITLE.format(cell="output_modulator", copies=COPIES))
     deck.add()
     deck.add("* SUPPLIES AND BIAS")
@@ -691,8 +698,8 @@ def output_modulator_deck(cells):
     deck.add("* NODE 3")
     deck.add("* Sample k spans k*500 ns to (k+1)*500 ns, so even samples are written in phase 1.")
     deck.add(f"* The present sample is (-1)^k a per unit device, a = {SIGNAL_A * 1e9:g} nA to {LEVEL_S * 1e6:g} us and -a after.")
-    deck.add("* Memory nets sit on copies of node 3's memory, inverted nets on copies of its inverter")
-    deck.add("* diode pair, each fed its share and held at the summing net's voltage, one set a copy.")
+    deck.add("* Memory nets sit on copies of node 3's memory, inverted nets on copies of one of its")
+    deck.add("* inverter devices as a diode, each fed its share and held at the summing net's voltage, one set a copy.")
     deck.add(f".param unit={UNIT_A:g} signal={SIGNAL_A:g} level={LEVEL_S:g}")
     deck.add(".func present(k) {(1 - 2*(k - 2*floor(k/2)))*(k*500n < level ? signal : -signal)}")
     deck.add(".func even(t) {2*floor(t/1u)}")
