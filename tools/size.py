@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Sizes of the filter's unit-device arrays, from the coefficients and gm/ID tables.
 
-Every element is an array of one unit NMOS (W = 1.5 um, L = 3 um) at the
+Every element is an array of one unit NMOS (W = 2 um, L = 12 um) at the
 unit current J. All three nodes share the unit, because the swapped pairs
 join them. The unit current is set by the largest modulation index of any
 node at 1 uA peak plus the source's DC draw, and every element's width is its
 coefficient times the unit width, one finger a unit. The script checks that
 the netlists carry those widths, that the index and the supply budget hold,
 and prints the operating point of the unit at each corner from the tables.
-The headroom table comes from an operating-point deck of each node at each corner.
+The write loops' and inverter outputs' time constants follow from the same
+tables and the loads on each net. The headroom table comes from an
+operating-point deck of each node at each corner.
 """
 
 import argparse
@@ -46,7 +48,10 @@ ROUNDED_RIPPLE_DB = 1.1  # 1.0 ideal and a fifth of the error budget
 # SUPPLY BUDGET
 SUPPLY_LIMIT_UA = 80.0
 OVERHEAD_UA = 17.0  # input, output, bias and clock drive
-INVERTER_UNITS = 3 * 6  # two 2-unit devices and 4 units of source a node
+INVERTER_END_UNITS = 8  # each inverter device at nodes 1 and 3
+INVERTER_MID_UNITS = 4  # each inverter device at node 2
+# source units, as many as the two devices hold, at nodes 1, 3 and 2
+INVERTER_UNITS = 2 * (2 * INVERTER_END_UNITS + INVERTER_MID_UNITS)
 SWAP_UNITS = 2 * 2 * 3  # continuous parts
 SWITCHED_UNITS = 2 * 6  # switched parts
 
@@ -73,7 +78,8 @@ def element_sizes():
     c = equations.coefficients()
     return {name: (value, max(1, round(value)))
             for name, value in (("a1", c["a1"]), ("aL", c["aL"]), ("b", c["b13"]),
-                                ("swap", 2.0), ("switched", 1.0), ("inverter", 2.0))}
+                                ("swap", 2.0), ("switched", 1.0),
+                                ("inverter", float(INVERTER_END_UNITS)), ("inverter_mid", float(INVERTER_MID_UNITS)))}
 
 
 def rounded_coefficients():
@@ -127,7 +133,8 @@ def check_netlists(sizes):
                                   ("node_end", "XXA", "b"), ("node_end", "XXB", "b"),
                                   ("node_end", "XRP", "swap"), ("node_end", "XRQ", "swap"),
                                   ("node_mid_core", "XBP", "swap"), ("node_mid_core", "XBQ", "swap"),
-                                  ("node_end", "XIA", "inverter"), ("node_mid", "XIB", "inverter")):
+                                  ("node_end", "XIA", "inverter"), ("node_end", "XIB", "inverter"),
+                                  ("node_mid", "XIA", "inverter_mid"), ("node_mid", "XIB", "inverter_mid")):
         units = sizes[element][1]
         devices = netlist_units(cell, prefix)
         if len(devices) != units:
@@ -138,11 +145,10 @@ def check_netlists(sizes):
     # each PMOS source is as many PMOS units as it feeds sink units, each behind a cascode unit
     node_end_sinks = 2 * sizes["a1"][1] + 2 * sizes["swap"][1] + 4 * sizes["switched"][1] + 2 * sizes["b"][1]
     node_mid_sinks = 2 * sizes["aL"][1] + 2 * sizes["swap"][1] + 4 * sizes["switched"][1]
-    inverter_sinks = 2 * sizes["inverter"][1]
     for cell, source, cascode, units in (("node_end", "XPB", "XPC", node_end_sinks),
                                          ("node_mid", "XPB", "XPC", node_mid_sinks),
-                                         ("node_end", "XIP", "XIPC", inverter_sinks),
-                                         ("node_mid", "XIP", "XIPC", inverter_sinks)):
+                                         ("node_end", "XIP", "XIPC", 2 * sizes["inverter"][1]),
+                                         ("node_mid", "XIP", "XIPC", 2 * sizes["inverter_mid"][1])):
         for prefix, geometry in ((source, (PMOS_UNIT_W, PMOS_UNIT_L, 1)), (cascode, (PMOS_UNIT_W, CASCODE_UNIT_L, 1))):
             devices = netlist_units(cell, prefix)
             if len(devices) != units:
@@ -156,6 +162,60 @@ def check_netlists(sizes):
         if f"w={UNIT_W:g} l={UNIT_L:g} " not in line or "nf=" in line:
             failures.append(f"{cell} {device}: not one unit")
     return failures
+
+
+# TIME CONSTANTS
+# level over bias of the memory or of the inverter's diode, which is at 0.3 when the memory is at 1.7
+TIMING_LEVELS = (1.0, 0.3)
+Y_BUDGET_NS = 55.0  # y at 0.3 of bias at fast_hot
+MIM_AREA_CAP = 2e-15  # F/um2, the kit's sw_cap_mim_ca at nominal
+MIM_GROWTH = 0.15  # um on each side, its sw_cap_mim_dw
+WIRE_N = 10e-15  # the cells' CWN
+WIRE_Y = 8e-15 + 5e-15  # CWY and the tracked hold net's CWTA
+
+
+def cell_device(cell, name):
+    path = os.path.join(ROOT, "spice", f"{cell}.sp")
+    with open(path) as handle:
+        return ratio_benches.parse_subcircuit(handle.read(), cell, path)[name]
+
+
+def hold_cap(cell):
+    """The hold cap of a node cell from its drawn size, in F."""
+    line = " ".join(cell_device(cell, "XCTA"))
+    width = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+    length = float(re.search(r"\bl=([0-9.]+)", line).group(1))
+    return MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
+
+
+def timing_nodes(sizes):
+    """Per node: memory units, other unit gates on the node net, inverter units, unit gates
+    on y and the tracked hold net, and the hold cap."""
+    return (
+        # n: own swapped part; y: own switched part on the hold net, node 2's b-c pair
+        ("1,3", sizes["a1"][1], sizes["swap"][1], sizes["inverter"][1],
+         sizes["switched"][1] + sizes["swap"][1], hold_cap("node_end")),
+        # n: the swapped parts of nodes 1 and 3; y: their switched parts on the hold net
+        ("2", sizes["aL"][1], 2 * sizes["swap"][1], sizes["inverter_mid"][1],
+         2 * sizes["switched"][1], hold_cap("node_mid")),
+    )
+
+
+def time_constants(table, sizes):
+    """Write loop C_n / gm of the memory and inverter output C_y / gm of its diode, in s,
+    per node and level. Every unit gate on a net sits at the current of the device that
+    sets the net's voltage. Switches and junctions are left out."""
+    rows = []
+    for node, memory, net_gates, inverter, y_gates, cap in timing_nodes(sizes):
+        for level in TIMING_LEVELS:
+            # the memory's level for the write loop, the diode's for y
+            current = level * UNIT_CURRENT
+            gm = gmid.lookup(table, id=current, column="gm_id") * current
+            cgg = gmid.lookup(table, id=current, column="cgg")
+            write = ((memory + net_gates + inverter) * cgg + WIRE_N) / (memory * gm)
+            output = ((inverter + y_gates) * cgg + cap + WIRE_Y) / (inverter * gm)
+            rows.append((node, level, write, output))
+    return rows
 
 
 # HEADROOM
@@ -347,10 +407,10 @@ def main(argv=None):
     if max(index) > INDEX_LIMIT:
         failures.append(f"modulation index {max(index):.3f} over {INDEX_LIMIT}")
 
-    print("\nelement  coefficient  units  error_pct")
+    print("\nelement       coefficient  units  error_pct")
     sizes = element_sizes()
     for name, (value, units) in sizes.items():
-        print(f"{name:8s} {value:11.3f} {units:6d} {100 * (units / value - 1):9.2f}")
+        print(f"{name:13s} {value:11.3f} {units:6d} {100 * (units / value - 1):9.2f}")
     failures += check_netlists(sizes)
 
     # rounding to whole units spends part of the 0.5 dB error budget of the ripple
@@ -369,6 +429,7 @@ def main(argv=None):
         failures.append(f"supply estimate {supply:.1f} uA over {SUPPLY_LIMIT_UA}")
 
     print("\ncorner     Vgs_at_J  gm/ID  gm_uS  Cgg_fF  C/gm_ns")
+    timing = {}
     for corner in gmid.CORNERS:
         table = os.path.join(arguments.tables, f"nmos_unit_{corner}.csv")
         if not os.path.isfile(table):
@@ -381,6 +442,18 @@ def main(argv=None):
         print(f"{corner:10s} {vgs:8.3f} {ratio:6.1f} {gm * 1e6:6.2f} {cgg * 1e15:7.1f} {cgg / gm * 1e9:8.2f}")
         if not math.isfinite(cgg) or cgg <= 0:
             failures.append(f"{corner}: no gate capacitance in the table")
+        timing[corner] = time_constants(table, sizes)
+
+    print("\ntime constants in ns: the write loop, C on the node net over the memory's gm, and the")
+    print("inverter output, C on y over its diode's gm, at bias and at the trough, where the memory")
+    print(f"or the diode is at 0.3 of bias (y's budget {Y_BUDGET_NS:g} ns at fast_hot, marked where over)")
+    print("corner     node  write_1.0  write_0.3  y_1.0  y_0.3")
+    for corner, rows in timing.items():
+        for node in dict.fromkeys(row[0] for row in rows):
+            values = {level: (write, output) for name, level, write, output in rows if name == node}
+            over = " over" if corner == "fast_hot" and values[0.3][1] * 1e9 > Y_BUDGET_NS else ""
+            print(f"{corner:10s} {node:4s} {values[1.0][0] * 1e9:10.1f} {values[0.3][0] * 1e9:10.1f} "
+                  f"{values[1.0][1] * 1e9:6.1f} {values[0.3][1] * 1e9:6.1f}{over}")
 
     if "PDK_ROOT" not in os.environ:
         failures.append("PDK_ROOT is not set, no headroom table")
