@@ -763,8 +763,38 @@ one run of the function deck at tt (Cost, below).
   saturation voltages and the summing nets stay where they are, and its cost
   is area (5.3 times today's unit) and the inverter output's settling, which
   the trough bench must read with y's real loads before the unit is adopted
-  (V1). It is not built: the netlists, ratio decks and drawn core still carry
-  the 1.5 by 3 um unit.
+  (V1).
+- **The unit adopted.** Every node element, the inverters, the output
+  modulator's path units and node 2's drawn core now use the 2 by 12 um unit
+  at 0.25 uA (commits e6cfa0c and dab0c4f). Its gm/ID is 15.0 / 16.5 / 13.0
+  and its gate capacitance 125 fF at tt / slow_cold / fast_hot (`make size`
+  on e6cfa0c). On the model bench (`signoff sim signoff/truswap.toml model
+  --corner tt,slow_cold,fast_hot --samples 2` on commit 1750b85, 17:00 UTC,
+  schematic core) the pooled unit sigma reads 1.13 to 1.18 %, 1.26 to 1.31 %
+  and 0.97 to 1.01 %, and `gain_deviation_3sigma` 0.175 to 0.183, 0.194 to
+  0.204 and 0.150 to 0.157 dB, as in the trial. The row `unit_sigma` now
+  holds the pooled figure to 1.5 %.
+- **Headroom on the new unit.** The unit stays near weak inversion, so its
+  saturation voltage rises only a little: at slow_cold the memory's is 0.062,
+  0.097 and 0.121 V at 0.3, 1.0 and 1.7 of bias (`make size` on e6cfa0c).
+  The summing nets stay at 0.24 V at slow_cold and the node nets at 0.62 to
+  0.72 V, and the least margin at slow_cold is 114 mV (the inverter's input
+  device at the peak), against 153 mV with the 1.5 by 3 um unit and the
+  100 mV budget. Raising the summing nets to 0.4 V would have lifted the node
+  nets by the same amount and taken drive from every node switch, so they
+  were left where they are. At fast_hot the memory keeps 96 mV, which no
+  budget holds.
+- **The output modulator kept the first unit.** The first pass changed only
+  the device lines written in lower case, and the output modulator's path
+  units, written `W=1.5 L=3`, stayed on the 1.5 by 3 um unit while they copy
+  node 3's memory gates, inverter output, node net and hold nets. On the
+  node hold deck (`signoff sim ... node_hold --corner tt,slow_cold,fast_hot`
+  on commit 6286f65, 17:10 UTC, core extracted) node 3's held samples read
+  -0.45 % and -0.66 % at tt, against at most 0.094 % for nodes 1 and 2.
+  We did not trace the path by which the output path moved them. With the
+  path units on the node unit (commit dab0c4f) node 3 reads -0.093 % and
+  -0.083 % at tt. A search for the old geometry in upper case now finds it
+  only in the input modulator's own sink family, which copies no node net.
 
 ## Model
 
@@ -913,22 +943,28 @@ edit.
 | Row, bottom to top | Devices |
 |---|---|
 | write switches | `w1` and `w2` switches with their half-size dummies |
-| memory, first row | ABBAABBAAB, end dummies, tap in the middle |
-| memory, second row | BAABBAABBA, end dummies, tap in the middle |
+| memory, first row | ABBAABBAAB in one strip, end dummies |
+| memory, second row | BAABBAABBA in one strip, end dummies |
 | b-c pair | PQQP around two shared drains, end dummies |
 | swap gates, n-type | four 0.42/0.15 devices |
 | swap gates, p-type | four 0.42/0.15 devices and the n-well tap |
 
 The two memory rows place both centroids on the centre of the array. The end
 dummies have gate, drain and source on vss, and a p-tap guard ring with a
-metal 1 ring carries vss around the cell.
+metal 1 ring carries vss around the cell. Two p-tap strips run the width of
+the array, one between the memory rows and one above the b-c pair.
 
 - **Latch-up distance.** The first drawing had taps only in the guard ring,
   and Magic's LU.2 rule found n-diffusion more than 15 um from a p-tap in
-  the middle of the rows. Each row now has a tap at both ends, and each
-  memory row has one in the middle, where the row splits on a shared drain.
-  Both halves hold equal numbers of A and B fingers over the two rows, so the
-  split keeps the common centroid.
+  the middle of the rows. Each row then got a tap at both ends, and each
+  memory row one in the middle. With the 2 by 12 um unit a half row is 63 um
+  long, and LU.2 failed again in 18 places. Taps inside the rows would have
+  been needed every two fingers, which adds about 12 um to the width. We
+  instead placed a p-tap strip under a vss track that no stub crosses, in the
+  channel between the two memory rows and in the channel above the b-c pair.
+  Each strip is tied to its bus by metal 1 and a via every 1 um, and it costs
+  no height. The unit rows have no taps of their own, so each memory row is
+  one unbroken strip.
 - **Coupling between the held gates.** In the first drawing, memory A's and
   B's gate buses were neighbours, and the extraction gave 13.2 fF from `ga`
   to `gb`. That is a few percent of a memory's gate capacitance, enough to
@@ -937,7 +973,9 @@ metal 1 ring carries vss around the cell.
   own between the two rows, and memory B's face outwards, so no gate stub
   crosses the other memory's bus. The write switches' gate buses share one
   track, split in the middle, and `gb` is strapped on the right, away from
-  `ga`. The coupling is now 0.59 fF.
+  `ga`. The coupling was 0.59 fF with the 1.5 by 3 um unit. The 2 by 12 um
+  unit makes the rows about three times as long, and the coupling was 1.5 fF
+  with taps inside the rows and is 0.94 fF with the tap strips.
 - **Node net next to the held gates.** In the hold bench at tt with the core
   extracted, node 2's held-sample errors were -0.448 % (A) and -0.390 % (B),
   against -0.219 % and -0.183 % on the schematic. The cause is 0.38 fF from
@@ -956,12 +994,13 @@ metal 1 ring carries vss around the cell.
   still 0.38 fF.
 - **Unequal gate wiring.** With memory A on one shared bus, its gate wiring
   was 26 fF against 43 fF for memory B. Memory A now has a bus for each row,
-  which gives 34 fF against 43 fF. The rest of the difference comes from
-  drain and source stubs crossing memory B's buses.
+  which gave 34 fF against 43 fF with the 1.5 by 3 um unit and gives 97 fF
+  against 121 fF with the 2 by 12 um unit. The rest of the difference comes
+  from drain and source stubs crossing memory B's buses.
 
-With the core extracted, the write-loop phase margin is 66.0 degrees at tt,
-64.4 at slow_cold and 67.0 at fast_hot, 2.6 to 2.8 degrees below the
-schematic. The cell is 63.8 by 55.5 um.
+With the core extracted, the write-loop phase margin is 70.0 degrees at tt,
+70.5 at slow_cold and 70.3 at fast_hot, 0.7 degrees below the schematic. The
+cell is 165.8 by 57.0 um.
 
 ![node_mid_core](node_mid_core.png)
 
