@@ -18,11 +18,11 @@ xctrl vdd vss ph1 ph2 en w1 w1b w2 w2b p1 p1b p2 p2b ma mb rst bias_en bias_enb 
 xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree
 xin vdd vss iin n1 ma mb pb pc input_modulator
 xn1 vdd vss n1 y1 g1a g1b t1a t1b n2 t2a t2b g3a g3b p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
-+ s1ma s1mb s1rp s1rq s1gta s1gtb s1ama s1amb s1xa s1xb node_end dummy_width=1.00
++ s1ma s1mb s1rp s1rq s1gta s1gtb s1ama s1amb s1xa s1xb node_end dummy_width=4.61
 xn2 vdd vss n2 y2 g2a g2b t2a t2b y1 y3 g1a g1b g3a g3b p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
 + s2ma s2mb s2bp s2bq s2b1a s2b1b s2c3a s2c3b node_mid
 xn3 vdd vss n3 y3 g3a g3b t3a t3b n2 t2a t2b g1a g1b p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
-+ s3ma s3mb s3rp s3rq s3gta s3gtb s3ama s3amb s3xa s3xb node_end dummy_width=1.28
++ s3ma s3mb s3rp s3rq s3gta s3gtb s3ama s3amb s3xa s3xb node_end dummy_width=4.82
 xout vdd vss iout n3 y3 g3a g3b t3a t3b ma mb pb pc output_modulator
 
 * SENSE SOURCES

@@ -23,7 +23,7 @@ xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree
 .include $ROOT/benches/include/source.sp
 xin vdd vss iin n1 ma mb pb pc input_modulator
 xn1 vdd vss n1 y1 g1a g1b t1a t1b n2_at1 t2_at1 t2_at1 g3_at1 g3_at1 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
-+ s1ma s1mb vss vss vss vss vss vss vss vss node_end dummy_width=1.00
++ s1ma s1mb vss vss vss vss vss vss vss vss node_end dummy_width=4.61
 vs1ma s1ma vss 0
 vs1mb s1mb vss 0
 
@@ -94,7 +94,7 @@ xload_rq_n2 s_at2 grq_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.
 * NODE 3
 * with the output modulator and the load of the filter
 xn3 vdd vss n3 y3 g3a g3b t3a t3b n2_at3 t2_at3 t2_at3 g1_at3 g1_at3 p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc
-+ s3ma s3mb vss vss vss vss vss vss vss vss node_end dummy_width=1.28
++ s3ma s3mb vss vss vss vss vss vss vss vss node_end dummy_width=4.82
 vs3ma s3ma vss 0
 vs3mb s3mb vss 0
 xout vdd vss iout n3 y3 g3a g3b t3a t3b ma mb pb pc output_modulator

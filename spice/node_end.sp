@@ -1,5 +1,5 @@
 .subckt node_end vdd vss n y ga gb ta tb nm tma tmb gxa gxb p1 p1b p2 p2b w1 w1b w2 w2b pb pc nc sma smb srp srq sgta sgtb sama samb sxa sxb
-+ dummy_width=0.84
++ dummy_width=4.61
 * NODE BIAS
 * sum of every sink on s: 2 x 27 memory, 2 x 2 swapped, 4 x 1 switched, 2 x 4 C2 = 70 units
 * The source is 70 repeated PMOS units, because a multi-finger source strays from its units'
@@ -15,9 +15,9 @@ XNC n nc s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps
 XMA s ga sma vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 XMB s gb smb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=27 mult=27
 * write switches on their own phase lines, so a bench can open the loop
-XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ five times the first cut's, for the 2 by 12 um gates with the sequencer 3 sigma low
 XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*dummy_width+0.58} ps={2*dummy_width+0.58} $ trimmed a node on the hold bench
-XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ five times the first cut's, for the 2 by 12 um gates with the sequencer 3 sigma low
 XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*dummy_width+0.58} ps={2*dummy_width+0.58} $ trimmed a node on the hold bench
 
 * VOLTAGE INVERTER

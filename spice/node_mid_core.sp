@@ -24,10 +24,10 @@ XMB10 s gb smb vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * WRITE SWITCHES AND DUMMIES
 * each dummy's complement comes from its own switch's pair driver
-XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ trimmed on the node hold deck with the core extracted, on the 10 nm grid; half the switch is 0.42
-XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ trimmed on the node hold deck with the core extracted, on the 10 nm grid; half the switch is 0.42
+XSA n w1 ga vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times the first cut's; wider spreads the held error over the corners
+XDA ga w1b ga vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ trimmed on the node hold deck with the core extracted, centred over the corners
+XSB n w2 gb vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times the first cut's; wider spreads the held error over the corners
+XDB gb w2b gb vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ trimmed on the node hold deck with the core extracted, centred over the corners
 
 * SWAPPED PAIR B-C
 * continuous parts, 2 units each, on the inverted present samples of nodes 1 and 3

@@ -139,7 +139,7 @@ def test_filter_netlist_senses_the_memories():
     assert words[1 + ports.index("sma")] == "s1ma"
     assert words[1 + ports.index("smb")] == "s1mb"
     assert words[1 + ports.index("srp")] == "vss"
-    assert "dummy_width=1.00" in node1
+    assert "dummy_width=4.61" in node1
     # the top level's order
     names = [line.split()[0] for line in lines[3:-2]]
     assert names == ["xctrl", "xbias", "xin", "xn1", "xn2", "xn3", "xout"]

@@ -9,8 +9,8 @@ import gdstk
 # One line a device kind; the drawing follows this table only.
 SIZES = {
     "unit": (2.0, 12.0),        # memory, b-c and end dummy fingers
-    "switch": (0.84, 0.15),     # write switches
-    "switch_dummy": (0.62, 0.15),
+    "switch": (2.52, 0.15),     # write switches
+    "switch_dummy": (1.58, 0.15),
     "gate": (0.42, 0.15),       # transmission-gate devices, both types
 }
 TAP_HEIGHT = 1.0
@@ -219,7 +219,8 @@ def place_strip(drawing, item, x, base, pads):
         li_bottom = bottom + width / 2 - span / 2 - 0.08
         li_top = bottom + width / 2 + span / 2 + 0.08
         drawing.rect(LI, center - LI_WIDTH / 2, li_bottom, center + LI_WIDTH / 2, li_top)
-        drawing.cuts(MCON, center, center, li_bottom, li_top, MCON_PITCH)
+        # kept 0.03 um inside the local interconnect, so the stub encloses every cut by 0.06 um
+        drawing.cuts(MCON, center, center, li_bottom + 0.03, li_top - 0.03, MCON_PITCH)
         terminals.append((net, center - STUB / 2, center + STUB / 2, li_bottom - 0.03, li_top + 0.03,
                           flip(pads)))
 
