@@ -264,7 +264,7 @@ three trial units in the model and trough benches) is in the design notes
        1.31 % and 0.97 to 1.01 % at tt, slow_cold and fast_hot, and the
        3-sigma deviation 0.175 to 0.183, 0.194 to 0.204 and 0.150 to
        0.157 dB. The unit stays near weak inversion, so the summing nets stay
-       at 0.24 to 0.27 V and the least headroom margin at slow_cold is 114 mV.
+       at 0.24 to 0.27 V and the least headroom margin at slow_cold is 116 mV.
      - ``unit_sigma``, ``gain_deviation_3sigma``, ``doc/unit_trade.md``
        (``make unit-trade``, ``tests/test_unit_trade.py``)
    * - V4
@@ -279,6 +279,23 @@ three trial units in the model and trough benches) is in the design notes
        ``unit_sigma`` holds it to 1.5 %. The mirror deck of the unit trade
        reads 1.14, 1.25 and 0.99 % for the same unit.
      - ``unit_sigma``
+   * - V1
+     - Matching fights settling. At the trough the inverter output y, which
+       no row read, settles with its diode at 0.3 of bias, and with the
+       2 by 12 um unit its own gate gives 72 to 91 ns of C/gm against the
+       55 ns budget.
+     - blocks trough_settling
+     - The trough bench reads y and its hold net with y's real loads, and
+       ``make size`` prints the write loop's and y's time constants at bias
+       and at the trough. The inverters are eight units a device at nodes 1
+       and 3 and four at node 2, with role switches sized to their gates and
+       4 by 4 um hold caps; y's residue is 1.58 to 3.55 % against 0.3 %, and
+       the memories settle within 0.21 %. The write switches grew with the
+       gates (8.4 um, and 2.52 um in the core) so that the stress bench still
+       settles. The row stays in ``signoff/pending`` until y is driven by a
+       loop (design notes, Matching).
+     - ``trough_settling``, ``node_stress_residue``, the time constants of
+       ``make size``
    * - R10
      - The function deck at slow_cold with five fixed-seed samples read the
        25 kHz gain at -1.74, -1.53, -5.71, -1.64 and -11.40 dB against
@@ -356,13 +373,16 @@ three trial units in the model and trough benches) is in the design notes
      - risks headroom
      - ``make size`` prints every node net and saturation margin at 0.3, 1.0
        and 1.7 of bias at each corner from an operating-point deck; the
-       least at slow_cold is 153 mV. The input quad is low-threshold. The
-       node switches stay regular, because with the sequencer 167 mV low
-       they still settle each node within 0.091 % at slow_cold. Path A
+       least at slow_cold was 153 mV with the first unit. The input quad is
+       low-threshold. The node switches stay regular, because with the
+       sequencer 167 mV low they still settle each node at slow_cold (within
+       0.091 % with the first unit, and with the write switches widened for
+       the new unit's gates, design notes, Matching). Path A
        cannot pass a 0.9 V node net with the quad alone. The 2 by 12 um unit
        stays near weak inversion (its saturation voltage at slow_cold is
-       0.121 V at the peak), so the summing nets stay at 0.24 V and the node
-       nets at 0.62 to 0.72 V at slow_cold.
+       0.121 V at the peak), so the summing nets stay at 0.24 V, the node
+       nets at 0.62 to 0.72 V at slow_cold, and the least margin there is
+       116 mV.
      - ``input_cascode_margin``, ``node_stress_residue``, the headroom table
    * - V3
      - No random draw tests a 3-sigma threshold often enough, and a 16-copy

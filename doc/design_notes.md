@@ -779,7 +779,7 @@ one run of the function deck at tt (Cost, below).
   0.097 and 0.121 V at 0.3, 1.0 and 1.7 of bias (`make size` on e6cfa0c).
   The summing nets stay at 0.24 V at slow_cold and the node nets at 0.62 to
   0.72 V, and the least margin at slow_cold is 114 mV (the inverter's input
-  device at the peak), against 153 mV with the 1.5 by 3 um unit and the
+  device at the peak; 116 mV with the eight-unit inverters), against 153 mV with the 1.5 by 3 um unit and the
   100 mV budget. Raising the summing nets to 0.4 V would have lifted the node
   nets by the same amount and taken drive from every node switch, so they
   were left where they are. At fast_hot the memory keeps 96 mV, which no
@@ -828,6 +828,36 @@ one run of the function deck at tt (Cost, below).
   spread that no trim follows, so every inverter device stays the unit.
   What is left is a different inverter, one whose output is driven by a
   loop rather than by its diode's own gm.
+  `make size` prints both time constants from the gm/ID tables and the loads
+  on each net (on commit b16ca92): the write loop's
+  C over gm is 45.6 / 42.3 / 51.5 ns at bias and 108 / 100 / 125 ns at 0.3
+  of bias for nodes 1 and 3 (tt / slow_cold / fast_hot), and y's is 47.2 /
+  43.8 / 53.4 ns and 112 / 103 / 130 ns. The table reads y's measured time
+  constant (100 to 115 ns at tt in the waveforms) and overstates the write
+  loops by about 1.4 times. The eight-unit inverters cost 28 more PMOS
+  source units, and size.py's supply estimate rises to 69.0 uA (limit 80).
+- **The write switches under the stress bench.** With the 2 by 12 um unit a
+  memory's gate is about 5.7 times the first cut's, and the write switches
+  were left at their first sizes (1.68 um at nodes 1 and 3, 0.84 um in node
+  2's core). With the sequencer 3 sigma low the node stress deck read 13.6 %
+  at node 3 and 3.0 % at node 1 at slow_cold with the first inverter, and
+  7.1 % and 2.8 % with the eight-unit one, against 0.3 % (`signoff sim
+  signoff/truswap.toml node_stress --corner slow_cold`, 18:00 UTC): the
+  switches, near threshold, no longer charge the gate within the phase. The
+  normal node hold deck still settled within 0.05 %. Three times the width
+  left node 1 at 0.67 %, five times 0.28 %, and six times 0.28 % again
+  (node 3 at 0.38, 0.29 and 0.28 %). A wider switch also spreads the held
+  error over the corners, since its channel charge moves with the threshold:
+  at five times in node 2's core the held error ran from -0.17 % at fast_hot
+  to +0.16 % at slow_cold, wider than the row allows at any dummy width. So
+  nodes 1 and 3 take five times (8.4 um) and node 2's core three times
+  (2.52 um), where its stress residue read 0.20 %. The dummies were fitted on
+  the node hold deck to the three corners at once from two widths each (a
+  linear fit of the held error in switch and dummy width per corner): 4.61 um
+  at node 1, 4.82 um at node 3 and 1.58 um in the core. At five times the
+  first two read -0.139 to +0.121 % and -0.049 to +0.052 % over the corners
+  (runs of 18:13 UTC); node 2's 1.58 um is the fit's, and the sign-off run
+  decides it.
 
 ## Model
 
