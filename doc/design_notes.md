@@ -1038,7 +1038,8 @@ the array, one between the memory rows and one above the b-c pair.
   track, split in the middle, and `gb` is strapped on the right, away from
   `ga`. The coupling was 0.59 fF with the 1.5 by 3 um unit. The 2 by 12 um
   unit makes the rows about three times as long, and the coupling was 1.5 fF
-  with taps inside the rows and is 0.94 fF with the tap strips.
+  with taps inside the rows and is 0.94 fF with the tap strips (extraction
+  of commit 37347e1).
 - **Node net next to the held gates.** In the hold bench at tt with the core
   extracted, node 2's held-sample errors were -0.448 % (A) and -0.390 % (B),
   against -0.219 % and -0.183 % on the schematic. The cause is 0.38 fF from
@@ -1061,9 +1062,15 @@ the array, one between the memory rows and one above the b-c pair.
   against 121 fF with the 2 by 12 um unit. The rest of the difference comes
   from drain and source stubs crossing memory B's buses.
 
-With the core extracted, the write-loop phase margin is 70.0 degrees at tt,
-70.5 at slow_cold and 70.3 at fast_hot, 0.7 degrees below the schematic. The
-cell is 165.8 by 57.0 um.
+With the core extracted, the write-loop phase margin was 70.0 degrees at tt,
+70.5 at slow_cold and 70.3 at fast_hot on commit 37347e1, 0.7 degrees below
+the schematic (`signoff run signoff/node_mid_core.toml`). With the write
+switches widened to 2.52 um it is 68.6 to 73.0 degrees over the three corners,
+and the cell is 9701 um2 (the same run on commit 51fc39d, 24 December).
+The wider switches first failed Magic's met1.5 and KLayout's m1.5: a contact
+stub ends 0.03 um beyond its local interconnect, and the outermost mcon of a
+wide strip sat at the interconnect's edge. The cuts are now placed 0.03 um
+inside it.
 
 ![node_mid_core](node_mid_core.png)
 
