@@ -20,8 +20,9 @@ iref -> bias_tree (power-down clamps) -> pb pc nc to every block
 ```
 
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized by
-`tools/size.py` from gm/ID tables. Every ratioed NMOS is a number of
-one-finger unit devices (1.5 by 3 um), given as one kit instance with `m` and
+`tools/size.py` from gm/ID tables. Every ratioed NMOS of the nodes and of the
+output modulator's paths is a number of one-finger unit devices (2 by 12 um,
+chosen for a unit sigma under 1.5 %), given as one kit instance with `m` and
 `mult` equal, because ngspice bins a multi-finger device by its whole width,
 and every node and inverter source is the PMOS unit (1.5 by 6 um) and its
 cascode repeated the same way. The input modulator's switch quad is the kit's
@@ -58,62 +59,65 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 
 ## Results
 
-Figures from the CI run (`.ci/run` on a fresh clone, 8 cores) of commit
-cd8e122 on 24 December 2026, worst corner unless noted. The whole-filter decks
+Figures from the whole sign-off run (`signoff run signoff/truswap.toml -j 6`,
+8 cores) of commit 51fc39d on 24 December 2026, worst corner unless noted. The whole-filter decks
 take every block from its schematic with estimated wire loads, except node 2's
 drawn core, which they take from its extracted layout. `doc/datasheet.md`
 gives every corner with its margin.
 
 | Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.24 dB at tt (1.11 slow_cold, 1.11 fast_hot) | transistors, core extracted | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.32 dB | transistors, core extracted | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.5 dB at slow_cold | transistors, core extracted | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -50.9 dB at slow_cold | transistors, core extracted | met |
-| Supply current, tt | at most 80 uA | 58.6 uA | transistors, core extracted | met |
-| Power-down current, fast_hot | at most 2 uA | 0.022 uA | transistors, core extracted | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.17 dB at slow_cold (1.16 tt, 1.09 fast_hot) | transistors, core extracted | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.23 dB | transistors, core extracted | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.6 dB at fast_hot | transistors, core extracted | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -45.5 dB at slow_cold | transistors, core extracted | met |
+| Supply current, tt | at most 80 uA | 65.7 uA | transistors, core extracted | met |
+| Power-down current, fast_hot | at most 2 uA | 0.023 uA | transistors, core extracted | met |
 | Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | transistors, core extracted | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.39 dB | transistors, core extracted | met |
-| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.5 dB at slow_cold | transistors, core extracted | met |
-| Write-loop phase margin | at least 45 degrees | 62.3 degrees at slow_cold | transistors | met |
-| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.66 dB at slow_cold (0.59 tt, 0.50 fast_hot) | model | open |
-| Deviation with swapping over without (stretch) | at most 0.6 | 0.60 at slow_cold (0.56 to 0.60 over every corner and sample) | model | met |
-| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.028 dB at fast_hot (0.009 tt) | model and transistors | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.84 dB | transistors, core extracted | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.7 dB at fast_hot | transistors, core extracted | met |
+| Write-loop phase margin | at least 45 degrees | 68.3 degrees at slow_cold | transistors | met |
+| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.21 dB at slow_cold (0.19 tt, 0.16 fast_hot) | model | met |
+| Deviation with swapping over without (stretch) | at most 0.6 | 0.72 at slow_cold (0.71 to 0.72 over every corner and sample) | model | missed (stretch) |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.60 dB at fast_hot (0.53 tt) | model and transistors | open |
 | Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | Routing violations | 0 | 0 | OpenROAD flow | met |
 | Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 19.9 ns, hold 0.19 ns at fast (0.65 ns at slow) | OpenROAD flow | met |
-| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.012 dB at tt | transistors, schematic core | met |
-| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.166 dB at tt | transistors, schematic core | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 3.0 nA at tt | transistors, core extracted | met |
-| Held-sample error, each node alone (own row) | at most 0.15 % | 0.164 % at tt, node 2 (every other memory within 0.14 %) | transistors, core extracted | open |
-| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.015 % at fast_hot | transistors, core extracted | met |
-| Held-sample error in the whole filter, cross-check (own row) | at most 1.5 % | 0.44 % at slow_cold | transistors, core extracted | met |
-| Trough settling, nodes 1 and 2 (own row) | at most 0.3 % | 0.020 % | transistors | met |
+| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.003 dB at tt | transistors, schematic core | met |
+| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.150 dB at tt | transistors, schematic core | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 5.1 nA at slow_cold | transistors, core extracted | met |
+| Held-sample error, each node alone (own row) | at most 0.15 % | 0.135 % at fast_hot, node 1 | transistors, core extracted | met |
+| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.052 % at slow_cold | transistors, core extracted | met |
+| Held-sample error in the whole filter, cross-check (own row) | at most 1.5 % | 0.40 % at slow_cold | transistors, core extracted | met |
+| Trough settling of the memories and inverter outputs, nodes 1 and 2 (own row) | at most 0.3 % | 3.63 % at fast_hot (memories within 0.21 %) | transistors | open |
 | Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | transistors | met |
 | Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | transistors | met |
 | Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | transistors | met |
-| Element ratios, systematic (own rows) | at most 0.5 % | 0.073 % | transistors | met |
-| Element ratio spread with mismatch (own rows) | at most 10 % | 6.0 % | transistors | met |
+| Element ratios, systematic (own rows) | at most 0.5 % | 0.015 % | transistors | met |
+| Element ratio spread with mismatch (own rows) | at most 10 % | 1.8 % | transistors | met |
 | Input modulator gain spread with mismatch (own row) | at most 10 % | 2.1 % at slow_cold | transistors | met |
-| Input modulator's worst copy of 16 with mismatch (own row) | at most 12 % | 5.4 % at slow_cold | transistors | met |
-| Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 542 mV at slow_cold | transistors | met |
-| Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0015 % at slow_cold | transistors | met |
+| Input modulator's worst copy of 16 with mismatch (own row) | at most 12 % | 5.3 % at slow_cold | transistors | met |
+| Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 510 mV at slow_cold | transistors | met |
+| Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0067 % at slow_cold | transistors | met |
 | Node sources against their units' sum (own rows) | at most 0.5 % | below 1e-8 % | transistors | met |
-| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.091 % | transistors, core extracted | met |
-| Output modulator gain spread with mismatch (own row) | at most 10 % | 13.5 % at slow_cold, first sample (12.5 % tt) | transistors | open |
+| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.287 % | transistors, core extracted | met |
+| Output modulator gain spread with mismatch (own row) | at most 10 % | 11.1 % at slow_cold, second sample (10.1 % tt) | transistors | open |
+| Pooled sigma of one node unit (own row) | at most 1.5 % | 1.31 % at slow_cold | transistors | met |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS, and its write loop keeps 64.9 to 67.8 degrees of phase margin on the
-extracted netlist (at least 45, `node_mid_core` configuration, same CI run).
-The three open rows stand in `signoff/pending`, which CI prints, each with its
-reason. The planted faults (a C2 unit typed narrow, a track-and-hold switch on
-the wrong phase, two sequencer slips and a dummy wired into the core's
-memory) were each caught in the same run.
+LVS, and its write loop keeps 68.6 to 73.0 degrees of phase margin on the
+extracted netlist (at least 45, `signoff run signoff/node_mid_core.toml` on
+the same commit). The three open rows stand in `signoff/pending`, which CI prints, each with its
+reason. Of the planted faults, a C2 unit typed narrow, two sequencer slips and
+a dummy wired into the core's memory were each caught in the same runs. The
+fourth, a track-and-hold switch on the wrong phase, is caught by the model's
+agreement with the transistors, which misses without it, so it is listed as
+pending too.
 
 The swap proof widens one device of each swapped pair and of each inverter by
 5 % in a second copy of the filter. On transistors the DC and 25 kHz gains
-move by 0.223 and 0.231 dB, where the model predicts 0.215 and 0.219 dB with
+move by 0.213 and 0.216 dB, where the model predicts 0.215 and 0.219 dB with
 swapping and 0.000 and 0.066 dB without it. The model, its benches and the
 sources of its element errors are described in `doc/model.md`, and the
 noise estimate (`make noise`, not in CI) in the datasheet.
@@ -153,9 +157,9 @@ plots are made from the run's folder:
 
     make datasheet RUN_FOLDER=build/signoff/truswap RUN='the run named in the datasheet'
 
-The CI run of commit cd8e122 made 5,059,698 Newton iterations in 120 ngspice
-runs and took 49 minutes of wall time and 235 CPU-minutes on 8 cores, as
-`.ci/run` prints at its end.
+The whole sign-off run of commit 51fc39d made 5,537,693 Newton iterations in
+120 ngspice runs (`tools/newton_count.py` over the run's folders, the drawn
+core's configuration included), as `.ci/run` prints at its end.
 
 ## Layout of the repository
 
