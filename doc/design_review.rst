@@ -61,9 +61,12 @@ limit of the specification was eased.
      - The model takes the input, output and held-sample gains from block
        benches at each corner.
      - ``agreement`` (``model_agreement``): the output gain from its block
-       deck, the input and held-sample gains sensed in the agreement's own
-       whole-filter run, since the input modulator's block deck reads 0.178
-       at slow_cold against 0.196 in the filter (design notes, model)
+       deck, which drives the modulator from node 3's own inverter and
+       track-and-hold, since stand-in diodes on the 2 by 12 um unit settled
+       slower than the filter's nets and read 4.4 % low; the input and
+       held-sample gains sensed in the agreement's own whole-filter run,
+       since the input modulator's block deck reads 0.178 at slow_cold
+       against 0.196 in the filter (design notes, model)
    * - 7
      - One unit device for every node: a first budget of 85 uA.
      - blocks supply

@@ -156,6 +156,25 @@ def test_filter_netlist_refuses_a_changed_top_level(tmp_path):
         model_bench.filter_netlist(str(folder))
 
 
+def test_output_gain_known_answer():
+    # node 3's memories alternate a 25 kHz sample each phase; the output is 2 uA plus
+    # -20 times (i3a - i3b) / 54, settled, with a gap of 20 ns at each phase's start
+    # where it falls halfway back to the quiescent current
+    # steps of 0.1 ns, so the linear steps between samples take a few hundredths of a percent
+    time = np.arange(0, 91e-6, 0.1e-9)
+    phase = np.floor(time / 0.5e-6)
+    sample = 25e-9 * np.sin(2 * np.pi * 25e3 * phase * 0.5e-6) * np.where(phase % 2 == 0, 1.0, -1.0)
+    currents = np.column_stack((7e-6 + 27 * sample, 7e-6 - 27 * sample))
+    settled = 2e-6 - 20 * (currents[:, 0] - currents[:, 1]) / 54
+    in_gap = time - phase * 0.5e-6 < 20e-9
+    output = np.where(in_gap, (settled + 2e-6) / 2, settled)
+    assert model_bench.output_gain(time, settled, time, currents, 27) == pytest.approx(-20, rel=1e-3)
+    # the gap takes 20 ns of 500 at half the signal, 2 % of the gain
+    assert model_bench.output_gain(time, output, time, currents, 27) == pytest.approx(-20 * 0.98, rel=1e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.output_gain(time, output, time, np.full_like(currents, 7e-6), 27)
+
+
 def test_input_gain_known_answer(tmp_path):
     # out = 0.4 uA + 0.19 iin in ph1 and 0.4 uA - 0.19 iin in ph2, sampled 0.48 us into each phase
     current = model_bench.write_stimulus(str(tmp_path))

@@ -223,3 +223,17 @@ def test_stress_margin_is_the_worst_phase(tmp_path, margins):
     lets = [f"let {phase}_margin_stress = {value}" for phase, value in zip(("ap", "bp", "am", "bm"), margins)]
     figures = run_control(tmp_path, lets + block)
     assert figures["cascode_margin_mv"] == pytest.approx(1e3 * min(margins))
+
+
+def test_output_deck_takes_node_three_by_role(tmp_path):
+    # node 3's inverter and track-and-hold are copied by geometry and wired by role, so a
+    # track-and-hold switch typed on the other phase's line in the cell leaves the deck alone
+    cells = ratio_benches.read_cells(SPICE)
+    deck = ratio_benches.output_modulator_deck(cells)
+    lines = deck.splitlines()
+    assert any(line.startswith("xn3_xtb_1 y3_1 w2 tb3_1 vss ") for line in lines)
+    assert sum(line.startswith("xn3_xia") for line in lines) == 8 * ratio_benches.COPIES
+    slipped = edited_cells(tmp_path, "node_end.sp", "XTB y w2 tb", "XTB y w1 tb", 1)
+    assert ratio_benches.output_modulator_deck(ratio_benches.read_cells(str(slipped))) == deck
+    # the node net's two still levels carry the memory unit many times over
+    assert f"m={ratio_benches.LEVEL_COPIES * 27} mult={ratio_benches.LEVEL_COPIES * 27}" in deck

@@ -290,6 +290,27 @@ def input_gain(time, modulator, current):
     return float(np.polyfit(drive, np.interp(samples, time, modulator), 1)[0])
 
 
+def output_gain(time, iout, memory_time, currents, units):
+    """The output modulator's gain in the running filter, in the output deck's terms.
+
+    Over every phase of the record the output is the quiescent current plus the gain
+    times half the difference of node 3's memories per unit device, (i3a - i3b) / 2 n:
+    in ph1 memory A holds the present sample x3 and B the previous one p3, in ph2 the
+    other way round, and both paths give -(x3 - p3). The memories are read at the
+    phase's sample and the output is its mean over the whole phase, gaps included, as
+    the model holds one output value a phase.
+    """
+    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
+    starts = np.sort(np.concatenate((periods, periods + 0.5e-6)))
+    half = (currents[:, 0] - currents[:, 1]) / (2 * units)
+    sample = np.interp(starts + SAMPLE_S, memory_time, half)
+    if np.ptp(sample) < 1e-12:
+        raise BenchError("node 3's memories carry no signal in the record")
+    grid = (np.arange(1000) + 0.5) * 0.5e-9  # the midpoints of 1000 equal steps of the phase
+    means = np.array([np.interp(start + grid, time, iout).mean() for start in starts])
+    return float(np.polyfit(sample, means, 1)[0])
+
+
 def model_wave(current, errors):
     """The model driven as the deck drives the filter: samples at each phase's end, held for a phase."""
     return stimulus.held_wave(current, DECK_STOP_S, lambda samples: model.simulate(samples, errors, True))
@@ -304,8 +325,8 @@ def agreement(runner):
         if name in NODE_DECKS:
             check_operating_point(name, figures[name])
     block_input_gain = figures["ratio_input_modulator"].get("input_gain")
-    output_gain = figures["ratio_output_modulator"].get("output_gain")
-    if block_input_gain is None or output_gain is None:
+    block_output_gain = figures["ratio_output_modulator"].get("output_gain")
+    if block_input_gain is None or block_output_gain is None:
         raise BenchError("the modulator decks printed no gain")
 
     folder = os.path.join(runner.folder, "agreement")
@@ -318,10 +339,13 @@ def agreement(runner):
     memory_time, currents = read_columns(os.path.join(folder, "memories.txt"), len(MEMORIES) + 1)
     hold = held_gains(memory_time, currents[:, :len(MEMORIES)])
     in_filter = input_gain(memory_time, currents[:, len(MEMORIES)], current)
+    node3 = [MEMORIES.index("3a"), MEMORIES.index("3b")]
+    units = len(ratio_benches.group(cells, "node_end", "XMA"))
+    out_filter = output_gain(time, iout, memory_time, currents[:, node3], units)
     transistor = spectrum.tone_gains(time, iin, iout, RECORD_S, [TONE_HZ])[0]
 
     errors = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells), hold=hold,
-                                      input_gain=in_filter, output_gain=output_gain)
+                                      input_gain=in_filter, output_gain=block_output_gain)
     predicted = spectrum.tone_gains(*model_wave(current, errors), RECORD_S, [TONE_HZ])[0]
     result = {
         "gain_model_db": spectrum.decibels(predicted),
@@ -329,7 +353,8 @@ def agreement(runner):
         "gain_error_db": abs(spectrum.decibels(predicted) - spectrum.decibels(transistor)),
         "input_gain": in_filter,
         "input_gain_block": block_input_gain,
-        "output_gain": output_gain,
+        "output_gain": block_output_gain,
+        "output_gain_filter": out_filter,
     }
     for column, name in enumerate(MEMORIES):
         result[f"hold_node{name}_pct"] = 100 * hold[int(name[0]) - 1, 0 if name.endswith("a") else 1]

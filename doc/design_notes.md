@@ -891,6 +891,64 @@ notes. These are the failures met while building them.
   read an input gain of 0.1963 and an output gain of -21.47, against 0.1968
   and -21.43 with 16 copies, a difference of 0.24 % and 0.19 %. The agreement
   uses two copies because the output deck takes 67 s of CPU with 16.
+- **The output deck's stand-in nets after the unit change.** With the 2 by 12
+  um unit, the eight-unit inverters and the wider write switches,
+  `model_agreement` read 0.526 dB at tt (whole sign-off run of commit
+  51fc39d: 0.457 to 0.605 dB over the corners), against 0.028 dB before. At
+  tt (`signoff sim signoff/truswap.toml agreement --corner tt`, commit
+  a8a046b) the model gave -1.441 dB and the transistors -0.915 dB. Setting
+  each error group of the model to zero in turn, the output gain moved the
+  model most (to -1.052 dB), and every group but the held samples, the input
+  and the output moved it by less than 0.01 dB. The output deck read -19.12
+  per unit device of node 3's sample, 4.4 % under the model's -20. Fitted in
+  the agreement's own run, each phase's mean output on half the difference of
+  node 3's memory currents per unit device (`output_gain_filter`, printed
+  beside the deck's figure) gives -20.16. The last 250 ns of each phase agree
+  (deck -21.95, filter -21.98 and -21.89 by path), so the difference is the
+  loss across the phase changes. Saving node 3's nets in the filter (the
+  agreement deck to 56 us) and the deck's stand-ins showed why: at the
+  filter's phase changes the node net is within 3 % of its step 20 ns after
+  the phase's start, since the node's loop drives it, and `y3` within 18.5,
+  11 and 4 % at 20, 50 and 100 ns, since the inverter's device that becomes
+  the diode already holds the new level on its gate. The deck's stand-ins
+  were diodes fed ideal currents, and with the new unit's gate they were still
+  at 49 and 15 % (node net) and 55 and 20 % (`y3`) at 20 and 50 ns. Path P,
+  two units on the node net, lost 11.6 % of its settled gain in the deck and
+  4.7 % in the filter; path M 14 % and 11.7 %. Attempts on the deck:
+  - Gear integration alone (the deck's output rang point to point on the
+    trapezoidal rule): -19.03.
+  - Faster stand-ins, the diode's drain current fed back 4 and 16 times with
+    the feed scaled to match, which keeps each stand-in's level: at tt the
+    stand-in on `y3` rang up after the first modulator edge and the
+    transient stopped at 26 ns with the time step too small, with Gear and
+    with the trapezoidal rule. We did not trace it further; the drain's
+    share of the channel charge, fed back that many times, is one candidate.
+  - The output gain taken from the filter's own run, as the input gain is:
+    the agreement read 0.066 dB at tt, but on a copy with the track-and-hold
+    fault the fit took path P's doubled ph2 gain in (-30.5) and the
+    agreement read 0.117 dB, so the fault went uncaught. This is not used;
+    the figure stays printed.
+  - Kept: the deck now holds node 3's own inverter, role switches and
+    track-and-hold, copied from the cell by geometry and wired by role on
+    write and role lines of its own (so the fault, a slip in the cell's
+    wiring, stays out of it), with their loads. The node net steps in 2 ns,
+    10 ns into each phase, between two still levels, each a reference of the
+    memory unit 16 times over. Block gain -20.03, -19.99 and -19.91 at tt,
+    slow_cold and fast_hot against the filter's -20.16, -20.17 and -20.06;
+    by path at tt -19.03 and -21.02 against the filter's -19.42 and -20.92.
+    `model_agreement` reads 0.126, 0.143 and 0.135 dB (`signoff sim
+    signoff/truswap.toml agreement --corner tt,slow_cold,fast_hot`, 24
+    December, schematics, node 2's core extracted), and with the fault 3.77
+    dB at tt. The 16-copy deck takes 4870 Newton iterations at tt against
+    4425.
+- **The new output deck draws its copies anew.** With node 3's inverter in
+  every copy the deck's device list changed, so each copy draws other
+  mismatch. `output_gain_spread` read 8.29 and 8.34 % at tt, 9.15 and 10.11 %
+  at slow_cold and 6.13 and 6.12 % at fast_hot (`signoff sim
+  signoff/truswap.toml ratio_output_modulator`, 24 December, schematic),
+  against 7.88 and 10.11 % at tt with the old deck. A 16-copy sigma carries
+  about 18 % of error, so this is a new draw, not a smaller spread; the
+  mirror's part expected above is unchanged.
 - **Swapping cuts the pairs' error by the root of two.** A continuous part
   5 % strong leaves its pair 2.5 % strong on average in both of its terms,
   which swapping cannot move, so the random error of a pair is halved in

@@ -134,15 +134,26 @@ not run the modulator decks.
 
 The bench writes the ratio decks again with two copies, since without
 mismatch every copy is the same, and runs the four of them for the corner's
-systematic element errors, the input gain and the output gain (the latter
-includes the demodulator's loss across the gaps). It then runs one whole-filter
-deck, `benches/agreement.sp`, with the top level's memory sources on sense
+systematic element errors and the output gain; the input deck's gain is
+only printed, as `input_gain_block`. The output deck drives the modulator
+from node 3's own inverter and track-and-hold, copied from the cell and wired
+by role, on a node net that steps between two still levels at each phase's
+start, so its gain includes the demodulator's loss across the gaps with the
+nets settling close to the filter's (design notes, Model). It then runs one
+whole-filter deck, `benches/agreement.sp`, with the top level's memory sources on sense
 sources and one 0.8 uA tone at 25 kHz from 10 us. From that run:
 
 - each memory's held-sample gain is the slope of its held current (end of the
   next phase) on its written current (end of its own phase), fitted over the
   40 periods of the record;
-- the transistor gain is the 25 kHz bin over the record from 50 to 90 us.
+- the input gain is the slope of the input modulator's output into node 1,
+  sign turned in ph2, on the source current, at each phase's sample;
+- the transistor gain is the 25 kHz bin over the record from 50 to 90 us;
+- `output_gain_filter`, printed beside the deck's output gain and not used by
+  the model, is the slope of each phase's mean output on half the difference
+  of node 3's memory currents per unit device, read at the phase's sample.
+  A fault in node 3's track-and-hold would enter this figure, so the model
+  takes the deck's.
 
 The model, with the built coefficients and these errors, is driven by the
 same tone, samples at the end of each phase, holds its output for a phase and
