@@ -35,7 +35,7 @@ Xsteer_m_dump dump mb path_m_high vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 
 
 * DUMP
 * one mirror device, at the mirror input's voltage and current
-Xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the mirror input device
+Xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the mirror input device
 
 * BIAS SUBTRACTION, PATH M
 * 3.25 J from three units and a stack of four, at the cascode drain where there is headroom,
@@ -69,9 +69,9 @@ Xcascode_bias_sink_drop4 sink_drop3 cascode_gate vss vss sky130_fd_pr__nfet_01v8
 
 * mirror, gain 11
 * one copy over 2/s makes up the demodulator's gap loss and the input's shortfall at typical
-Xmirror_input mirror_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, low Vsg keeps the path headroom at slow_cold
+Xmirror_input mirror_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, low Vsg keeps the path headroom at slow_cold; 4 um, twice the area of 2 um, for the gain's spread
 Xmirror_input_cascode mirror_in mirror_cascode_gate mirror_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, weak inversion, low Vdsat
-Xmirror_output output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11 $ eleven copies, gain 11
+Xmirror_output output_mid mirror_in vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ eleven copies, gain 11, as wide as the input
 Xmirror_output_cascode iout mirror_cascode_gate output_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11 $ as the input cascode
 
 * WIRE LOAD

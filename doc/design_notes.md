@@ -674,6 +674,30 @@ schematics, by `signoff sim signoff/truswap.toml ratio_output_modulator
 The six runs add 22958 Newton iterations to the sign-off, about a quarter of
 one run of the function deck at tt (Cost, below).
 
+- **The output mirror at twice the width.** With the output deck on node 3's
+  own inverter (Model, below) the row read 10.11 % at slow_cold. The twelve
+  mirror devices and the dump were widened at minimum length, which keeps
+  the Vsg low for the path's headroom and halves the threshold spread's
+  weight in the gain only through the root of the area. On copies of the
+  tree (`signoff sim signoff/truswap.toml ratio_output_modulator --corner
+  slow_cold` and `agreement --corner tt`, 24 December, schematics, node 2's
+  core extracted in the agreement):
+
+  | Mirror width | Spread at slow_cold, samples 1 and 2 | `model_agreement` at tt |
+  |---|---|---|
+  | 2 um | 9.15, 10.11 % | 0.126 dB |
+  | 4 um | 6.90, 7.65 % | 0.163 dB |
+  | 8 um | 4.82, 5.57 % | 0.183 dB |
+
+  The agreement loses margin because the filter's gain at 25 kHz rises with
+  the width (-0.915, -0.881 and -0.907 dB) while the output deck's gain
+  barely moves (-20.03, -20.01 and -19.91; at slow_cold -19.991 for both 2
+  and 4 um), and the output gain fitted in the filter's own run moves from
+  -20.16 to -20.23 at 4 um. We did not trace which difference between the
+  deck and the filter sets this. 4 um is kept: the spread reads 5.90 and
+  5.87 % at tt, 6.90 and 7.65 % at slow_cold and 4.35 and 4.32 % at
+  fast_hot, and the agreement 0.163, 0.177 and 0.152 dB, each under its
+  limit (the agreement by 0.023 dB at slow_cold).
 - **Node sources against their units.** Each node's PMOS bias source was one
   multi-finger device (70 fingers at nodes 1 and 3, 28 at node 2, widths
   trimmed at tt) and each inverter's source a 4-finger one, where every sink
