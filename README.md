@@ -59,38 +59,39 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 
 ## Results
 
-Figures from the whole sign-off run (`signoff run signoff/truswap.toml -j 6`,
-8 cores) of commit 51fc39d on 24 December 2026, worst corner unless noted. The whole-filter decks
+Figures from the CI run (`.ci/run` on a fresh clone with only the shared
+documents beside it, 8 cores) of commit e771169 on 24 December 2026, worst
+corner unless noted. The whole-filter decks
 take every block from its schematic with estimated wire loads, except node 2's
 drawn core, which they take from its extracted layout. `doc/datasheet.md`
 gives every corner with its margin.
 
 | Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.17 dB at slow_cold (1.16 tt, 1.09 fast_hot) | transistors, core extracted | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.23 dB | transistors, core extracted | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.6 dB at fast_hot | transistors, core extracted | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -45.5 dB at slow_cold | transistors, core extracted | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.15 dB at slow_cold (1.11 tt, 1.02 fast_hot) | transistors, core extracted | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.18 dB | transistors, core extracted | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.6 dB at slow_cold | transistors, core extracted | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -48.1 dB at slow_cold | transistors, core extracted | met |
 | Supply current, tt | at most 80 uA | 65.7 uA | transistors, core extracted | met |
 | Power-down current, fast_hot | at most 2 uA | 0.023 uA | transistors, core extracted | met |
 | Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | transistors, core extracted | met |
-| Gain at 25 kHz, tt | -2 to 0 dB | -0.84 dB | transistors, core extracted | met |
+| Gain at 25 kHz, tt | -2 to 0 dB | -0.83 dB | transistors, core extracted | met |
 | Gain at 25 kHz over 150 kHz | at least 26 dB | 29.7 dB at fast_hot | transistors, core extracted | met |
 | Write-loop phase margin | at least 45 degrees | 68.3 degrees at slow_cold | transistors | met |
 | Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.21 dB at slow_cold (0.19 tt, 0.16 fast_hot) | model | met |
 | Deviation with swapping over without (stretch) | at most 0.6 | 0.72 at slow_cold (0.71 to 0.72 over every corner and sample) | model | missed (stretch) |
-| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.60 dB at fast_hot (0.53 tt) | model and transistors | open |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.177 dB at slow_cold (0.163 tt, 0.152 fast_hot) | model and transistors, core extracted | met |
 | Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | Routing violations | 0 | 0 | OpenROAD flow | met |
 | Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 19.9 ns, hold 0.19 ns at fast (0.65 ns at slow) | OpenROAD flow | met |
-| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.003 dB at tt | transistors, schematic core | met |
-| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.150 dB at tt | transistors, schematic core | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 5.1 nA at slow_cold | transistors, core extracted | met |
+| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.011 dB at tt | transistors, schematic core | met |
+| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.156 dB at tt | transistors, schematic core | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 5.2 nA at slow_cold | transistors, core extracted | met |
 | Held-sample error, each node alone (own row) | at most 0.15 % | 0.135 % at fast_hot, node 1 | transistors, core extracted | met |
-| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.052 % at slow_cold | transistors, core extracted | met |
+| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.048 % at slow_cold | transistors, core extracted | met |
 | Held-sample error in the whole filter, cross-check (own row) | at most 1.5 % | 0.40 % at slow_cold | transistors, core extracted | met |
-| Trough settling of the memories and inverter outputs, nodes 1 and 2 (own row) | at most 0.3 % | 3.63 % at fast_hot (memories within 0.21 %) | transistors | open |
+| Trough settling of the memories and inverter outputs, nodes 1 and 2 (own row) | at most 0.3 % | 3.63 % at fast_hot (memories within 0.21 %) | transistors, core extracted | open |
 | Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | transistors | met |
 | Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | transistors | met |
 | Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | transistors | met |
@@ -101,23 +102,26 @@ gives every corner with its margin.
 | Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 510 mV at slow_cold | transistors | met |
 | Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0067 % at slow_cold | transistors | met |
 | Node sources against their units' sum (own rows) | at most 0.5 % | below 1e-8 % | transistors | met |
-| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.287 % | transistors, core extracted | met |
-| Output modulator gain spread with mismatch (own row) | at most 10 % | 11.1 % at slow_cold, second sample (10.1 % tt) | transistors | open |
+| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.286 % | transistors, core extracted | met |
+| Output modulator gain spread with mismatch (own row) | at most 10 % | 7.6 % at slow_cold (5.9 % tt, 4.4 % fast_hot) | transistors | met |
 | Pooled sigma of one node unit (own row) | at most 1.5 % | 1.31 % at slow_cold | transistors | met |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS, and its write loop keeps 68.6 to 73.0 degrees of phase margin on the
 extracted netlist (at least 45, `signoff run signoff/node_mid_core.toml` on
-the same commit). The three open rows stand in `signoff/pending`, which CI prints, each with its
-reason. Of the planted faults, a C2 unit typed narrow, two sequencer slips and
-a dummy wired into the core's memory were each caught in the same runs. The
-fourth, a track-and-hold switch on the wrong phase, is caught by the model's
-agreement with the transistors, which misses without it, so it is listed as
-pending too.
+the same commit). The one open row, trough settling, stands in
+`signoff/pending`, which CI prints, with its reason: the inverter outputs of
+nodes 1 and 2 settle too slowly at the trough, and the remaining fix is an
+inverter whose output is driven by a loop. All five planted faults were caught
+in the same runs: a C2 unit typed narrow, two sequencer slips and a
+track-and-hold switch on the wrong phase in the filter's sign-off (the last
+by the model's agreement with the transistors, 3.67 to 3.80 dB off), and a dummy
+wired into the core's memory in the core's. The sign-off took 5531397 Newton
+iterations, 52 minutes of wall time and 253 CPU-minutes.
 
 The swap proof widens one device of each swapped pair and of each inverter by
 5 % in a second copy of the filter. On transistors the DC and 25 kHz gains
-move by 0.213 and 0.216 dB, where the model predicts 0.215 and 0.219 dB with
+move by 0.205 and 0.222 dB, where the model predicts 0.215 and 0.219 dB with
 swapping and 0.000 and 0.066 dB without it. The model, its benches and the
 sources of its element errors are described in `doc/model.md`, and the
 noise estimate (`make noise`, not in CI) in the datasheet.

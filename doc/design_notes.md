@@ -1197,6 +1197,12 @@ The CI run of commit 888b426, with the low-threshold quad, the unit sources,
 the input stress, worst-copy and source rows and the node stress bench, took
 5059698 iterations in 120 runs, 1.008 times that of commit 4d7dda7. The node
 stress bench took 34070 of them at slow_cold.
+The CI run of commit e771169, with the 2 by 12 um unit, the inverters and
+write switches grown with it, the model bench's pooled unit sigma and the
+output deck on node 3's own inverter and track-and-hold, took 5531397
+iterations in 120 runs (`.ci/run` on a fresh clone, 24 December, 52 minutes
+and 253 CPU-minutes), 1.093 times that of commit 888b426, within the 1.2
+times (6071638) that the unit's work allows.
 
 On the first 20 us of the passband deck at tt (runs in a scratch copy of the
 tree on 23 December, output compared at the end of every phase over the
