@@ -852,6 +852,27 @@ one run of the function deck at tt (Cost, below).
   spread that no trim follows, so every inverter device stays the unit.
   What is left is a different inverter, one whose output is driven by a
   loop rather than by its diode's own gm.
+  What such a loop must supply was read from one trough run at tt with
+  y1, node 1's inverter gates, its hold net, node net and PMOS source saved
+  (`signoff sim signoff/truswap.toml trough --corner tt` on a scratch copy
+  of commit 82a67bb with one `wrdata` line added, 24 December, 23:55 UTC).
+  After the step to 1.7 of bias y1 falls by 36.9, 15.6 and 8.0 mV in
+  successive 100 ns, a tail time constant near 150 ns, while the node net,
+  the source and the memory current move by less than 0.03 % over the
+  phase's last 80 ns; the hold net follows y1 within 0.25 mV. The same run
+  reads the step to 0.3 at 0.27 % on node 1's y and 0.40 % on node 2's, so
+  the low step is at the row's edge too. The diode then carries 0.3 of 8
+  units at 0.289 uA (node 1's memory bias over its 27 units in the run),
+  about 0.69 uA, and from the gm/ID tables its gm is near 20 uS, so y
+  carries about 3 pF. Within 0.3 % at 400 ns needs 69 ns, an effective
+  43 uS at the trough. An amplifier that drives y from the diode's drain
+  keeps the diode's gm in the loop, and that gm moves up to 5.7 times from
+  trough to peak in weak inversion, so the loop must be stable at the peak
+  and fast enough at the trough: its output stage needs a few times 43 uS
+  at a fixed bias, about 3 to 5 uA an inverter in weak inversion (an
+  estimate from these first-order figures; nothing of it has been drawn or
+  simulated), against 14.3 uA of supply margin (65.7 uA against 80) for
+  the three inverters.
   `make size` prints both time constants from the gm/ID tables and the loads
   on each net (on commit b16ca92): the write loop's
   C over gm is 45.6 / 42.3 / 51.5 ns at bias and 108 / 100 / 125 ns at 0.3
