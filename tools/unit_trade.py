@@ -7,7 +7,9 @@ COPIES copies on its gate, their drains held at 0.5 V. With the mismatch models
 loaded (signoff sim ... --samples N) every copy draws its own mismatch, so the
 copies' sigma over their mean is one unit's current sigma; the reference's own
 error is common to the copies and drops out. The reference's operating point gives
-gm/ID, the saturation voltage, the gate capacitance and C/gm.
+gm/ID, the saturation voltage, the gate capacitance and C/gm. Two more diodes of the
+same geometry, fed with 0.3 and 1.7 of J, give C/gm at the trough, where an inverter's
+diode settles slowest, and the saturation voltage at the peak, which sets the headroom.
 
 `table` reads the runs' logs and writes the table, pooling the samples of a corner
 (the root of the mean of the squared sigmas).
@@ -33,9 +35,12 @@ GEOMETRIES = (
     ("nfet_01v8", 1, 8), ("nfet_01v8", 0.5, 9), ("nfet_01v8", 0.7, 9), ("nfet_01v8", 1.5, 6),
     ("nfet_01v8", 1, 12), ("nfet_01v8", 0.6, 12), ("nfet_01v8", 2, 8), ("nfet_01v8", 1.5, 8),
     ("nfet_01v8", 1.26, 8), ("nfet_01v8_lvt", 1, 8), ("nfet_01v8", 2, 12),
+    ("nfet_01v8", 1.5, 12), ("nfet_01v8", 0.8, 16),
 )
 CURRENTS = (0.25e-6, 0.35e-6)  # today's J and the most the supply allows (architecture, revision)
 DIFFUSION_END = 0.29  # um of source or drain beyond the gate
+TROUGH, PEAK = 0.3, 1.7  # of J: a memory or inverter diode at the signal's extremes
+POINTS = ("gm", "id", "vdsat", "cgg", "vgs", "trough_gm", "trough_cgg", "peak_vdsat")
 
 CONFIG = """\
 # scratch configuration for the unit trade, written by tools/unit_trade.py
@@ -71,10 +76,18 @@ def deck_text():
         for copy in range(COPIES):
             lines.append(f"vs{index}_{copy} d d{index}_{copy} 0")
             lines.append(device(f"xc{index}_{copy}", f"d{index}_{copy}", f"g{index}", model, width, length))
+        lines.append(f"itrough{index} vss t{index} {TROUGH * current:g}")
+        lines.append(device(f"xt{index}", f"t{index}", f"t{index}", model, width, length))
+        lines.append(f"ipeak{index} vss p{index} {PEAK * current:g}")
+        lines.append(device(f"xp{index}", f"p{index}", f"p{index}", model, width, length))
         report.append(f'echo "case {index} {model} {width:g} {length:g} {current:g}"')
         parameter = f"@m.xr{index}.msky130_fd_pr__{model}"
         for name in ("gm", "id", "vdsat", "cgg"):
             report += [f"let x = {parameter}[{name}]", f'echo "point {index} {name} $&x"']
+        for prefix, reference, names in (("trough", "xt", ("gm", "cgg")), ("peak", "xp", ("vdsat",))):
+            for name in names:
+                report += [f"let x = @m.{reference}{index}.msky130_fd_pr__{model}[{name}]",
+                           f'echo "point {index} {prefix}_{name} $&x"']
         report += [f"let x = v(g{index})", f'echo "point {index} vgs $&x"']
         for copy in range(COPIES):
             report += [f"let x = i(vs{index}_{copy})", f'echo "copy {index} $&x"']
@@ -111,7 +124,7 @@ def read_log(text):
     for index in found:
         if len(copies[index]) != COPIES:
             raise TradeError(f"case {index}: {len(copies[index])} copies, not {COPIES}")
-        missing = [name for name in ("gm", "id", "vdsat", "cgg", "vgs") if (index, name) not in points]
+        missing = [name for name in POINTS if (index, name) not in points]
         if missing:
             raise TradeError(f"case {index}: no {', '.join(missing)}")
     if not found:
@@ -144,7 +157,9 @@ def corner_rows(logs):
         cgg = points[(index, "cgg")]
         sigma = math.sqrt(sum(squares[index]) / len(squares[index]))
         rows.append((model, width, length, current, sigma, ratio, points[(index, "vdsat")],
-                     points[(index, "vgs")], cgg, cgg / gm))
+                     points[(index, "vgs")], cgg, cgg / gm,
+                     points[(index, "trough_cgg")] / points[(index, "trough_gm")],
+                     points[(index, "peak_vdsat")]))
     return rows
 
 
@@ -172,14 +187,20 @@ def markdown(tables, run):
              "current sigma over their mean, pooled over the samples (each sample's copies draw afresh). "
              "gm/ID, the saturation voltage, Vgs, the gate capacitance and C/gm are the reference's, at "
              "its operating point in the first sample. That reference draws its own mismatch too, so these "
-             "columns carry that one device's draw, not the nominal device's values. C/gm is one unit's part of the write loop's time constant at bias.", ""]
+             "columns carry that one device's draw, not the nominal device's values. C/gm is one unit's part of the write loop's time constant at bias. "
+             f"The last two columns come from two more diodes of the same geometry fed with {TROUGH:g} and {PEAK:g} of J (their own draws too): "
+             "C/gm at the trough, the least that a diode of this unit can give the inverter output however many units it has, "
+             "and the saturation voltage at the peak.", ""]
     for corner, samples, rows in tables:
         lines += [f"## {corner} ({samples} samples, {samples * COPIES} copies a row)", "",
-                  "| device | W um | L um | J uA | sigma % | gm/ID 1/V | vdsat V | Vgs V | Cgg fF | C/gm ns |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
-        for model, width, length, current, sigma, ratio, vdsat, vgs, cgg, tau in rows:
+                  "| device | W um | L um | J uA | sigma % | gm/ID 1/V | vdsat V | Vgs V | Cgg fF | C/gm ns "
+                  f"| C/gm at {TROUGH:g} J ns | vdsat at {PEAK:g} J V |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for (model, width, length, current, sigma, ratio, vdsat, vgs, cgg, tau,
+             trough_tau, peak_vdsat) in rows:
             lines.append(f"| {model} | {width:g} | {length:g} | {current * 1e6:.2f} | {sigma:.2f} | {ratio:.1f} | "
-                         f"{vdsat:.3f} | {vgs:.3f} | {cgg * 1e15:.1f} | {tau * 1e9:.1f} |")
+                         f"{vdsat:.3f} | {vgs:.3f} | {cgg * 1e15:.1f} | {tau * 1e9:.1f} | "
+                         f"{trough_tau * 1e9:.1f} | {peak_vdsat:.3f} |")
         lines.append("")
     return "\n".join(lines)
 
