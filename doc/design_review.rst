@@ -281,7 +281,8 @@ three trial units in the model and trough benches) is in the design notes
        ratios of the three node decks and both samples, 384 copies a corner.
        The model draws its element errors from that one figure, and the row
        ``unit_sigma`` holds it to 1.5 %. The mirror deck of the unit trade
-       reads 1.14, 1.25 and 0.99 % for the same unit.
+       reads 1.16, 1.28 and 1.00 % for the same unit (run of commit
+       642dcc2).
      - ``unit_sigma``
    * - V1
      - Matching fights settling. At the trough the inverter output y, which
@@ -297,8 +298,15 @@ three trial units in the model and trough benches) is in the design notes
        against 0.3 % (node 1's hold net, CI run of commit e771169), and the
        memories settle within 0.21 %. The write switches grew with the
        gates (8.4 um, and 2.52 um in the core) so that the stress bench still
-       settles. The row stays in ``signoff/pending`` until y is driven by a
-       loop (design notes, Matching).
+       settles. A loop that drove y (a fourth attempt, six variants at tt)
+       settled the low step to 0.031 % but wound up on the charge that each
+       role swap brings onto y, and read 1.84 to 13.6 %. With the bench's
+       windows no count of units meets 0.3 % at tt and fast_hot, so the row
+       stays in ``signoff/pending`` for a unit whose C/gm at the trough is
+       about half of today's. The unit trade's table, which now reads C/gm
+       at 0.3 of J, finds it in 1 by 12 or 2 by 8 um at 0.35 uA (1.4 times
+       the unit current) or 0.6 by 12 um at 0.25 uA (over the sigma budget, and
+       0.1 V more headroom) (design notes, Matching).
      - ``trough_settling``, ``node_stress_residue``, the time constants of
        ``make size``
    * - R10

@@ -111,8 +111,10 @@ LVS, and its write loop keeps 68.6 to 73.0 degrees of phase margin on the
 extracted netlist (at least 45, `signoff run signoff/node_mid_core.toml` on
 the same commit). The one open row, trough settling, stands in
 `signoff/pending`, which CI prints, with its reason: the inverter outputs of
-nodes 1 and 2 settle too slowly at the trough, and the remaining fix is an
-inverter whose output is driven by a loop. All five planted faults were caught
+nodes 1 and 2 settle too slowly at the trough. After four attempts (more
+units, and a loop that drives y, which winds up on the charge of each role
+swap), the remaining fix is a unit whose C/gm at the trough is about half of
+today's, traded with the supply and the headroom. All five planted faults were caught
 in the same runs: a C2 unit typed narrow, two sequencer slips and a
 track-and-hold switch on the wrong phase in the filter's sign-off (the last
 by the model's agreement with the transistors, 3.67 to 3.80 dB off), and a dummy

@@ -747,7 +747,9 @@ one run of the function deck at tt (Cost, below).
   `make unit-trade` (tools/unit_trade.py) mirrors 32 copies of a candidate
   unit from one reference at J, with the kit's mismatch, for fourteen
   geometries at 0.25 and 0.35 uA; its table is doc/unit_trade.md (run of
-  24 December on commit cd8e122, two samples a corner). The kit does not
+  24 December on commit cd8e122, two samples a corner; the figures in this
+  entry are that run's, and the table has since been run again with two
+  more columns and two more units, below under the inverter output). The kit does not
   follow one Pelgrom constant: sigma over gm/ID times the root of the area
   reads 2.9 to 5.3 mV um, highest for narrow devices, so a narrow long unit
   buys a low gm/ID but little matching. Today's 1.5 by 3 um unit reads
@@ -850,8 +852,8 @@ one run of the function deck at tt (Cost, below).
   gate voltage it carries 0.797, 0.741 and 0.856 of the unit's current at
   the three corners (an operating-point deck on the kit's models), an 11 %
   spread that no trim follows, so every inverter device stays the unit.
-  What is left is a different inverter, one whose output is driven by a
-  loop rather than by its diode's own gm.
+  What was left after these three was a different inverter, one whose
+  output is driven by a loop rather than by its diode's own gm.
   What such a loop must supply was read from one trough run at tt with
   y1, node 1's inverter gates, its hold net, node net and PMOS source saved
   (`signoff sim signoff/truswap.toml trough --corner tt` on a scratch copy
@@ -873,6 +875,72 @@ one run of the function deck at tt (Cost, below).
   estimate from these first-order figures; nothing of it has been drawn or
   simulated), against 14.3 uA of supply margin (65.7 uA against 80) for
   the three inverters.
+  A fourth attempt built such a loop in node 1's cell (scratch copies of
+  commit 7b086ee, `signoff sim signoff/truswap.toml trough --corner tt`,
+  25 December from 00:17 UTC, core extracted). y's old net, where the
+  source's PMOS cascode meets the inverter's NMOS cascode, became a sense
+  node z with a series resistor and capacitor to ground; a PMOS-input OTA, tail from `pb`, compared z with a
+  diode's reference near 0.52 V and drove y, the role-switched gates and
+  their loads. Ideal R and C, six variants:
+  - 140 kOhm, 0.5 pF, 2 uA tail: worst 1.94 %. The step to 0.3 of bias
+    settled y to 0.031 % (0.27 % without the loop), but at the step to 1.7
+    y fell through its level of 0.534 V (the plain diode's) to 0.008 V and
+    the diode went off.
+  - 70 kOhm, 1 pF, 4 uA: 1.84 %; 140 kOhm, 0.5 pF, 4 uA: 2.13 %;
+    140 kOhm, 0.25 pF, 2 uA: 13.6 %; 35 kOhm, 2 pF, 8 uA: 2.39 %. Each
+    settles the low step and fails the high one the same way.
+  - 70 kOhm, 1 pF, 4 uA with a floor on y (a follower from a unit diode at
+    0.1 of bias): 1.88 %, and 1.92 % with the follower 2.5 times wider.
+    y stops at the floor, 0.509 V, and stays there past 400 ns.
+  Cause, from z, the capacitor's node and y saved in the last runs: when
+  the phase starts, the device that takes the diode role brings its gate
+  from the node net at about 0.69 V, 0.16 V above y's new level, about
+  0.16 pC on its eight units (124.6 fF each from the gm/ID tables). The
+  diode then sinks several microamps more than the source gives until the OTA has moved y,
+  which at 4 uA takes tens of nanoseconds, and that charge comes off the
+  loop's capacitor: it fell 54 mV (2 pF) and 87 mV (1 pF). The loop can only
+  return it by making the diode sink less than its share, so y overshoots
+  down until the diode is off, where the loop has no gain left. The plain
+  diode never stores that charge, since its own current takes its own gate
+  down. The same happens without a role swap whenever y falls a large step,
+  since y's previous level over-drives the diode. To hold the charge below
+  about 10 fC the OTA would have to move 1 pF by more than 0.1 V in about
+  2 ns, tens of microamps at the peak, so the loop is dropped and no loop
+  device is in the netlists.
+  What the unit allows: with the bench's own windows (410 against 480 ns)
+  a tail of time constant tau leaves (exp(-410/tau) - exp(-480/tau)) times
+  its amplitude, and the 3.25 % at tt on a tail near 150 ns puts that
+  amplitude at 1.34 of the step. The same amplitude needs tau of about
+  73 ns for 0.3 % (the 69 ns above took a plain exponential from the
+  step), and a diode of the unit with no other load on y would
+  have the unit's own 79, 72 and 91 ns at 0.3 of bias (tt, slow_cold,
+  fast_hot), 0.44 % at tt. So no count of units meets the row at tt and
+  fast_hot; the unit's C/gm at the trough must fall to about half or
+  less, and since the measured tail ran near twice the unit's own figure,
+  half is the edge.
+  The unit trade's deck now feeds two more diodes of each candidate with
+  0.3 and 1.7 of J (`make unit-trade` on commit 642dcc2, 25 December, two
+  samples a corner; Unit trade). Today's 2 by 12 um unit at 0.25 uA reads
+  78.8 / 72.4 / 91.3 ns of C/gm at 0.3 of J, the gm/ID tables' figures. The
+  candidates at half or less, with their cost:
+  - 1 by 12 um at 0.35 uA: 37.9 / 35.9 / 42.0 ns, mirror sigma 1.22 / 1.30 /
+    1.10 %, but 1.4 times the current and a saturation voltage of 0.23 /
+    0.21 / 0.27 V at 1.7 of J against today's 0.14 / 0.12 / 0.17 V.
+  - 2 by 8 um at 0.35 uA: 37.0 / 34.0 / 43.0 ns with today's headroom (0.14
+    / 0.12 / 0.17 V at the peak), but 1.4 times the current and 1.43 /
+    1.57 / 1.23 % of mirror sigma, where its pooled figure in the node decks
+    already read above the mirror's at 0.25 uA (the trial above).
+  - 0.6 by 12 um at today's 0.25 uA: 34.9 / 33.7 / 37.7 ns at no cost in
+    supply, but 1.60 / 1.69 / 1.47 % of mirror sigma, over the 1.5 %
+    budget, and 0.26 / 0.23 / 0.30 V at the peak, so the summing nets would
+    rise by about 0.1 V (V2).
+  So y's row is bought with supply (J from 0.25 to 0.35 uA, which today's
+  65.7 uA cannot pay within 80 uA without savings elsewhere), or with
+  matching and headroom together; the row stays open for that trade. The
+  mirror sigmas are two samples of 32 copies: the same geometries in the
+  table's first run read up to 0.38 points apart (0.6 by 12 um at 0.35 uA,
+  1.47 then 1.09 % at slow_cold), so the table ranks C/gm and saturation
+  voltage, and a chosen unit's sigma is the node decks' pooled figure.
   `make size` prints both time constants from the gm/ID tables and the loads
   on each net (on commit b16ca92): the write loop's
   C over gm is 45.6 / 42.3 / 51.5 ns at bias and 108 / 100 / 125 ns at 0.3
