@@ -302,11 +302,14 @@ three trial units in the model and trough benches) is in the design notes
        settled the low step to 0.031 % but wound up on the charge that each
        role swap brings onto y, and read 1.84 to 13.6 %. With the bench's
        windows no count of units meets 0.3 % at tt and fast_hot, so the row
-       stays in ``signoff/pending`` for a unit whose C/gm at the trough is
-       about half of today's. The unit trade's table, which now reads C/gm
-       at 0.3 of J, finds it in 1 by 12 or 2 by 8 um at 0.35 uA (1.4 times
-       the unit current) or 0.6 by 12 um at 0.25 uA (over the sigma budget, and
-       0.1 V more headroom) (design notes, Matching).
+       stays in ``signoff/pending``: it needs a unit with well under half
+       of today's C/gm at the trough. The unit trade's table, which now
+       reads C/gm at 0.3 of J, gives half in 1 by 12 or 2 by 8 um at
+       0.35 uA (1.4 times the unit current) or 0.6 by 12 um at 0.25 uA
+       (over the sigma budget, 0.1 V more headroom); on the trough bench
+       the best, 2 by 8 um at 0.35 uA, reads 0.55 to 0.76 % and the other
+       two lose headroom at slow_cold. No unit fits the supply, the sigma
+       budget and the headroom at once (design notes, Matching).
      - ``trough_settling``, ``node_stress_residue``, the time constants of
        ``make size``
    * - R10

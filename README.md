@@ -113,8 +113,10 @@ the same commit). The one open row, trough settling, stands in
 `signoff/pending`, which CI prints, with its reason: the inverter outputs of
 nodes 1 and 2 settle too slowly at the trough. After four attempts (more
 units, and a loop that drives y, which winds up on the charge of each role
-swap), the remaining fix is a unit whose C/gm at the trough is about half of
-today's, traded with the supply and the headroom. All five planted faults were caught
+swap), the fix needs a unit with well under half of today's C/gm at the
+trough; the best of three trial units reads 0.55 to 0.76 % at 1.4 times the
+unit current, and none fits the supply, the sigma budget and the headroom at
+once (design notes, Matching). All five planted faults were caught
 in the same runs: a C2 unit typed narrow, two sequencer slips and a
 track-and-hold switch on the wrong phase in the filter's sign-off (the last
 by the model's agreement with the transistors, 3.67 to 3.80 dB off), and a dummy

@@ -934,9 +934,27 @@ one run of the function deck at tt (Cost, below).
     supply, but 1.60 / 1.69 / 1.47 % of mirror sigma, over the 1.5 %
     budget, and 0.26 / 0.23 / 0.30 V at the peak, so the summing nets would
     rise by about 0.1 V (V2).
+  Trials of the first three on the trough bench (scratch copies of commit
+  829fa33 with every unit of nodes 1 and 2 and of the bench's stand-ins
+  redrawn, the bench's reference and stand-in currents scaled with J,
+  switches, dummies and bias tree unchanged, core schematic; `signoff sim
+  signoff/truswap.toml trough --corner tt,slow_cold,fast_hot`, 25 December,
+  00:40 UTC), against 3.25 / 2.88 / 3.63 % today:
+  - 2 by 8 um at 0.35 uA: 0.65 / 0.55 / 0.76 % (node 1's hold net at the
+    step to 1.7), the memories within 0.013 %. By the windows above that is
+    a tail near 87 ns, 2.35 times the unit's 37.0 ns, so the row would want
+    about 31 ns.
+  - 1 by 12 um at 0.35 uA: 1.05 / 7.81 / 1.00 %; at slow_cold node 1's
+    memory settles to a level of 0.24 where 0.3 was written, short of
+    headroom as in the trial at 0.25 uA.
+  - 0.6 by 12 um at 0.25 uA: 1.50 / 8.06 / 1.24 %, the same at slow_cold.
   So y's row is bought with supply (J from 0.25 to 0.35 uA, which today's
-  65.7 uA cannot pay within 80 uA without savings elsewhere), or with
-  matching and headroom together; the row stays open for that trade. The
+  65.7 uA cannot pay within 80 uA without savings elsewhere) and more: the
+  best trial still reads twice the row, and every unit of the table under
+  31 ns at tt is over the sigma budget (nearest, 1.26 by 8 um at 0.35 uA
+  with 1.51 %) or, as 0.6 by 12 um at 0.35 uA, at 0.30 V of saturation at
+  the peak. No point of the trade meets the supply, the
+  matching and the headroom at once; the row stays open for it. The
   mirror sigmas are two samples of 32 copies: the same geometries in the
   table's first run read up to 0.38 points apart (0.6 by 12 um at 0.35 uA,
   1.47 then 1.09 % at slow_cold), so the table ranks C/gm and saturation
