@@ -258,6 +258,17 @@ def read_columns(path, count):
     return data[:, 0], data[:, 1::2]
 
 
+def record_periods():
+    """The start of every whole clock period inside the record."""
+    return np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
+
+
+def record_phases():
+    """The start of every phase of those periods, ph1 and ph2 in time order."""
+    periods = record_periods()
+    return np.sort(np.concatenate((periods, periods + 0.5e-6)))
+
+
 def held_gains(time, currents):
     """Held over written current of every memory, from a fit over the record's periods.
 
@@ -265,7 +276,7 @@ def held_gains(time, currents):
     period gives one written and one held sample of each; the slope of held on
     written is the held-sample gain, and the offset is left to the intercept.
     """
-    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
+    periods = record_periods()
     gains = np.empty((3, 2))
     for column, name in enumerate(MEMORIES):
         side = 0 if name.endswith("a") else 1
@@ -281,8 +292,7 @@ def held_gains(time, currents):
 def input_gain(time, modulator, current):
     """The input modulator's gain in the running filter: its output into node 1 at each
     phase's sample, sign turned in ph2, fitted on the source current over the record."""
-    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
-    samples = np.sort(np.concatenate((periods + SAMPLE_S, periods + SAMPLE_S + 0.5e-6)))
+    samples = record_phases() + SAMPLE_S
     sign = np.where(np.round((samples - SAMPLE_S) / 0.5e-6) % 2 == 0, 1.0, -1.0)
     drive = sign * current(samples)
     if np.ptp(drive) < 1e-9:
@@ -300,8 +310,7 @@ def output_gain(time, iout, memory_time, currents, units):
     phase's sample and the output is its mean over the whole phase, gaps included, as
     the model holds one output value a phase.
     """
-    periods = np.arange(math.ceil(RECORD_S[0] * 1e6), math.floor(RECORD_S[1] * 1e6)) * 1e-6
-    starts = np.sort(np.concatenate((periods, periods + 0.5e-6)))
+    starts = record_phases()
     half = (currents[:, 0] - currents[:, 1]) / (2 * units)
     sample = np.interp(starts + SAMPLE_S, memory_time, half)
     if np.ptp(sample) < 1e-12:
