@@ -298,7 +298,8 @@ three trial units in the model and trough benches) is in the design notes
        against 0.3 % (node 1's hold net, CI run of commit e771169), and the
        memories settle within 0.21 %. The write switches grew with the
        gates (8.4 um, and 2.52 um in the core) so that the stress bench still
-       settles. A loop that drove y (a fourth attempt, six variants at tt)
+       settles. A loop that drove y (a fourth attempt, six variants at tt,
+       trough runs on scratch copies of commit 7b086ee, core extracted)
        settled the low step to 0.031 % but wound up on the charge that each
        role swap brings onto y, and read 1.84 to 13.6 %. With the bench's
        windows no count of units meets 0.3 % at tt and fast_hot, so the row
@@ -307,7 +308,7 @@ three trial units in the model and trough benches) is in the design notes
        reads C/gm at 0.3 of J, gives half in 1 by 12 or 2 by 8 um at
        0.35 uA (1.4 times the unit current) or 0.6 by 12 um at 0.25 uA
        (over the sigma budget, 0.1 V more headroom); on the trough bench
-       the best, 2 by 8 um at 0.35 uA, reads 0.55 to 0.76 % and the other
+       (scratch copies of commit 829fa33, schematics) the best, 2 by 8 um at 0.35 uA, reads 0.55 to 0.76 % and the other
        two lose headroom at slow_cold. No unit fits the supply, the sigma
        budget and the headroom at once (design notes, Matching).
      - ``trough_settling``, ``node_stress_residue``, the time constants of

@@ -115,7 +115,8 @@ nodes 1 and 2 settle too slowly at the trough. After four attempts (more
 units, and a loop that drives y, which winds up on the charge of each role
 swap), the fix needs a unit with well under half of today's C/gm at the
 trough; the best of three trial units reads 0.55 to 0.76 % at 1.4 times the
-unit current, and none fits the supply, the sigma budget and the headroom at
+unit current (trough runs on scratch copies of commit 829fa33, schematics),
+and none fits the supply, the sigma budget and the headroom at
 once (design notes, Matching). All five planted faults were caught
 in the same runs: a C2 unit typed narrow, two sequencer slips and a
 track-and-hold switch on the wrong phase in the filter's sign-off (the last
