@@ -28,12 +28,12 @@ PINS = [
     ("vdd", "supply", "1.62 to 1.98 V"),
     ("vss", "supply", "ground"),
     ("iin", "current in", "signal, bipolar, up to 1 uA peak, positive into the pin, which is held at 0.3 V or less"),
-    ("iout", "current out", "sourced into the load, 2 uA quiescent plus the filtered signal (DC gain 0 dB)"),
+    ("iout", "current out", "sourced into the load, nominally 2 uA quiescent plus the filtered signal (DC gain 0 dB)"),
     ("iref", "current in", "1 uA into the pin"),
     ("ph1", "in", "first phase of the non-overlapping 1 MHz clock"),
     ("ph2", "in", "second phase of the non-overlapping 1 MHz clock"),
     ("en", "in", "high to run, low to power down (low while the supply ramps)"),
-    ("ready", "out", "high once the output is valid after `en` rises"),
+    ("ready", "out", "high 38 clock periods after the synchronised enable; without mismatch the output is then within 10 nA of its settled value, and with mismatch it can still be settling"),
 ]
 
 # SOURCES
@@ -370,12 +370,18 @@ def gain_spread_section(run, rows, corners, values, run_name):
         "## DC gain spread",
         "",
         "The DC gain scales with the input modulator's gain and with the output modulator's, and mismatch "
-        "spreads both. At each corner the DC gain's sigma is taken as the root of the sum of their squares, each "
-        f"the worst of the corner's mismatch samples in `{SPREADS[0]}` and `{SPREADS[1]}` of {run_name}, "
-        f"simulated on the {' and '.join(sources)}. The range is one plus and minus three sigma, in dB about the "
-        "nominal DC gain. The node elements' own share of the DC gain error is not included.",
+        "spreads both. The table gives the modulators' share of the DC gain's spread. At each corner their "
+        "sigma is taken as the root of the sum of the squares of the two, each the worst of the corner's "
+        f"mismatch samples in `{SPREADS[0]}` and `{SPREADS[1]}` of {run_name}, simulated on the "
+        f"{' and '.join(sources)}. The range is one plus and minus three sigma, in dB about the nominal DC gain.",
         "",
-        "| Corner | Input gain sigma | Output gain sigma | DC gain sigma | 3-sigma low | 3-sigma high |",
+        "The node elements add their own share, so the whole filter's quiescent output and DC gain spread "
+        "further than the table, and a trim or a range must not be sized from it. In the record of the function "
+        "at slow_cold with mismatch (five fixed-seed samples of the `main` bench on commit e7a9690, schematics "
+        "with node 2's core extracted) the output mean ran from 1.769 to 2.278 uA against 2.081 uA without "
+        "mismatch, and the 25 kHz gain from 1.54 dB below to 1.03 dB above the nominal run's.",
+        "",
+        "| Corner | Input gain sigma | Output gain sigma | Modulators' sigma | Modulators' 3-sigma low | Modulators' 3-sigma high |",
         "|---|---|---|---|---|---|",
     ]
     for corner, (input_pct, output_pct, total_pct) in spreads.items():

@@ -51,11 +51,11 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `iin` | current in | signal, positive into the pin, held near 0.18 V |
-| `iout` | current out | sourced into the load; at DC, `iout` = 2 uA + `iin` |
+| `iout` | current out | sourced into the load; at DC, nominally `iout` = 2 uA + `iin` |
 | `iref` | current in | 1 uA into the pin |
 | `ph1`, `ph2` | in | non-overlapping 1 MHz phases, 480 ns each with 20 ns gaps |
 | `en` | in | high to run, low to power down (low while the supply ramps) |
-| `ready` | out | high 38 clock periods after the synchronised enable, once the output is valid |
+| `ready` | out | high 38 clock periods after the synchronised enable; without mismatch the output is then within 10 nA of its settled value, and with mismatch it can still be settling |
 
 ## Results
 
@@ -74,7 +74,7 @@ gives every corner with its margin.
 | THD, 10 kHz at 1 uA peak | at most -40 dB | -48.1 dB at slow_cold | transistors, core extracted | met |
 | Supply current, tt | at most 80 uA | 65.7 uA | transistors, core extracted | met |
 | Power-down current, fast_hot | at most 2 uA | 0.023 uA | transistors, core extracted | met |
-| Wake-up | at most 50 us | 39.0 us, held by `ready` at every corner | transistors, core extracted | met |
+| Wake-up | at most 50 us | 39.0 us at every corner, without mismatch | transistors, core extracted | met |
 | Gain at 25 kHz, tt | -2 to 0 dB | -0.83 dB | transistors, core extracted | met |
 | Gain at 25 kHz over 150 kHz | at least 26 dB | 29.7 dB at fast_hot | transistors, core extracted | met |
 | Write-loop phase margin | at least 45 degrees | 68.3 degrees at slow_cold | transistors | met |

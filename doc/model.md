@@ -126,9 +126,12 @@ deviation is its gain in dB less the systematic filter's, less the same
 difference at DC. `deviation_3sigma_db` is the largest over frequency of the
 deviation's |mean| plus 3 sigma over the draws, with swapping on.
 `swap_ratio` is that figure over the same with swapping off, from the same
-draws. The modulators' gains and the held-sample gains are flat or
-systematic and leave the DC-discounted deviation alone, so this bench does
-not run the modulator decks.
+draws. The modulators' gains are flat and leave the DC-discounted deviation
+alone, so this bench does not run the modulator decks. The held-sample gains
+are not flat: in the model, +1 % on both of node 2's memories moves the
+50 kHz gain by +1.18 dB against DC, and +1 % on node 1's or node 3's by
++0.33 dB (`model.response_db` at the nominal coefficients). The bench holds
+them at zero in every draw.
 
 ### agreement
 
@@ -164,47 +167,22 @@ the record, and the model and the filter both carry it.
 
 ## Results
 
-Figures from the model, with element errors measured on the schematics and
-node 2's core extracted, from `signoff sim` runs on 24 December. The model
-bench ran at commits f12c265 and 6e908f1, with identical figures, with
-`signoff sim signoff/truswap.toml model --corner CORNER --samples 2 -j 2`,
-and the agreement at commit e5e9fbd with
-`signoff sim signoff/truswap.toml agreement --corner CORNER`. Two figures in a
-cell are the two mismatch samples.
+Figures of the CI run (`.ci/run` on a fresh clone, 8 cores) of commit e771169
+on 24 December 2026, with element errors measured on the schematics and node
+2's core extracted. The model bench ran two mismatch samples at each corner,
+and a cell gives the worse of the two.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Pooled unit sigma | | 3.44, 3.74 % | 3.82, 4.15 % | 2.91, 3.16 % |
-| 3-sigma deviation, swapping on (`gain_deviation_3sigma`) | at most 0.3 dB | 0.524, 0.685 dB | 0.582, 0.774 dB | 0.443, 0.565 dB |
-| 3-sigma deviation, swapping off | | 0.940, 1.150 dB | 1.048, 1.295 dB | 0.791, 0.954 dB |
-| Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.558, 0.595 | 0.556, 0.598 | 0.560, 0.592 |
-| Gain at 25 kHz, model | | -0.506 dB | -0.550 dB | -0.619 dB |
-| Gain at 25 kHz, transistors (agreement deck) | | -0.514 dB | -0.529 dB | -0.656 dB |
-| Model against transistors (`model_agreement`) | at most 0.2 dB | 0.008 dB | 0.021 dB | 0.037 dB |
+| Pooled unit sigma (`unit_sigma`) | at most 1.5 % | 1.182 % | 1.313 % | 1.014 % |
+| 3-sigma deviation, swapping on (`gain_deviation_3sigma`) | at most 0.3 dB | 0.187 dB | 0.208 dB | 0.160 dB |
+| Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.717 | 0.718 | 0.715 |
+| Model against transistors (`model_agreement`) | at most 0.2 dB | 0.163 dB | 0.177 dB | 0.152 dB |
 
-The 3-sigma row is missed at every corner, as the architecture's matching
-budget expects with today's unit of 3 to 4 % sigma. With one group drawn at a
-time, the two-unit continuous parts of the swapped pairs give most of it
-(design notes, Model). The swap ratio meets the stretch row by a small
-margin.
-
-The element figures that the agreement fed the model:
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Input gain in the filter (block deck) | 0.1961 (0.1963) | 0.1959 (0.1779) | 0.1959 (0.1974) |
-| Output gain, per unit of node 3's sample | -21.47 | -21.34 | -21.50 |
-| Held-sample error, node 1 A, B | 0.182, 0.140 % | 0.329, 0.281 % | -0.118, 0.071 % |
-| Held-sample error, node 2 A, B | 0.126, 0.090 % | 0.061, 0.028 % | 0.001, 0.034 % |
-| Held-sample error, node 3 A, B | 0.134, 0.113 % | 0.112, 0.076 % | -0.001, 0.088 % |
-
-The transistors read 0.47 dB above the ideal equations at 25 kHz at tt. The
-model's steady-state gain accounts for it term by term: the whole units (27,
-10 and 4 in place of 26.66, 10.20 and 4.095) take 0.07 dB, the input gain of
-0.196 against 0.2 takes 0.17 dB, the output gain of -21.47 against -20 adds
-0.62 dB (eleven mirror copies in place of ten give 0.83 dB, less 0.21 dB for
-the demodulator's gaps and the mirror), and the held-sample gains add
-0.13 dB. The ratio decks' systematic errors move it by less than 0.01 dB.
+The deviation row is met at every corner and the stretch row is missed. The
+deviation takes static element ratios only. It holds every held-sample gain at
+its nominal value and has no term for the swap gates, so it reads the whole
+filter's passband shape under mismatch low.
 
 ## Planted fault
 
