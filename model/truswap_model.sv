@@ -27,6 +27,7 @@ module truswap_model #(
   real pair_error [1:3][0:1];      // continuous parts P, Q
   real switched_error [1:3][0:3];  // XGTA XGTB XAMA XAMB, node 2 XB1A XB1B XC3A XC3B
   real cross_error [1:3][0:1];     // C2 pair XXA, XXB (nodes 1 and 3)
+  real gate_residue [1:3][0:3];    // pair gate short of its net at the sample: P ph1, P ph2, Q ph1, Q ph2
   real input_error;
   real output_error;
   bit swap = 1'b1;                 // off: pairs and inverters keep their ph1 roles
@@ -62,26 +63,31 @@ module truswap_model #(
     return -ratio(node, role(q)) * x;
   endfunction
 
+  // swapped pair's gate at the sample, short of its net by a residue of the step from the net it left
+  function automatic real settled(input int node, input int device, input real now, input real left, input int q);
+    return swap ? now + gate_residue[node][2 * device + q] * (left - now) : now;
+  endfunction
+
   // DIFFERENCE EQUATIONS
   // Each node's sinks less its source, zero at the present samples; node 3 taken inverted.
   function automatic real node1(input real x1, x2, x3, p1, p2, p3, u, input int q);
     return a1 * (k(memory_error[1][0]) * gate(1, 0, x1, p1, q) + k(memory_error[1][1]) * gate(1, 1, x1, p1, q))
-         + G1 * (2.0 * k(pair_error[1][role(q)]) * x1 + k(switched_error[1][0]) * track(1, 0, x1, p1, q) + k(switched_error[1][1]) * track(1, 1, x1, p1, q))
-         + (2.0 * k(pair_error[1][1 - role(q)]) * x2 + k(switched_error[1][2]) * track(2, 0, x2, p2, q) + k(switched_error[1][3]) * track(2, 1, x2, p2, q))
+         + G1 * (2.0 * k(pair_error[1][role(q)]) * settled(1, role(q), x1, p2, q) + k(switched_error[1][0]) * track(1, 0, x1, p1, q) + k(switched_error[1][1]) * track(1, 1, x1, p1, q))
+         + (2.0 * k(pair_error[1][1 - role(q)]) * settled(1, 1 - role(q), x2, p1, q) + k(switched_error[1][2]) * track(2, 0, x2, p2, q) + k(switched_error[1][3]) * track(2, 1, x2, p2, q))
          + b * (k(cross_error[1][0]) * gate(3, 0, x3, p3, q) + k(cross_error[1][1]) * gate(3, 1, x3, p3, q))
          - k(input_error) * (q == 0 ? u : -u);
   endfunction
 
   function automatic real node2(input real x1, x2, x3, p1, p2, p3, u, input int q);
     return aL * (k(memory_error[2][0]) * gate(2, 0, x2, p2, q) + k(memory_error[2][1]) * gate(2, 1, x2, p2, q))
-         + (2.0 * k(pair_error[2][role(q)]) * inverted(1, x1, q) + k(switched_error[2][0]) * gate(1, 0, x1, p1, q) + k(switched_error[2][1]) * gate(1, 1, x1, p1, q))
-         + (2.0 * k(pair_error[2][1 - role(q)]) * inverted(3, x3, q) + k(switched_error[2][2]) * gate(3, 0, x3, p3, q) + k(switched_error[2][3]) * gate(3, 1, x3, p3, q));
+         + (2.0 * k(pair_error[2][role(q)]) * settled(2, role(q), inverted(1, x1, q), track(3, 1 - q, x3, p3, q), q) + k(switched_error[2][0]) * gate(1, 0, x1, p1, q) + k(switched_error[2][1]) * gate(1, 1, x1, p1, q))
+         + (2.0 * k(pair_error[2][1 - role(q)]) * settled(2, 1 - role(q), inverted(3, x3, q), track(1, 1 - q, x1, p1, q), q) + k(switched_error[2][2]) * gate(3, 0, x3, p3, q) + k(switched_error[2][3]) * gate(3, 1, x3, p3, q));
   endfunction
 
   function automatic real node3(input real x1, x2, x3, p1, p2, p3, u, input int q);
     return a3 * (k(memory_error[3][0]) * gate(3, 0, x3, p3, q) + k(memory_error[3][1]) * gate(3, 1, x3, p3, q))
-         + G3 * (2.0 * k(pair_error[3][role(q)]) * x3 + k(switched_error[3][0]) * track(3, 0, x3, p3, q) + k(switched_error[3][1]) * track(3, 1, x3, p3, q))
-         + (2.0 * k(pair_error[3][1 - role(q)]) * x2 + k(switched_error[3][2]) * track(2, 0, x2, p2, q) + k(switched_error[3][3]) * track(2, 1, x2, p2, q))
+         + G3 * (2.0 * k(pair_error[3][role(q)]) * settled(3, role(q), x3, p2, q) + k(switched_error[3][0]) * track(3, 0, x3, p3, q) + k(switched_error[3][1]) * track(3, 1, x3, p3, q))
+         + (2.0 * k(pair_error[3][1 - role(q)]) * settled(3, 1 - role(q), x2, p3, q) + k(switched_error[3][2]) * track(2, 0, x2, p2, q) + k(switched_error[3][3]) * track(2, 1, x2, p2, q))
          + b * (k(cross_error[3][0]) * gate(1, 0, x1, p1, q) + k(cross_error[3][1]) * gate(1, 1, x1, p1, q));
   endfunction
 

@@ -32,13 +32,14 @@ module model_tb;
         count = $sscanf(line, "%s %d %d %f", group, node, device, value);
         if (count != 4) $fatal(1, "model_tb: bad line: %s", line);
         if (node < 1 || node > 3) $fatal(1, "model_tb: node %0d out of range", node);
-        if (device < 0 || device > (group == "switched" ? 3 : 1)) $fatal(1, "model_tb: device %0d out of range", device);
+        if (device < 0 || device > (group == "switched" || group == "gate" ? 3 : 1)) $fatal(1, "model_tb: device %0d out of range", device);
         if (group == "memory") dut.memory_error[node][device] = value;
         else if (group == "hold") dut.hold_error[node][device] = value;
         else if (group == "inverter") dut.inverter_error[node][device] = value;
         else if (group == "pair") dut.pair_error[node][device] = value;
         else if (group == "switched") dut.switched_error[node][device] = value;
         else if (group == "cross") dut.cross_error[node][device] = value;
+        else if (group == "gate") dut.gate_residue[node][device] = value;
         else $fatal(1, "model_tb: unknown group %s", group);
       end
     end

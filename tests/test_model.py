@@ -166,6 +166,15 @@ def test_held_sample_loss_known_answer():
     assert gains.max() - gains.min() == pytest.approx(1.21, abs=0.01)
 
 
+def test_gate_residue_acts_only_with_swapping():
+    frequencies = np.array([0.0, 25e3, 50e3])
+    errors = model.nominal()
+    errors.gate[1, :] = 0.02
+    assert model.response_db(frequencies, errors, False) == pytest.approx(model.response_db(frequencies, None, False), abs=1e-12)
+    shift = model.response_db(frequencies, errors, True) - model.response_db(frequencies, None, True)
+    assert abs(shift[2] - shift[0]) > 0.1
+
+
 # STATISTICS
 def test_deviation_of_flat_errors_is_zero():
     draws = model.Errors(input=np.array([0.0, 0.1, -0.2]), output=np.array([0.05, 0.0, 0.3]))

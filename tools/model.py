@@ -50,6 +50,9 @@ class Errors:
     pair: continuous parts P, Q (XRP, XRQ at nodes 1 and 3, XBP, XBQ at node 2)
     switched: XGTA, XGTB, XAMA, XAMB (nodes 1 and 3), XB1A, XB1B, XC3A, XC3B (node 2)
     cross: C2 pair XXA, XXB on the other end node's memory gates (node 2 unused)
+    gate: residue of the swapped pair's gates at the sample, as a fraction of the
+        step from the net each left to the net it joined: P in ph1, P in ph2,
+        Q in ph1, Q in ph2 (swapping on only)
     """
 
     memory: np.ndarray = None
@@ -58,11 +61,12 @@ class Errors:
     pair: np.ndarray = None
     switched: np.ndarray = None
     cross: np.ndarray = None
+    gate: np.ndarray = None
     input: np.ndarray = 0.0
     output: np.ndarray = 0.0
     coefficients: dict = None
 
-    SHAPES = {"memory": 2, "hold": 2, "inverter": 2, "pair": 2, "switched": 4, "cross": 2}
+    SHAPES = {"memory": 2, "hold": 2, "inverter": 2, "pair": 2, "switched": 4, "cross": 2, "gate": 4}
 
     def __post_init__(self):
         for name, width in self.SHAPES.items():
@@ -131,22 +135,30 @@ def residuals(x, p, u, q, errors, swap):
     (g2a, g2b), (t2a, t2b), _ = nets[1]
     (g3a, g3b), (t3a, t3b), y3 = nets[2]
     x1, x2, x3 = x
+    p1, p2, p3 = p
     k = lambda group, node, device: 1 + getattr(errors, group)[..., node, device]  # noqa: E731
     own = q if swap else 0
     far = 1 - own
     m = 1 - 2 * q
 
+    # each pair gate ends the phase short of its net by the residue of the step from the net it left
+    def gate(node, device, now, left):
+        residue = errors.gate[..., node, 2 * device + q] if swap else 0.0
+        return now + residue * (left - now)
+
+    # the held track-and-hold net is the inverter output of the phase before
+    held_y1, held_y3 = (t1b, t3b) if q == 0 else (t1a, t3a)
     node1 = (a1 * (k("memory", 0, 0) * g1a + k("memory", 0, 1) * g1b)
-             + G1 * (2 * k("pair", 0, own) * x1 + k("switched", 0, 0) * t1a + k("switched", 0, 1) * t1b)
-             + (2 * k("pair", 0, far) * x2 + k("switched", 0, 2) * t2a + k("switched", 0, 3) * t2b)
+             + G1 * (2 * k("pair", 0, own) * gate(0, own, x1, p2) + k("switched", 0, 0) * t1a + k("switched", 0, 1) * t1b)
+             + (2 * k("pair", 0, far) * gate(0, far, x2, p1) + k("switched", 0, 2) * t2a + k("switched", 0, 3) * t2b)
              + b * (k("cross", 0, 0) * g3a + k("cross", 0, 1) * g3b)
              - (1 + errors.input) * m * u)
     node2 = (aL * (k("memory", 1, 0) * g2a + k("memory", 1, 1) * g2b)
-             + (2 * k("pair", 1, own) * y1 + k("switched", 1, 0) * g1a + k("switched", 1, 1) * g1b)
-             + (2 * k("pair", 1, far) * y3 + k("switched", 1, 2) * g3a + k("switched", 1, 3) * g3b))
+             + (2 * k("pair", 1, own) * gate(1, own, y1, held_y3) + k("switched", 1, 0) * g1a + k("switched", 1, 1) * g1b)
+             + (2 * k("pair", 1, far) * gate(1, far, y3, held_y1) + k("switched", 1, 2) * g3a + k("switched", 1, 3) * g3b))
     node3 = (a3 * (k("memory", 2, 0) * g3a + k("memory", 2, 1) * g3b)
-             + G3 * (2 * k("pair", 2, own) * x3 + k("switched", 2, 0) * t3a + k("switched", 2, 1) * t3b)
-             + (2 * k("pair", 2, far) * x2 + k("switched", 2, 2) * t2a + k("switched", 2, 3) * t2b)
+             + G3 * (2 * k("pair", 2, own) * gate(2, own, x3, p2) + k("switched", 2, 0) * t3a + k("switched", 2, 1) * t3b)
+             + (2 * k("pair", 2, far) * gate(2, far, x2, p3) + k("switched", 2, 2) * t2a + k("switched", 2, 3) * t2b)
              + b * (k("cross", 2, 0) * g1a + k("cross", 2, 1) * g1b))
     return node1, node2, node3
 
@@ -298,16 +310,32 @@ def built_coefficients(cells):
     }
 
 
-def draw(reference, unit_sigma, units, count, seed):
-    """count draws of independent element errors about the reference, sigma_unit / root(units)."""
+def draw(reference, unit_sigma, units, count, seed, pools=None):
+    """count draws of independent element errors about the reference.
+
+    The ratio groups spread by sigma_unit / root(units). pools holds, for other
+    groups, the values of a block deck's mismatched copies, shape (nodes, width,
+    copies); each draw takes one copy at random for every node and device, less
+    the copies' mean, about the reference.
+    """
     generator = np.random.default_rng(seed)
     fields = {}
     for group, size in units.items():
         sigma = unit_sigma / np.sqrt(size)
         noise = generator.standard_normal((count,) + size.shape) * sigma
         fields[group] = (1 + getattr(reference, group)) * (1 + noise) - 1
-    return Errors(**fields, hold=np.broadcast_to(reference.hold, (count, NODES, 2)).copy(),
-                  input=reference.input, output=reference.output, coefficients=reference.coefficients)
+    for group in ("hold", "gate"):
+        base = np.broadcast_to(getattr(reference, group), (count, NODES, Errors.SHAPES[group])).copy()
+        pool = (pools or {}).get(group)
+        if pool is not None:
+            pool = np.asarray(pool, float)
+            if pool.ndim != 3 or pool.shape[:2] != (NODES, Errors.SHAPES[group]) or pool.shape[2] < 2:
+                raise ModelError(f"a {group} pool needs shape ({NODES}, {Errors.SHAPES[group]}, copies)")
+            picks = generator.integers(0, pool.shape[2], base.shape)
+            spread = pool - pool.mean(axis=-1, keepdims=True)
+            base += np.take_along_axis(np.broadcast_to(spread, (count,) + pool.shape), picks[..., None], -1)[..., 0]
+        fields[group] = base
+    return Errors(**fields, input=reference.input, output=reference.output, coefficients=reference.coefficients)
 
 
 # ERROR FILES
