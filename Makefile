@@ -34,9 +34,10 @@ size: gmid
 stimuli:
 	$(PYTHON) tools/stimulus.py benches/include
 
-# the element-ratio and modulator gain decks are written from the cells' device lines
+# the element-ratio, modulator gain and swap-gate residue decks are written from the cells' device lines
 ratio:
 	$(PYTHON) tools/ratio_benches.py
+	$(PYTHON) tools/swap_gates.py
 
 # the swap-proof bench's two filter copies are written from the cells too
 swap:
