@@ -153,7 +153,8 @@ Run every test, then sign off (what CI runs):
 
 The unit tests alone are `make test`. The element-ratio and modulator gain
 decks with the input stress deck (`benches/ratio_*.sp`,
-`benches/stress_input.sp`), the swap proof's two filter copies
+`benches/stress_input.sp`), the swap gates' residue deck
+(`benches/swap_gates.sp`, which no row runs yet), the swap proof's two filter copies
 (`benches/include/swap_proof_cells.sp`) and the node stress deck
 (`benches/node_stress.sp`) are written from the cells' device lines by
 `make ratio`, `make swap` and `make stress`, and CI fails when the committed
