@@ -260,7 +260,7 @@ def swap_gates_deck(cells):
     deck.add(".control")
     deck.add("set num_threads=1")
     deck.add("* Gear integration with steps capped at 5 ns. The figures are fractions of a percent of a")
-    deck.add("* 6 to 31 mV step. At slow_cold they moved by less than 0.01 % of the step from reltol 1e-4")
+    deck.add("* 6 to 42 mV step. At slow_cold they moved by less than 0.01 % of the step from reltol 1e-4")
     deck.add("* to 3e-6, but a 20 ns cap moved the 0.2 % figures by a seventh.")
     deck.add("option method=gear reltol=1e-4")
     levels = list(summing.values()) + [name for values in driven.values() for name in values.values()]
