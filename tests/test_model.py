@@ -262,3 +262,16 @@ def test_built_coefficients_follow_the_cells():
     assert units["switched"].tolist() == [[1] * 4] * 3
     assert units["inverter"][0].tolist() == [8, 8]
     assert units["inverter"][1].tolist() == [4, 4]
+
+
+def test_draws_resample_a_pool_about_the_reference():
+    reference = model.nominal()
+    reference.gate[:, :] = 0.05
+    pool = np.zeros((3, 4, 2))
+    pool[..., 0], pool[..., 1] = 0.01, 0.03
+    draws = model.draw(reference, 0.0, {"memory": np.ones((3, 2))}, 4000, 1, pools={"gate": pool})
+    assert set(np.round(np.unique(draws.gate), 9)) == {0.04, 0.06}
+    assert draws.gate.mean() == pytest.approx(0.05, abs=1e-3)
+    assert np.all(draws.hold == 0)
+    with pytest.raises(model.ModelError):
+        model.draw(reference, 0.0, {"memory": np.ones((3, 2))}, 10, 1, pools={"gate": np.zeros((3, 2, 4))})

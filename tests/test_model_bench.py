@@ -185,3 +185,38 @@ def test_input_gain_known_answer(tmp_path):
     assert model_bench.input_gain(time, 0.4e-6 - 0.19 * sign * current(time), current) == pytest.approx(-0.19, rel=1e-3)
     with pytest.raises(model_bench.BenchError):
         model_bench.input_gain(time, modulator, lambda t: np.zeros_like(t))
+
+
+# PASSBAND WITH MISMATCH
+class HeaderRunner:
+    def __init__(self, folder, text):
+        self.folder = str(folder)
+        self.header = str(folder / "header.spice")
+        (folder / "header.spice").write_text(text)
+
+
+def test_nominal_header_turns_the_mismatch_off(tmp_path):
+    runner = HeaderRunner(tmp_path, ".lib x\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    text = pathlib.Path(model_bench.nominal_header(runner)).read_text()
+    assert ".param MC_MM_SWITCH=0\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+
+
+@pytest.mark.parametrize("text", [".param MC_MM_SWITCH=0\n", ".lib x\n"])
+def test_nominal_header_refuses_a_run_without_mismatch(tmp_path, text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.nominal_header(HeaderRunner(tmp_path, text))
+
+
+def test_passband_deviation_discounts_dc(tmp_path, monkeypatch):
+    gains = {
+        "sample": {"dc_gain_db": 0.5, "gain_5k_db": 0.6, "gain_50k_db": -0.2, "ripple_db": 0.8},
+        "nominal": {"dc_gain_db": 0.0, "gain_5k_db": 0.1, "gain_50k_db": 0.4, "ripple_db": 0.4},
+    }
+    monkeypatch.setattr(model_bench, "passband_gains", lambda runner, name, header: gains[name])
+    monkeypatch.setattr(model_bench, "nominal_header", lambda runner: "nominal.spice")
+    figures = model_bench.passband_deviation(HeaderRunner(tmp_path, ""))
+    assert figures["deviation_5k_db"] == pytest.approx(0.0)
+    assert figures["deviation_db"] == pytest.approx(-1.1)
+    assert figures["deviation_tone_khz"] == 50
+    assert figures["dc_gain_shift_db"] == pytest.approx(0.5)

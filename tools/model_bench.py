@@ -14,6 +14,7 @@ import model  # noqa: E402
 import ratio_benches  # noqa: E402
 import spectrum  # noqa: E402
 import stimulus  # noqa: E402
+import swap_gates  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NODE_DECKS = ("ratio_node_end", "ratio_node_mid")
@@ -64,7 +65,7 @@ class Runner:
         self.iterations = 0
         self.cpu_s = 0.0
 
-    def run(self, name, text, expected=()):
+    def run(self, name, text, expected=(), header=None):
         """Figures that the deck prints, after checking that it ran cleanly."""
         lines = text.replace("$ROOT", ROOT).splitlines()
         end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".endc"), default=None)
@@ -72,7 +73,7 @@ class Runner:
             raise BenchError(f"{name}: no .control section")
         if not any(line.strip().lower().startswith("rusage") for line in lines):
             lines.insert(end, "rusage totiter")
-        body = [lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]
+        body = [lines[0], f".include {header or self.header}", f".include {self.netlist}"] + lines[1:]
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         deck = os.path.join(folder, "run.sp")
@@ -81,7 +82,8 @@ class Runner:
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(os.path.join(folder, "run.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "ROOT": ROOT})
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
@@ -123,6 +125,35 @@ def check_operating_point(name, figures):
         raise BenchError(f"{name}: {figures.get('operating_point_faults')} copies lost their operating point")
 
 
+# SWAP GATES
+# Nodes 1 and 3 are node_end cells and node 2 the drawn core; the model's gate group
+# orders P in ph1, P in ph2, Q in ph1, Q in ph2.
+GATE_KINDS = ("end", "mid", "end")
+GATE_ORDER = (("p", "ph1"), ("p", "ph2"), ("q", "ph1"), ("q", "ph2"))
+
+
+def gate_pool(runner):
+    """Residues of every swap-gate copy as fractions, shape (nodes, 4, copies).
+
+    A copy's residue is its mean over the deck's three levels, 0.3, 1.0 and 1.7
+    of J, the range that the signal sweeps about the bias.
+    """
+    names = [swap_gates.figure(kind, device, phase, level, f"copy{copy}_residue_pct")
+             for kind in ("end", "mid") for device, phase in GATE_ORDER for level in swap_gates.LEVELS
+             for copy in range(1, ratio_benches.COPIES + 1)]
+    figures = runner.run("swap_gates", committed_deck("swap_gates"), names + ["missing_measures"])
+    if figures["missing_measures"] != 0:
+        raise BenchError(f"swap_gates: {figures['missing_measures']:g} measures found nothing")
+    pool = np.empty((len(GATE_KINDS), len(GATE_ORDER), ratio_benches.COPIES))
+    for node, kind in enumerate(GATE_KINDS):
+        for index, (device, phase) in enumerate(GATE_ORDER):
+            for copy in range(ratio_benches.COPIES):
+                values = [figures[swap_gates.figure(kind, device, phase, level, f"copy{copy + 1}_residue_pct")]
+                          for level in swap_gates.LEVELS]
+                pool[node, index, copy] = np.mean(values) / 100
+    return pool
+
+
 # DEVIATION
 def deviation(runner):
     """Untrimmed 3-sigma deviation, swapping on and off, from the ratio decks with mismatch."""
@@ -139,7 +170,9 @@ def deviation(runner):
         raise BenchError(f"pooled unit sigma {unit_sigma:.3g} %: the decks ran without mismatch (run with samples)")
     cells = ratio_benches.read_cells(os.path.join(ROOT, "spice"))
     reference = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells))
-    draws = model.draw(reference, unit_sigma / 100, model.unit_counts(cells), DRAWS, SEED)
+    gates = gate_pool(runner)
+    reference.gate = gates.mean(axis=-1)
+    draws = model.draw(reference, unit_sigma / 100, model.unit_counts(cells), DRAWS, SEED, pools={"gate": gates})
     swapped = model.deviation_3sigma(draws, reference, True)
     fixed = model.deviation_3sigma(draws, reference, False)
     return {
@@ -150,6 +183,8 @@ def deviation(runner):
         "deviation_3sigma_db": swapped,
         "deviation_3sigma_unswapped_db": fixed,
         "swap_ratio": swapped / fixed,
+        "gate_residue_mean_pct": 100 * float(gates.mean()),
+        "gate_residue_worst_pct": 100 * float(np.abs(gates).max()),
     }
 
 
@@ -355,6 +390,7 @@ def agreement(runner):
 
     errors = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells), hold=hold,
                                       input_gain=in_filter, output_gain=block_output_gain)
+    errors.gate = gate_pool(runner).mean(axis=-1)
     predicted = spectrum.tone_gains(*model_wave(current, errors), RECORD_S, [TONE_HZ])[0]
     result = {
         "gain_model_db": spectrum.decibels(predicted),
@@ -370,10 +406,56 @@ def agreement(runner):
     return result
 
 
+# PASSBAND WITH MISMATCH
+MISMATCH_SWITCH = re.compile(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\s*$")
+
+
+def nominal_header(runner):
+    """The sample's header with the kit's mismatch switched off, so the same models run without mismatch."""
+    with open(runner.header) as handle:
+        text, count = MISMATCH_SWITCH.subn(r"\g<1>0", handle.read())
+    if count != 1:
+        raise BenchError("the header loads no mismatch models: run this bench with samples")
+    path = os.path.join(runner.folder, "nominal_header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def passband_gains(runner, name, header):
+    """DC and tone gains in dB of the passband deck, read with its own windows."""
+    runner.run(name, committed_deck("passband"), header=header)
+    time, iin, iout = spectrum.read_wave(os.path.join(runner.folder, name, "wave.txt"))
+    schedule = stimulus.SCHEDULES["passband"]
+    first, record = ((start * 1e-6, stop * 1e-6) for start, stop in (schedule["dc_first"], schedule["record"]))
+    return spectrum.passband(time, iin, iout, [first, record], [record], spectrum.tone_plan("passband"))
+
+
+def passband_deviation(runner):
+    """DC-discounted passband deviation of the mismatch sample from the same deck without mismatch."""
+    sample = passband_gains(runner, "sample", runner.header)
+    nominal = passband_gains(runner, "nominal", nominal_header(runner))
+    tones = [name for name in nominal if name.startswith("gain_")]
+    shift = {name: (sample[name] - sample["dc_gain_db"]) - (nominal[name] - nominal["dc_gain_db"]) for name in tones}
+    worst = max(tones, key=lambda name: abs(shift[name]))
+    result = {
+        "deviation_db": shift[worst],
+        "deviation_tone_khz": float(worst[len("gain_"):-len("k_db")]),
+        "dc_gain_shift_db": sample["dc_gain_db"] - nominal["dc_gain_db"],
+        "ripple_db": sample["ripple_db"],
+        "ripple_nominal_db": nominal["ripple_db"],
+    }
+    result.update({f"deviation_{name[len('gain_'):]}": shift[name] for name in tones})
+    return result
+
+
 # COMMAND LINE
+BENCHES = {"deviation": deviation, "agreement": agreement, "passband": passband_deviation}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The model's command benches.")
-    parser.add_argument("bench", choices=["deviation", "agreement"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or arguments.dir
@@ -381,7 +463,7 @@ def main(argv=None):
         if not folder:
             raise BenchError("no run folder: set SIGNOFF_DIR or give --dir")
         runner = Runner(folder)
-        figures = deviation(runner) if arguments.bench == "deviation" else agreement(runner)
+        figures = BENCHES[arguments.bench](runner)
         figures["ngspice_iterations"] = runner.iterations
         figures["ngspice_cpu_s"] = runner.cpu_s
         if not all(math.isfinite(value) for value in figures.values()):
