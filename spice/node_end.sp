@@ -54,13 +54,13 @@ XCTB tb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 4 by 4 um, less load on y
 * continuous parts, 2 units each, on the plain present samples of this node and node 2
 XRP s grp srp vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XRQ s grq srq vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-XRPN1 n p1 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPN1 n p1 grp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XRPP1 n p1b grp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPN2 nm p2 grp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPN2 nm p2 grp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XRPP2 nm p2b grp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRQN1 nm p1 grq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQN1 nm p1 grq vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XRQP1 nm p1b grq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRQN2 n p2 grq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRQN2 n p2 grq vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XRQP2 n p2b grq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SWITCHED PARTS OF 1/R1 AND A

@@ -16,6 +16,9 @@ def test_sigma_follows_the_kit_model():
     assert node_stress.threshold_sigma(0.42, 0.15) == pytest.approx(3.356e-3 / math.sqrt(0.063) * factor)
     assert node_stress.threshold_sigma(0.42, 0.15) == pytest.approx(0.0555, abs=0.0005)
     assert node_stress.threshold_sigma(1.68, 0.15) < node_stress.threshold_sigma(0.84, 0.15)
+    # nfet_01v8_lvt: 5.456 mV / sqrt(w l) with no size factor
+    low_threshold = node_stress.threshold_sigma(1, 0.15, model="sky130_fd_pr__nfet_01v8_lvt")
+    assert low_threshold == pytest.approx(5.456e-3 / math.sqrt(0.15))
 
 
 def test_switches_leave_out_dummies_and_find_every_cell():
@@ -64,7 +67,7 @@ def test_a_switch_of_another_model_fails(tmp_path):
     spice = tmp_path / "spice"
     shutil.copytree(ROOT / "spice", spice)
     path = spice / "node_end.sp"
-    text = path.read_text().replace("XTA y w1 ta vss sky130_fd_pr__nfet_01v8 ", "XTA y w1 ta vss sky130_fd_pr__nfet_01v8_lvt ")
+    text = path.read_text().replace("XTA y w1 ta vss sky130_fd_pr__nfet_01v8 ", "XTA y w1 ta vss sky130_fd_pr__nfet_g5v0d10v5 ")
     assert text != path.read_text()
     path.write_text(text)
     with pytest.raises(node_stress.StressError, match="XTA"):

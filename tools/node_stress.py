@@ -4,10 +4,11 @@ of the weakest node switch's threshold below vdd.
 
 `write` makes benches/node_stress.sp from benches/node_hold.sp and the node
 cells, and `--check` compares the committed deck with a fresh one. Every
-regular NMOS whose gate is a phase line in the node cells counts as a switch,
-except the dummies, whose drain and source are one net.
-Its threshold sigma follows the kit's continuous model of nfet_01v8, which
-scales sw_mm_vth0 / sqrt(l w mult) by a factor of l and w (l and w in um).
+NMOS, regular or low-threshold, whose gate is a phase line in the node cells
+counts as a switch, except the dummies, whose drain and source are one net.
+Its threshold sigma follows the kit's continuous models. That of nfet_01v8
+scales sw_mm_vth0 / sqrt(l w mult) by a factor of l and w (l and w in um),
+and that of nfet_01v8_lvt is sw_mm_vth0 / sqrt(l w mult) alone.
 The rail drops by three times the largest sigma, so every switch on the node
 nets sits at least 3 sigma weak. The deck runs at reltol 1e-4, where the
 settling residue of the node hold deck moved by less than 0.0002 % in its
@@ -31,7 +32,8 @@ SOURCE_DECK = os.path.join("benches", "node_hold.sp")
 DECK = os.path.join("benches", "node_stress.sp")
 PHASES = {"w1", "w1b", "w2", "w2b", "p1", "p1b", "p2", "p2b"}
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8"
-MISMATCH_VTH0 = 3.356e-3  # sw_mm_vth0 of nfet_01v8, V um
+LOW_THRESHOLD_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+MISMATCH_VTH0 = {SWITCH_MODEL: 3.356e-3, LOW_THRESHOLD_MODEL: 5.456e-3}  # sw_mm_vth0, V um
 RELTOL = 1e-4
 TITLE = "node cells alone with the sequencer 3 sigma of the weakest switch's threshold below vdd"
 CONTROL = re.compile(r"^xctrl vdd vss ", re.MULTILINE)
@@ -43,14 +45,17 @@ class StressError(Exception):
 
 
 # SWITCHES
-def threshold_sigma(width, length, mult=1):
-    """The kit's threshold sigma of one nfet_01v8, in volts."""
-    factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-    return MISMATCH_VTH0 / math.sqrt(width * length * mult) * factor
+def threshold_sigma(width, length, mult=1, model=SWITCH_MODEL):
+    """The kit's threshold sigma of one nfet_01v8 or nfet_01v8_lvt, in volts."""
+    # the low-threshold model adds its mismatch after the size factor, so none applies
+    factor = 1.0
+    if model == SWITCH_MODEL:
+        factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return MISMATCH_VTH0[model] / math.sqrt(width * length * mult) * factor
 
 
 def switches(folder):
-    """(cell file, instance, width, length, mult) of every regular NMOS on a phase gate."""
+    """(cell file, instance, width, length, mult, model) of every NMOS on a phase gate."""
     found = []
     for name in CELLS:
         with open(os.path.join(folder, name)) as handle:
@@ -61,14 +66,14 @@ def switches(folder):
                 # a dummy has its drain on its source and passes nothing
                 if words[2].lower() not in PHASES or words[1] == words[3]:
                     continue
-                if words[5] != SWITCH_MODEL:
+                if words[5] not in MISMATCH_VTH0:
                     raise StressError(f"{name}: {words[0]} is {words[5]}, whose threshold sigma is not known here")
                 sizes = {word.split("=")[0].lower(): word.split("=")[1] for word in words[6:] if "=" in word}
                 try:
                     width, length = float(sizes["w"]), float(sizes["l"])
                 except (KeyError, ValueError):
                     raise StressError(f"{name}: {words[0]} has no numeric w and l") from None
-                found.append((name, words[0], width, length, int(sizes.get("mult", 1))))
+                found.append((name, words[0], width, length, int(sizes.get("mult", 1)), words[5]))
     if not found:
         raise StressError("no phase-driven NMOS switch found in the node cells")
     return found
@@ -76,7 +81,7 @@ def switches(folder):
 
 def rail_drop(folder):
     """Three times the largest switch sigma, rounded up to the millivolt."""
-    weakest = max(threshold_sigma(width, length, mult) for _, _, width, length, mult in switches(folder))
+    weakest = max(threshold_sigma(width, length, mult, model) for _, _, width, length, mult, model in switches(folder))
     return math.ceil(3 * weakest * 1000) / 1000
 
 
@@ -116,8 +121,9 @@ def main(argv=None):
     try:
         if arguments.command == "write":
             return write(arguments)
-        for name, instance, width, length, mult in switches(os.path.join(ROOT, "spice")):
-            print(f"{name} {instance} w={width:g} l={length:g} mult={mult} 3 sigma = {3000 * threshold_sigma(width, length, mult):.1f} mV")
+        for name, instance, width, length, mult, model in switches(os.path.join(ROOT, "spice")):
+            sigma = threshold_sigma(width, length, mult, model)
+            print(f"{name} {instance} {model} w={width:g} l={length:g} mult={mult} 3 sigma = {3000 * sigma:.1f} mV")
         print(f"rail drop = {1000 * rail_drop(os.path.join(ROOT, 'spice')):g} mV")
     except (StressError, hold_series.SeriesError, OSError) as error:
         print(f"node_stress: {error}", file=sys.stderr)
