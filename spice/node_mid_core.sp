@@ -37,13 +37,13 @@ XBQ1 s gbq sbq vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4
 XBQ2 s gbq sbq vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SWAP GATES
-* minimum transmission gates, moved only between the driven inverter outputs
-XBPN1 y1 p1 gbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* transmission gates, moved only between the driven inverter outputs
+XBPN1 y1 p1 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XBPP1 y1 p1b gbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBPN2 y3 p2 gbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBPN2 y3 p2 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XBPP2 y3 p2b gbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBQN1 y3 p1 gbq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBQN1 y3 p1 gbq vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XBQP1 y3 p1b gbq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBQN2 y1 p2 gbq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBQN2 y1 p2 gbq vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold: about 5 kOhm at 0.7 V at slow_cold, so the pair's gate settles in a few ns
 XBQP2 y1 p2b gbq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends node_mid_core

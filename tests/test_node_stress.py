@@ -37,23 +37,23 @@ def test_committed_deck_is_current():
 def test_deck_puts_only_the_sequencer_on_the_low_rail():
     text = node_stress.deck_text(str(ROOT / "spice"), str(ROOT / "benches" / "node_hold.sp"))
     assert "xctrl vdd_stress vss " in text
-    assert "vstress_source vdd_stress 0 {vdd - 0.167}" in text
+    assert "vstress_source vdd_stress 0 {vdd - 0.073}" in text
     assert text.count("vdd_stress") == 2
     assert ".option reltol=0.0001 " in text
 
 
-def test_a_wider_role_switch_moves_the_rail(tmp_path):
+def test_wider_role_and_track_hold_switches_move_the_rail(tmp_path):
     spice = tmp_path / "spice"
     shutil.copytree(ROOT / "spice", spice)
-    for name in ("node_end.sp", "node_mid.sp", "node_mid_core.sp"):
+    for name in ("node_end.sp", "node_mid.sp"):
         path = spice / name
         text = path.read_text()
-        for device in ("XS1N", "XS1Y", "XS2N", "XS2Y", "XRPN1", "XRPN2", "XRQN1", "XRQN2", "XBPN1", "XBPN2", "XBQN1", "XBQN2"):
-            text = "\n".join(line.replace("w=0.42 l=0.15", "w=1.68 l=0.15") if line.startswith(device + " ") else line
+        for device in ("XS1N", "XS1Y", "XS2N", "XS2Y", "XTA", "XTB"):
+            text = "\n".join(line.replace("w=0.84 l=0.15", "w=1.68 l=0.15") if line.startswith(device + " ") else line
                              for line in text.split("\n"))
         path.write_text(text)
-    # the track-and-hold switches, 0.84 um wide, are then the weakest
-    assert node_stress.rail_drop(str(spice)) == pytest.approx(0.073)
+    # the low-threshold swap gates, 1 um wide, are then the weakest
+    assert node_stress.rail_drop(str(spice)) == pytest.approx(0.043)
 
 
 def test_deck_without_a_sequencer_fails(tmp_path):

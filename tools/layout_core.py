@@ -11,7 +11,8 @@ SIZES = {
     "unit": (2.0, 12.0),        # memory, b-c and end dummy fingers
     "switch": (2.52, 0.15),     # write switches
     "switch_dummy": (1.58, 0.15),
-    "gate": (0.42, 0.15),       # transmission-gate devices, both types
+    "gate_n": (1.0, 0.15),      # transmission-gate NMOS halves, low threshold
+    "gate_p": (0.42, 0.15),     # transmission-gate PMOS halves
 }
 TAP_HEIGHT = 1.0
 
@@ -29,6 +30,7 @@ MET2 = (69, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
 
@@ -44,6 +46,7 @@ ENDCAP = 0.2
 PAD_GAP = 0.3               # diffusion edge to gate pad
 PAD = 0.37
 IMPLANT = 0.125
+LVTN_MARGIN = 0.2           # lvtn past the diffusion, where lvtn.4b asks 0.18
 LI_WIDTH = 0.23
 STUB = 0.26
 BUS = 0.4
@@ -149,16 +152,16 @@ ROWS = [
         dummy(),
     ]},
     {"pads": "up", "strips": with_taps([
-        strip("n", "gate", ["y1", "gbp"], ["p1"]),
-        strip("n", "gate", ["y3", "gbp"], ["p2"]),
-        strip("n", "gate", ["y3", "gbq"], ["p1"]),
-        strip("n", "gate", ["y1", "gbq"], ["p2"]),
+        strip("nlvt", "gate_n", ["y1", "gbp"], ["p1"]),
+        strip("nlvt", "gate_n", ["y3", "gbp"], ["p2"]),
+        strip("nlvt", "gate_n", ["y3", "gbq"], ["p1"]),
+        strip("nlvt", "gate_n", ["y1", "gbq"], ["p2"]),
     ])},
     {"pads": "down", "strips": [
-        strip("p", "gate", ["y1", "gbp"], ["p1b"]),
-        strip("p", "gate", ["y3", "gbp"], ["p2b"]),
-        strip("p", "gate", ["y3", "gbq"], ["p1b"]),
-        strip("p", "gate", ["y1", "gbq"], ["p2b"]),
+        strip("p", "gate_p", ["y1", "gbp"], ["p1b"]),
+        strip("p", "gate_p", ["y3", "gbp"], ["p2b"]),
+        strip("p", "gate_p", ["y3", "gbq"], ["p1b"]),
+        strip("p", "gate_p", ["y1", "gbq"], ["p2b"]),
         strip("ntap", None, ["vdd"], []),
     ]},
 ]
@@ -206,6 +209,8 @@ def place_strip(drawing, item, x, base, pads):
     drawing.rect(TAP if is_tap else DIFF, x, bottom, x + total, top)
     implant = PSDM if item["kind"] in ("p", "ptap") else NSDM
     drawing.rect(implant, x - IMPLANT, bottom - IMPLANT, x + total + IMPLANT, top + IMPLANT)
+    if item["kind"] == "nlvt":
+        drawing.rect(LVTN, x - LVTN_MARGIN, bottom - LVTN_MARGIN, x + total + LVTN_MARGIN, top + LVTN_MARGIN)
 
     terminals = []
     for index, net in enumerate(item["contacts"]):

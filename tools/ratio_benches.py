@@ -730,7 +730,7 @@ def node_three_nets(deck, cells, copy, net):
     deck.mosfet("node_end", "XGTB", label, copy, "summing", tb, "vss", "vss")
     # node 2's swap gates and b-c pair on y, their other side on a still net; node 2's
     # devices are drawn in its core, so node 3's own swapped-pair devices of the same
-    # sizes (0.42 um gates, two-unit pairs) stand in for them
+    # sizes (low-threshold swap gates, two-unit pairs) stand in for them
     for side, (first, second) in (("p", ("2", "1")), ("q", ("1", "2"))):
         pair = f"gb{side}3_{copy}"
         for end, phase in ((y, first), ("far", second)):

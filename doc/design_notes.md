@@ -452,14 +452,18 @@ the same 5,059,698 Newton iterations and the same figures as that of 888b426.
   output modulator's spread: sample 1 steps by 0.46 uA between phases and
   sample 3 reads 0.56 dB over unity, both from the output mirror and path
   P's subtraction (the entries above), which `output_gain_spread` holds open.
-- **Node switches 3 sigma weak.** The node cells' write, track-and-hold,
-  role and swap switches are the kit's regular NMOS, whose threshold draw the
+- **Node switches 3 sigma weak.** The node cells' write, track-and-hold
+  and role switches are the kit's regular NMOS, whose threshold draw the
   model scales by a factor of length and width, so a minimum switch has
-  55.5 mV of sigma and the 1.68 um write switch 12.9 mV. The `node_stress`
-  bench is the node hold deck at `reltol=1e-4` with the synthesised
-  sequencer on a rail 167 mV below vdd, three times the smallest switch's
-  sigma, so every node switch closes at least 3 sigma weak
-  (`tools/node_stress.py` writes it from the cells). A first run on the
+  55.5 mV of sigma and the 1.68 um write switch 12.9 mV. The swap gates'
+  NMOS halves are the low-threshold device at 1 by 0.15 um, whose draw has
+  no such factor (14.1 mV). The `node_stress` bench is the node hold deck at
+  `reltol=1e-4` with the synthesised sequencer on a rail below vdd by three
+  times the largest switch sigma, so every node switch closes at least
+  3 sigma weak (`tools/node_stress.py` writes it from the cells). The runs
+  below had the swap gates as minimum regular devices, which set the rail at
+  167 mV. The 0.84 um track-and-hold and role switches now set it at 73 mV,
+  and the deck has not been run at that rail. A first run on the
   regular quad's tree read every node's residue within 0.075 % at slow_cold
   (scratch copy of the deck, 24 December near 08:00). On commit e7a9690 with
   the deck as committed (`signoff sim signoff/truswap.toml node_stress
@@ -469,7 +473,18 @@ the same 5,059,698 Newton iterations and the same figures as that of 888b426.
   weaker gates carry less channel charge. The row `node_stress_residue`
   holds the residue to the settling row's 0.3 % at slow_cold. At today's
   node nets (0.60 to 0.67 V at slow_cold, `make size`) the regular switches
-  therefore pass, and only the input quad needed the low-threshold device.
+  therefore pass.
+- **Swap gates on low-threshold NMOS.** A swap gate passes a driven
+  inverter output to a swapped pair's gate, about 0.25 pF for the two units.
+  At slow_cold a minimum transmission gate read 35 kOhm at 0.62 V, 159 kOhm
+  at 0.70 V and 512 kOhm at 0.75 V, where both halves are near threshold.
+  That gave the pair's gate time constants of 9 to 130 ns, and a threshold
+  draw moves them exponentially. With a 1 by 0.15 um low-threshold NMOS half
+  the same gate reads 2.9, 5.3 and 9.7 kOhm, a time constant near 1.4 ns at
+  0.70 V. The PMOS halves stay at the minimum size. These are operating
+  points of one gate at ss, -20 C and 1.62 V with the kit's continuous
+  models, and the pair's capacitance is an AC run of its two units at 0.6
+  to 0.7 V (scratch decks, 25 December).
 - **Path A has no headroom at the revision's node net.** With out held at
   0.9 V instead of node 1's 0.65 V, the stress deck at slow_cold shows two
   limits (its slow_cold deck of 07:34 with node 1's level replaced by 0.9 V,
@@ -1198,7 +1213,7 @@ edit.
 | memory, first row | ABBAABBAAB in one strip, end dummies |
 | memory, second row | BAABBAABBA in one strip, end dummies |
 | b-c pair | PQQP around two shared drains, end dummies |
-| swap gates, n-type | four 0.42/0.15 devices |
+| swap gates, n-type | four 1/0.15 low-threshold devices |
 | swap gates, p-type | four 0.42/0.15 devices and the n-well tap |
 
 The two memory rows place both centroids on the centre of the array. The end
