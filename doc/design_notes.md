@@ -1276,6 +1276,23 @@ stub ends 0.03 um beyond its local interconnect, and the outermost mcon of a
 wide strip sat at the interconnect's edge. The cuts are now placed 0.03 um
 inside it.
 
+The swap gates' NMOS halves are the low-threshold device at 1 by 0.15 um
+(Matching, swap gates on low-threshold NMOS). Each is drawn as its own strip
+under an lvtn rectangle 0.2 um past its diffusion, against the 0.18 um that
+lvtn.4b asks around the gate, and neighbouring rectangles are 0.6 um apart,
+above lvtn.2's 0.38 um. The row's height is set by its p-taps, so the cell
+keeps its 9701 um2. The sign-off of commit 057a3af
+(`signoff run signoff/node_mid_core.toml`, 25 December) passes DRC in
+KLayout and Magic, and LVS matches 36 devices and 20 ports, with the four
+NMOS halves extracted as `nfet_01v8_lvt`. The write-loop phase margin with
+the core extracted is below, against 68.6 to 73.0 degrees on commit 51fc39d.
+
+| Corner | Phase margin (degrees) |
+|---|---|
+| tt | 72.6 |
+| slow_cold | 68.5 |
+| fast_hot | 73.0 |
+
 ![node_mid_core](node_mid_core.png)
 
 ## Cost
