@@ -49,13 +49,13 @@ xload_b_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 p
 xload_x_g1a s_at1 g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xload_x_g1b s_at1 g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * loads: node 2's swap gates and b-c pair on y1, the other side on node 3's stand-in
-xload_bpn1_y1 y1 p1 gbp_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpn1_y1 y1 p1 gbp_at1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bpp1_y1 y1 p1b gbp_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bpn2_y1 y3_at1 p2 gbp_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpn2_y1 y3_at1 p2 gbp_at1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bpp2_y1 y3_at1 p2b gbp_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bqn1_y1 y3_at1 p1 gbq_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn1_y1 y3_at1 p1 gbq_at1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bqp1_y1 y3_at1 p1b gbq_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bqn2_y1 y1 p2 gbq_at1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn2_y1 y1 p2 gbq_at1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bqp2_y1 y1 p2b gbq_at1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bp_y1 s_at1 gbp_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xload_bq_y1 s_at1 gbq_at1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
@@ -80,13 +80,13 @@ xdiode_g13_at2 g13_at2 g13_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 
 xsum_at2 vdd nc s_at2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * loads: the swapped pairs of nodes 1 and 3 take n2 as their neighbour's sample
-xload_rpn2_n2 n2 p2 grp_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_rpn2_n2 n2 p2 grp_at2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_rpp2_n2 n2 p2b grp_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_rpn1_n2 g13_at2 p1 grp_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_rpn1_n2 g13_at2 p1 grp_at2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_rpp1_n2 g13_at2 p1b grp_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_rqn1_n2 n2 p1 grq_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_rqn1_n2 n2 p1 grq_at2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_rqp1_n2 n2 p1b grq_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_rqn2_n2 g13_at2 p2 grq_at2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_rqn2_n2 g13_at2 p2 grq_at2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_rqp2_n2 g13_at2 p2b grq_at2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_rp_n2 s_at2 grp_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xload_rq_n2 s_at2 grq_at2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
@@ -122,13 +122,13 @@ xload_c_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 p
 xload_x_g3a s_at3 g3a vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xload_x_g3b s_at3 g3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * loads: node 2's swap gates and b-c pair on y3, the other side on node 1's stand-in
-xload_bpn1_y3 y1_at3 p1 gbp_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpn1_y3 y1_at3 p1 gbp_at3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bpp1_y3 y1_at3 p1b gbp_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bpn2_y3 y3 p2 gbp_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bpn2_y3 y3 p2 gbp_at3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bpp2_y3 y3 p2b gbp_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bqn1_y3 y3 p1 gbq_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn1_y3 y3 p1 gbq_at3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bqp1_y3 y3 p1b gbq_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_bqn2_y3 y1_at3 p2 gbq_at3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_bqn2_y3 y1_at3 p2 gbq_at3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_bqp2_y3 y1_at3 p2b gbq_at3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_bp_y3 s_at3 gbp_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xload_bq_y3 s_at3 gbq_at3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
