@@ -75,15 +75,15 @@ def test_phases_come_from_the_cells():
     assert end["q"][1:] == ("grq", {"ph1": "nm", "ph2": "n"})
 
 
-def test_low_threshold_swap_gates_are_followed(tmp_path):
-    # the NMOS halves on the low-threshold device, the PMOS halves unchanged
+def test_swap_gate_sizes_follow_the_cells(tmp_path):
+    # an NMOS half resized in the cell, the PMOS halves unchanged
     folder = edited_cells(tmp_path, "node_mid_core.sp",
-                          "p1 gbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-                          "p1 gbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+                          "p1 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                          "p1 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58")
     lines = deck_lines(folder)
     changed = [line for line in lines if re.match(r"^xmid_l\d\d_\d+_xbpn1 ", line)]
     assert len(changed) == 3 * COPIES
-    assert all("sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15" in line for line in changed)
+    assert all("sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15" in line for line in changed)
     assert all("sky130_fd_pr__pfet_01v8 w=0.42" in line for line in lines if re.match(r"^xmid_l\d\d_\d+_xbpp1 ", line))
 
 
@@ -99,8 +99,8 @@ def test_missing_swap_gate_fails(tmp_path):
     assert swap_gates.main(["--spice", str(folder), "--out", str(tmp_path / "out")]) == 2
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_missing_measure_is_counted(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = ratio_benches.Deck({})
     deck.add("let missing = 0")
     swap_gates.measure(deck, "inside", "a", 0.5e-6)
