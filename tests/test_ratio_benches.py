@@ -162,9 +162,9 @@ def phase_lets(gains):
     return lines
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("low, high", [(0.15, 0.21), (0.25, 0.19)])
 def test_worst_copy_is_the_largest_error_either_way(tmp_path, low, high):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = ratio_benches.input_modulator_deck(ratio_benches.read_cells(SPICE))
     gains = [0.2] * ratio_benches.COPIES
     gains[3], gains[11] = low, high
@@ -213,9 +213,9 @@ def test_stress_deck_lowers_only_its_copy():
     assert "xma_driver_stress ph2_late_stress 0 0 vdd_stress vdd_stress ma_stress sky130_fd_sc_hd__inv_4" in deck
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("margins", [(0.30, 0.12, 0.25, 0.40), (0.40, 0.25, 0.12, 0.30)])
 def test_stress_margin_is_the_worst_phase(tmp_path, margins):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = ratio_benches.stress_input_deck(ratio_benches.read_cells(SPICE))
     lines = deck.splitlines()
     start = lines.index("let worst_stress = ap_margin_stress")

@@ -131,8 +131,8 @@ def test_phases_lower_the_crest_factor():
     assert spectrum.crest_factor(group, phases) < 0.8 * spectrum.crest_factor(group, np.zeros(len(group)))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_source_text_runs_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     group = spectrum.tone_plan("main")[0]
     expression = spectrum.tone_expression(group, AMPLITUDE, 20e-6, offset=0.1e-6)
     source = spectrum.source_text("sig", "0", "iin", [(5e-6, 15e-6, 0.3e-6), (20e-6, 220e-6, expression)])
