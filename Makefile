@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= the last whole signoff run of this tree
 RUN_FOLDER ?= build/signoff/truswap
 
-.PHONY: all ctrl core gmid size stimuli ratio swap stress test signoff check datasheet response crossings noise hold-series slow-cold-run slow-cold-record unit-trade clean
+.PHONY: all ctrl core gmid size stimuli ratio held swap stress test signoff check datasheet response crossings noise hold-series slow-cold-run slow-cold-record unit-trade clean
 
 all: ctrl core
 
@@ -37,6 +37,10 @@ stimuli:
 # the element-ratio and modulator gain decks are written from the cells' device lines
 ratio:
 	$(PYTHON) tools/ratio_benches.py
+
+# the held-sample gain deck too, with node 1's dummy width from the top level
+held:
+	$(PYTHON) tools/held_gain.py
 
 # the swap-proof bench's two filter copies are written from the cells too
 swap:
