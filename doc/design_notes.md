@@ -604,6 +604,62 @@ the same 5,059,698 Newton iterations and the same figures as that of 888b426.
   17 uA at slow_cold before settling. A real reference saturates near its
   supply, so the bench should give the source a compliance. It is not mended
   here, because it moves every deck's wake-up and operating point.
+- **Held-sample gain over mismatch.** The model holds each memory's
+  held-sample gain at its nominal value in every draw, so `benches/held_gain.sp`
+  (written by `tools/held_gain.py`, `make held`) measures its spread. It holds
+  16 copies of the write path of each memory of `node_end` and of node 2's
+  core. A copy is the memory's units, its write switch and dummy and the
+  node's summing cascode, each copied from the cell's line, and `node_end` is
+  copied with node 1's dummy width (4.61 um). An ideal current writes 0.3 and
+  1.7 of the memory's bias in turn on one set of copies, since a second set
+  for the other level would carry mismatch of its own. While the node's other
+  memory would be written, an ideal switch clamps n to the level it had 5 ns
+  before the write switch opened, so the cascode keeps the held memory's
+  drain. The error is the held current's change between the levels over the
+  written current's, each read 480 ns into its phase, less one. Two hazards
+  were found on the way:
+  - The 64 cascodes on the bias tree's own `nc` kicked it by up to 70 mV at
+    each write and put memories A and B 0.9 % apart, so they take `nc` through
+    an ideal follower.
+  - A measure keeps seven digits, 5 pA on a written 11 uA, so each reading is
+    taken as its offset from the feed.
+
+  The deck is not a sign-off bench. We ran it with the header and cell netlist
+  of a `signoff sim` run of `ratio_node_mid` at each corner, without mismatch
+  and with sample 1, on commit 048da41 (25 December, 14:42 to 14:48). Figures
+  in %, over the 16 copies of sample 1, A and B:
+
+  | Corner | Node | Without mismatch | Mean | Sigma | Largest |
+  |---|---|---|---|---|---|
+  | tt | end | -0.271, -0.271 | -0.269, -0.265 | 0.015, 0.011 | 0.304, 0.291 |
+  | tt | mid | -0.011, -0.012 | -0.013, -0.014 | 0.033, 0.032 | 0.066, 0.061 |
+  | slow_cold | end | +0.130, +0.129 | +0.125, +0.128 | 0.010, 0.007 | 0.142, 0.139 |
+  | slow_cold | mid | +0.236, +0.236 | +0.231, +0.230 | 0.015, 0.019 | 0.264, 0.260 |
+  | fast_hot | end | -0.701, -0.699 | -0.687, -0.683 | 0.015, 0.011 | 0.721, 0.708 |
+  | fast_hot | mid | -0.342, -0.340 | -0.335, -0.334 | 0.032, 0.031 | 0.371, 0.379 |
+
+  The spread is small beside the limit of 0.15 %, and each copy's error kept
+  its place from `reltol=1e-4` to `3e-6`, so it is the devices' and not the
+  solver's. The means are not the nodes' held samples. The node hold bench
+  read node 1 at +0.03 to +0.04, +0.11 to +0.12 and -0.13 to -0.14 % and node
+  2 at +0.04 to +0.07, +0.06 to +0.09 and -0.06 to -0.08 % at tt, slow_cold
+  and fast_hot (runs of 25 December, 14:12 to 14:27). Most of the difference
+  is the node net's capacitance. In a copy n carries only the cascode's and
+  the switch's junctions, falls 180 mV as the switch opens, and leaves most of
+  the channel charge to the gate, which the dummy, trimmed on the whole node,
+  does not cancel. With 50 and 100 fF added on n at tt the end copies read
+  -0.09 and 0.00 % and the mid copies +0.21 and +0.25 %. Node 2's copies also
+  lack the coupling of the extracted core, which moved node 2 by about -0.25 %
+  (Corners and mismatch, held-sample error on the sequencer's edges). Linear 2
+  ns edges instead of 0.6 ns moved the end copies by -0.17 %, and the node
+  hold deck's levels (0.77 and 1.23 of bias) moved every copy by +0.02 to
+  +0.04 %. The 100 fF load also lowered the mid copies' sigma from 0.033 to
+  0.022 and 0.025 %, so the spread carries that uncertainty too.
+
+  The tolerance is `reltol=3e-5`. From it to `1e-5` no figure moved by more
+  than 0.0083 %, under a fifth of the largest error of its memory (0.011 % or
+  more) at every corner. From `1e-4` to `3e-5` node 2's copies at tt moved by
+  up to 0.019 %, more than a fifth of theirs.
 
 ## Matching
 
