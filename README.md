@@ -153,11 +153,12 @@ Run every test, then sign off (what CI runs):
 
 The unit tests alone are `make test`. The element-ratio and modulator gain
 decks with the input stress deck (`benches/ratio_*.sp`,
-`benches/stress_input.sp`), the swap proof's two filter copies
+`benches/stress_input.sp`), the held-sample gain deck
+(`benches/held_gain.sp`), the swap proof's two filter copies
 (`benches/include/swap_proof_cells.sp`) and the node stress deck
 (`benches/node_stress.sp`) are written from the cells' device lines by
-`make ratio`, `make swap` and `make stress`, and CI fails when the committed
-files differ from freshly written ones. Outside CI, `make crossings` runs each
+`make ratio`, `make held`, `make swap` and `make stress`, and CI fails when
+the committed files differ from freshly written ones. Outside CI, `make crossings` runs each
 block's shortest bench at the crossings of the ranges (record in
 `doc/crossings.md`), `make noise` runs the noise estimate into
 `doc/noise_estimate.csv`, and `make unit-trade` mirrors candidate unit NMOS
