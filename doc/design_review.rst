@@ -394,11 +394,11 @@ three trial units in the model and trough benches) is in the design notes
      - risks headroom
      - ``make size`` prints every node net and saturation margin at 0.3, 1.0
        and 1.7 of bias at each corner from an operating-point deck; the
-       least at slow_cold was 153 mV with the first unit. The input quad is
-       low-threshold. The node switches stay regular, because with the
-       sequencer 167 mV low they still settle each node at slow_cold (within
-       0.091 % with the first unit, and with the write switches widened for
-       the new unit's gates, design notes, Matching). Path A
+       least at slow_cold was 153 mV with the first unit. The input quad and
+       the swap gates' NMOS halves are low-threshold. The write,
+       track-and-hold and role switches stay regular, because with the
+       sequencer three times their largest sigma low they still settle each
+       node at slow_cold (design notes, Matching). Path A
        cannot pass a 0.9 V node net with the quad alone. The 2 by 12 um unit
        stays near weak inversion (its saturation voltage at slow_cold is
        0.121 V at the peak), so the summing nets stay at 0.24 V, the node
@@ -411,8 +411,8 @@ three trial units in the model and trough benches) is in the design notes
      - risks a slow_cold tail
      - Two stress benches set the threshold 3 sigma high for every switch at
        once: ``stress_input`` drives the quad from a rail 65 mV low, and
-       ``node_stress`` runs the sequencer 167 mV low, three times the sigma
-       of the smallest node switch in the kit's model. A worst-copy row
+       ``node_stress`` runs the sequencer 73 mV low, three times the largest
+       node switch sigma in the kit's model. A worst-copy row
        holds each of the 16 input copies to 12 %.
      - ``input_cascode_margin``, ``input_stress_gain``,
        ``node_stress_residue``, ``input_gain_worst_copy``
@@ -431,3 +431,10 @@ three trial units in the model and trough benches) is in the design notes
        one series (node 2's memory B at tt) moved by 0.0025 % with the sign
        changing and is listed as the judge's miss.
      - the convergence series in the design notes
+   * - V6
+     - Swap gates near threshold at slow_cold leave pair gates unsettled;
+       mismatch moves the band edge, unseen by the model.
+     - misses 0.3 dB
+     - Low-threshold NMOS halves; model takes gate residue and held-sample
+       spread from block decks.
+     - ``passband_deviation_mismatch``, ``gain_deviation_3sigma``

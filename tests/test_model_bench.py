@@ -220,3 +220,47 @@ def test_passband_deviation_discounts_dc(tmp_path, monkeypatch):
     assert figures["deviation_db"] == pytest.approx(-1.1)
     assert figures["deviation_tone_khz"] == 50
     assert figures["dc_gain_shift_db"] == pytest.approx(0.5)
+
+
+class FigureRunner:
+    def __init__(self, figures):
+        self.figures = figures
+        self.expected = None
+
+    def run(self, name, text, expected=(), header=None):
+        self.expected = list(expected)
+        missing = [figure for figure in expected if figure not in self.figures]
+        if missing:
+            raise model_bench.BenchError(f"{name}: printed no {missing[0]}")
+        return self.figures
+
+
+def test_pools_place_end_nodes_and_node_2():
+    copies = ratio_benches.COPIES
+    holds = {f"{kind}_{memory}_copy{copy}_hold_error_pct": (0.1 if kind == "mid" else 0.2) + copy / 1000
+             for kind in ("end", "mid") for memory in ("a", "b") for copy in range(1, copies + 1)}
+    pool = model_bench.hold_pool(FigureRunner(holds))
+    assert pool.shape == (3, 2, copies)
+    assert pool[1, 0, 0] == pytest.approx(0.00101)
+    assert pool[0, 1, 2] == pytest.approx(0.00203) and pool[2, 1, 2] == pytest.approx(0.00203)
+    del holds["mid_b_copy5_hold_error_pct"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.hold_pool(FigureRunner(holds))
+
+
+def test_gate_pool_averages_the_levels():
+    import swap_gates
+    figures = {"missing_measures": 0.0}
+    for kind in ("end", "mid"):
+        for device, phase in model_bench.GATE_ORDER:
+            for level in swap_gates.LEVELS:
+                for copy in range(1, ratio_benches.COPIES + 1):
+                    value = 3.0 * level if (kind, device, phase) == ("mid", "q", "ph2") else 0.0
+                    figures[swap_gates.figure(kind, device, phase, level, f"copy{copy}_residue_pct")] = value
+    pool = model_bench.gate_pool(FigureRunner(figures))
+    assert pool.shape == (3, 4, ratio_benches.COPIES)
+    assert pool[1, 3] == pytest.approx(np.full(ratio_benches.COPIES, 0.03))
+    assert np.all(pool[[0, 2]] == 0) and np.all(pool[1, :3] == 0)
+    figures["missing_measures"] = 1.0
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gate_pool(FigureRunner(figures))

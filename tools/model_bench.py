@@ -154,6 +154,23 @@ def gate_pool(runner):
     return pool
 
 
+# HELD-SAMPLE GAINS
+HOLD_KINDS = ("end", "mid", "end")
+
+
+def hold_pool(runner):
+    """Held-sample gain errors of every write-path copy as fractions, shape (nodes, 2, copies)."""
+    names = [f"{kind}_{memory}_copy{copy}_hold_error_pct" for kind in ("end", "mid") for memory in ("a", "b")
+             for copy in range(1, ratio_benches.COPIES + 1)]
+    figures = runner.run("held_gain", committed_deck("held_gain"), names)
+    pool = np.empty((len(HOLD_KINDS), 2, ratio_benches.COPIES))
+    for node, kind in enumerate(HOLD_KINDS):
+        for side, memory in enumerate(("a", "b")):
+            for copy in range(ratio_benches.COPIES):
+                pool[node, side, copy] = figures[f"{kind}_{memory}_copy{copy + 1}_hold_error_pct"] / 100
+    return pool
+
+
 # DEVIATION
 def deviation(runner):
     """Untrimmed 3-sigma deviation, swapping on and off, from the ratio decks with mismatch."""
@@ -172,7 +189,9 @@ def deviation(runner):
     reference = model.errors_from_ratios(figures, coefficients=model.built_coefficients(cells))
     gates = gate_pool(runner)
     reference.gate = gates.mean(axis=-1)
-    draws = model.draw(reference, unit_sigma / 100, model.unit_counts(cells), DRAWS, SEED, pools={"gate": gates})
+    holds = hold_pool(runner)
+    draws = model.draw(reference, unit_sigma / 100, model.unit_counts(cells), DRAWS, SEED,
+                       pools={"gate": gates, "hold": holds})
     swapped = model.deviation_3sigma(draws, reference, True)
     fixed = model.deviation_3sigma(draws, reference, False)
     return {
@@ -185,6 +204,7 @@ def deviation(runner):
         "swap_ratio": swapped / fixed,
         "gate_residue_mean_pct": 100 * float(gates.mean()),
         "gate_residue_worst_pct": 100 * float(np.abs(gates).max()),
+        "hold_error_sigma_pct": 100 * float(holds.std(axis=-1, ddof=1).max()),
     }
 
 

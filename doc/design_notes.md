@@ -639,7 +639,9 @@ the same 5,059,698 Newton iterations and the same figures as that of 888b426.
   - A measure keeps seven digits, 5 pA on a written 11 uA, so each reading is
     taken as its offset from the feed.
 
-  The deck is not a sign-off bench. We ran it with the header and cell netlist
+  The model bench runs the deck under each sample's header and resamples
+  each memory's copies about the reference, so it takes the spread alone
+  (Z-domain model notes, Benches). We first ran it by hand with the header and cell netlist
   of a `signoff sim` run of `ratio_node_mid` at each corner, without mismatch
   and with sample 1, on commit 048da41 (25 December, 14:42 to 14:48). Figures
   in %, over the 16 copies of sample 1, A and B:

@@ -56,12 +56,21 @@ from the cells and the benches use.
 | `pair` | continuous parts P, Q (`XRP`, `XRQ`; node 2 `XBP`, `XBQ`) | node, device |
 | `switched` | `XGTA`, `XGTB`, `XAMA`, `XAMB`; node 2 `XB1A`, `XB1B`, `XC3A`, `XC3B` | node, device |
 | `cross` | C2 pair `XXA`, `XXB` (nodes 1 and 3) | node, device |
+| `gate` | residue of the swapped pairs' gates: P in ph1, P in ph2, Q in ph1, Q in ph2 | node, device and phase |
 | `input`, `output` | the modulators' gains against 0.2 and 2/0.2 | |
 
 Every error is a fraction (0.01 is a device 1 % strong). A held-sample error
 is the held current's signal over the written one, minus one, as the hold
 bench prints it. It scales the held gate, so every device on that gate sees
 it.
+
+A swapped pair's gate moves to a new net through its swap gate at every phase
+and may not reach it by the sample. The `gate` residue is the fraction of the
+step from the net it left that remains, so the pair reads
+now + r (left - now). At nodes 1 and 3 the net left is the other net's
+previous sample (p2 for the device now on the own net, the own p for the one
+now on n2), and at node 2 the other inverter's held output. The residue
+acts with swapping on only.
 
 ## SystemVerilog module
 
@@ -130,8 +139,24 @@ draws. The modulators' gains are flat and leave the DC-discounted deviation
 alone, so this bench does not run the modulator decks. The held-sample gains
 are not flat: in the model, +1 % on both of node 2's memories moves the
 50 kHz gain by +1.18 dB against DC, and +1 % on node 1's or node 3's by
-+0.33 dB (`model.response_db` at the nominal coefficients). The bench holds
-them at zero in every draw.
++0.33 dB (`model.response_db` at the nominal coefficients). Their spread
+comes from `benches/held_gain.sp` (`tools/held_gain.py`), run under the same
+header: 16 mismatched copies of each memory's write path, memory, write
+switch, dummy and summing cascode, of the end nodes and node 2. Each draw
+takes one copy at random for every memory, less the copies' mean, so the
+draws carry the spread alone. The copies' means are not the nodes' held
+samples, because a copy's node net carries almost no capacitance (design
+notes, Benches).
+
+The swap gates' residues come from `benches/swap_gates.sp`
+(`tools/swap_gates.py`), run under the same header: 16 mismatched copies of
+each swapped pair with its swap gates, for the end nodes and node 2, with the
+two nets driven at 0.3, 1.0 and 1.7 of J a step of 0.2 J apart. A copy's
+residue is its mean over the three levels, the range that the signal sweeps.
+The reference takes the copies' mean, and each draw takes one copy at random
+for every node, device and phase. The residue is far from normal (a few
+copies with a weak NMOS half carry it), so the draws resample the copies in
+place of a sigma.
 
 ### agreement
 
@@ -155,6 +180,21 @@ sources and one 0.8 uA tone at 25 kHz from 10 us. From that run:
 - `output_gain_filter`, printed beside the deck's output gain and not used by
   the model, is the slope of each phase's mean output on half the difference
   of node 3's memory currents per unit device, read at the phase's sample.
+
+The swap gates' residues are the copies' mean of `benches/swap_gates.sp` run
+without mismatch.
+
+### passband_mismatch
+
+The whole filter's passband deck runs under the sample's header and again
+under the same header with the kit's mismatch switch (`MC_MM_SWITCH`) set to
+0, in the same folder, and both are read with the deck's own windows. The
+deviation of each tone is the sample's gain over its DC gain less the same
+for the run without mismatch, and `deviation_db` is the largest of the ten in
+size, with its sign. The row `passband_deviation_mismatch` holds 3 sigma of
+it about the mean of four fixed-seed samples at slow_cold within 0.3 dB. It
+is the transistor-level check of the model's deviation row, which takes its
+element errors from block decks.
   A fault in node 3's track-and-hold would enter this figure, so the model
   takes the deck's.
 
