@@ -27,7 +27,8 @@ chosen for a unit sigma under 1.5 %), given as one kit instance with `m` and
 and every node and inverter source is the PMOS unit (1.5 by 6 um) and its
 cascode repeated the same way. The input modulator's switch quad is the kit's
 low-threshold NMOS, so that it passes its current at slow_cold with its
-threshold 3 sigma high. Node 2's memory pair and its b-c pair form the
+threshold 3 sigma high, and so are the NMOS halves of the swap gates, so that
+every swapped pair's gate reaches its new net within the phase at slow_cold. Node 2's memory pair and its b-c pair form the
 leaf `node_mid_core`, drawn in common centroid by `tools/layout_core.py`
 (`make core`), and every whole-filter deck simulates its extracted netlist.
 The sequencer is `rtl/ctrl.sv`, synthesised to sky130_fd_sc_hd cells and

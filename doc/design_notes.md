@@ -463,7 +463,10 @@ the same 5,059,698 Newton iterations and the same figures as that of 888b426.
   3 sigma weak (`tools/node_stress.py` writes it from the cells). The runs
   below had the swap gates as minimum regular devices, which set the rail at
   167 mV. The 0.84 um track-and-hold and role switches now set it at 73 mV,
-  and the deck has not been run at that rail. A first run on the
+  where the bench read the worst residue at 0.0114 % at slow_cold (`signoff
+  sim signoff/truswap.toml node_stress --corner slow_cold` on commit 31abf30,
+  25 December, schematics with node 2's core extracted), against 0.286 % in
+  the CI run of commit e771169 with the regular swap gates at 167 mV. A first run on the
   regular quad's tree read every node's residue within 0.075 % at slow_cold
   (scratch copy of the deck, 24 December near 08:00). On commit e7a9690 with
   the deck as committed (`signoff sim signoff/truswap.toml node_stress
@@ -1191,6 +1194,32 @@ notes. These are the failures met while building them.
   own sequencer. One sequencer driving both took the same Newton iterations
   (137046 against 137547 over 181 us) with half the sequencer devices in each
   step, and about half the CPU time on this machine.
+- **The swap gates moved the band edge at slow_cold, and the model did not
+  see it.** The deviation row read 0.21 dB at slow_cold from static element
+  ratios alone, while the whole filter with the kit's mismatch moved its band
+  edge by decibels. The minimum swap gates pass nets at 0.62 to 0.72 V, where
+  at slow_cold both halves sit near threshold (Matching, swap gates on
+  low-threshold NMOS). A copy with a weak NMOS half leaves its pair's gate
+  short of its new net at the sample, and the residue moves exponentially
+  with the threshold draw. The swap-gate deck (16 copies, sample 1 at
+  slow_cold) read means up to 16 % of the step and single copies up to 77 %
+  at 1.0 and 1.7 of J, and 0 at tt and fast_hot. The fix is the
+  low-threshold NMOS half at 1 by 0.15 um at every node, after which the deck
+  reads 0 at every corner. Runs of `passband_mismatch` at slow_cold (`signoff
+  sim signoff/truswap.toml passband_mismatch --corner slow_cold --samples 4
+  -j 4`, 25 December, schematics with node 2's core extracted), DC-discounted
+  deviation of the worst tone against the same deck without mismatch:
+
+  | Swap gates | Samples 1 to 4 (dB) | 3 sigma about the mean (dB) | Run |
+  |---|---|---|---|
+  | minimum, regular NMOS | -2.58, +0.25, -1.37, -1.14 | -4.69 to +2.27 | cells of 515cfb8, bench of 2073c90, 14:06 |
+  | 1 by 0.15 um low-threshold NMOS | -0.163, +0.033, +0.054, -0.021 | -0.317 to +0.268 | commit e5d7aa5, 14:36 |
+
+  The worst tone was 50 kHz in every sample but one. With the swap gates'
+  residues and the held-sample spread drawn in, the model read 4.54 to
+  4.77 dB at slow_cold before the fix (tree of commit 2073c90) and 0.203 to
+  0.211 dB after it (commit 84335ee), both from two samples of the model
+  bench.
 
 ## Sequencer
 
