@@ -1221,6 +1221,20 @@ notes. These are the failures met while building them.
   0.211 dB after it (commit 84335ee), both from two samples of the model
   bench.
 
+  The row still misses by 0.017 dB, on sample 1 alone. Two more attempts put
+  the other switches on the node nets on the low-threshold NMOS, in scratch
+  copies of commit 84335ee, two samples each (25 December, 15:11 to 15:40):
+  the track-and-hold switches and their dummies read -0.049 and -0.043 dB,
+  the role switches -0.044 and -0.043 dB, and both -0.213 and -0.088 dB.
+  A device model changed for some instances changes every instance's draw,
+  so a seed of one tree is not the same sample in another, and these figures
+  are new draws, not the old samples mended. Over all ten samples the mean
+  sits near -0.06 dB and the spread near 0.08 dB, so the four-sample
+  estimate of 3 sigma lies within its own uncertainty of the limit, where
+  the model reads 0.21 dB. None of the switch changes is kept, since none
+  shows more than that spread and each would move the held samples and the
+  dummies' trim.
+
 ## Sequencer
 
 The sequencer's own benches run the RTL in Icarus, and its flow runs
