@@ -1223,17 +1223,23 @@ notes. These are the failures met while building them.
 
   The row still misses by 0.017 dB, on sample 1 alone. Two more attempts put
   the other switches on the node nets on the low-threshold NMOS, in scratch
-  copies of commit 84335ee, two samples each (25 December, 15:11 to 15:40):
-  the track-and-hold switches and their dummies read -0.049 and -0.043 dB,
-  the role switches -0.044 and -0.043 dB, and both -0.213 and -0.088 dB.
+  copies of commit 84335ee (25 December, 15:11 to 16:19):
+  - the role switches, two samples: -0.044 and -0.043 dB; with the
+    track-and-hold switches as well, -0.213 and -0.088 dB;
+  - the track-and-hold switches and their dummies, four samples: -0.049,
+    -0.043, +0.079 and -0.029 dB, 3 sigma -0.191 to +0.170 dB. The node hold
+    bench of that copy read the held-sample error within 0.120 % and the
+    settling residue within 0.020 % over the three corners.
+
   A device model changed for some instances changes every instance's draw,
   so a seed of one tree is not the same sample in another, and these figures
-  are new draws, not the old samples mended. Over all ten samples the mean
-  sits near -0.06 dB and the spread near 0.08 dB, so the four-sample
-  estimate of 3 sigma lies within its own uncertainty of the limit, where
-  the model reads 0.21 dB. None of the switch changes is kept, since none
-  shows more than that spread and each would move the held samples and the
-  dummies' trim.
+  are new draws, not the old samples mended. Over the fourteen samples the
+  mean sits near -0.04 dB and the spread near 0.08 dB, and a spread of four
+  samples is uncertain by more than the difference between the trees, so no
+  run shows that a switch change helps. The model reads 0.21 dB. The
+  track-and-hold switches on the low-threshold NMOS stay a candidate, to be
+  decided with their dummies' trim, the whole filter's hold bench and more
+  samples; none of the changes is kept here.
 
 ## Sequencer
 
