@@ -17,16 +17,6 @@ UNIT = re.compile(r"^x(end|mid)_l(03|10|17)_(\d+)_(xr[pq]|xb[pq])(\d+) ")
 SWAP_GATE = re.compile(r"^x(end|mid)_l(03|10|17)_(\d+)_(xr[pq][np]\d|xb[pq][np]\d) ")
 
 
-def edited_cells(tmp_path, name, old, new):
-    folder = tmp_path / "spice"
-    shutil.copytree(SPICE, folder)
-    path = folder / name
-    text = path.read_text().replace(old, new)
-    assert text != path.read_text()
-    path.write_text(text)
-    return folder
-
-
 def deck_lines(folder=SPICE):
     return swap_gates.swap_gates_deck(ratio_benches.read_cells(str(folder))).splitlines()
 
@@ -75,9 +65,9 @@ def test_phases_come_from_the_cells():
     assert end["q"][1:] == ("grq", {"ph1": "nm", "ph2": "n"})
 
 
-def test_swap_gate_sizes_follow_the_cells(tmp_path):
+def test_swap_gate_sizes_follow_the_cells(tmp_path, edited_cells):
     # an NMOS half resized in the cell, the PMOS halves unchanged
-    folder = edited_cells(tmp_path, "node_mid_core.sp",
+    folder = edited_cells("node_mid_core.sp",
                           "p1 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                           "p1 gbp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58")
     lines = deck_lines(folder)
@@ -87,15 +77,15 @@ def test_swap_gate_sizes_follow_the_cells(tmp_path):
     assert all("sky130_fd_pr__pfet_01v8 w=0.42" in line for line in lines if re.match(r"^xmid_l\d\d_\d+_xbpp1 ", line))
 
 
-def test_swap_gate_on_the_wrong_net_fails(tmp_path):
-    folder = edited_cells(tmp_path, "node_end.sp", "XRPP1 n p1b grp", "XRPP1 nm p1b grp")
+def test_swap_gate_on_the_wrong_net_fails(tmp_path, edited_cells):
+    folder = edited_cells("node_end.sp", "XRPP1 n p1b grp", "XRPP1 nm p1b grp")
     with pytest.raises(ratio_benches.CellError, match="XRPP1"):
         deck_lines(folder)
     assert swap_gates.main(["--spice", str(folder), "--out", str(tmp_path / "out")]) == 2
 
 
-def test_missing_swap_gate_fails(tmp_path):
-    folder = edited_cells(tmp_path, "node_mid_core.sp", "XBQN2 ", "XBQX2 ")
+def test_missing_swap_gate_fails(tmp_path, edited_cells):
+    folder = edited_cells("node_mid_core.sp", "XBQN2 ", "XBQX2 ")
     assert swap_gates.main(["--spice", str(folder), "--out", str(tmp_path / "out")]) == 2
 
 

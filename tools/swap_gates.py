@@ -12,7 +12,7 @@ import difflib
 import os
 import sys
 
-from ratio_benches import COPIES, UNIT_A, CellError, Deck, device, group, instances, read_cells
+from ratio_benches import COPIES, UNIT_A, CellError, Deck, device, group, instances, read_cells, supplies
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = "swap_gates.sp"
@@ -224,15 +224,7 @@ def swap_gates_deck(cells):
     nets = {kind: swap_nets(cells, kind) for kind in NODES}
     deck.add(TITLE.format(copies=COPIES))
     deck.add()
-    deck.add("* SUPPLIES AND BIAS")
-    deck.add("vdd vdd 0 {vdd}")
-    deck.add("vss vss 0 0")
-    deck.add("ven bias_en vss {vdd}")
-    deck.add("venb bias_enb vss 0")
-    deck.add("iref vdd iref 1u")
-    deck.add("rref vdd iref 100Meg")
-    deck.add("cref iref vss 0.2p")
-    deck.add("xbias vdd vss iref bias_en bias_enb pb pc nc bias_tree")
+    supplies(deck)
     deck.add()
     clocks(deck)
     driven, summing, references = {}, {}, []
