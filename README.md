@@ -62,10 +62,13 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 
 Figures from the CI run (`.ci/run` on a fresh clone with only the shared
 documents beside it, 8 cores) of commit e771169 on 24 December 2026, worst
-corner unless noted. The whole-filter decks
+corner unless noted. That run had the minimum regular swap gates. The rows
+marked † were run again with the low-threshold swap gates and the model's
+swap-gate and held-sample terms, and give those runs' figures (design notes,
+Model, and Matching). The whole-filter decks
 take every block from its schematic with estimated wire loads, except node 2's
 drawn core, which they take from its extracted layout. `doc/datasheet.md`
-gives every corner with its margin.
+gives every corner with its margin from the run of e771169.
 
 | Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
@@ -79,8 +82,9 @@ gives every corner with its margin.
 | Gain at 25 kHz, tt | -2 to 0 dB | -0.83 dB | transistors, core extracted | met |
 | Gain at 25 kHz over 150 kHz | at least 26 dB | 29.7 dB at fast_hot | transistors, core extracted | met |
 | Write-loop phase margin | at least 45 degrees | 68.3 degrees at slow_cold | transistors | met |
-| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.21 dB at slow_cold (0.19 tt, 0.16 fast_hot) | model | met |
-| Deviation with swapping over without (stretch) | at most 0.6 | 0.72 at slow_cold (0.71 to 0.72 over every corner and sample) | model | missed (stretch) |
+| Untrimmed 3-sigma passband deviation, swapping on † | at most 0.3 dB | 0.211 dB at slow_cold (0.197 tt, 0.171 fast_hot), model bench on commit 84335ee | model | met |
+| Deviation with swapping over without (stretch) † | at most 0.6 | 0.747 at fast_hot (0.72 to 0.75 over every corner and sample), same run | model | missed (stretch) |
+| Passband deviation with mismatch, whole filter, 3 sigma of four samples at slow_cold (own row) † | within 0.3 dB | -0.317 dB, `passband_mismatch` on commit e5d7aa5 | transistors, core extracted | open |
 | Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.177 dB at slow_cold (0.163 tt, 0.152 fast_hot) | model and transistors, core extracted | met |
 | Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
@@ -103,15 +107,18 @@ gives every corner with its margin.
 | Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 510 mV at slow_cold | transistors | met |
 | Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0067 % at slow_cold | transistors | met |
 | Node sources against their units' sum (own rows) | at most 0.5 % | below 1e-8 % | transistors | met |
-| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.286 % | transistors, core extracted | met |
+| Settling residue, every node switch 3 sigma weak, slow_cold (own row) † | at most 0.3 % | 0.0114 %, `node_stress` on commit 31abf30 | transistors, core extracted | met |
 | Output modulator gain spread with mismatch (own row) | at most 10 % | 7.6 % at slow_cold (5.9 % tt, 4.4 % fast_hot) | transistors | met |
 | Pooled sigma of one node unit (own row) | at most 1.5 % | 1.31 % at slow_cold | transistors | met |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
-LVS, and its write loop keeps 68.6 to 73.0 degrees of phase margin on the
+LVS, and its write loop keeps 68.5 to 73.0 degrees of phase margin on the
 extracted netlist (at least 45, `signoff run signoff/node_mid_core.toml` on
-the same commit). The one open row, trough settling, stands in
-`signoff/pending`, which CI prints, with its reason: the inverter outputs of
+commit 057a3af, with the low-threshold swap gates). The whole filter's
+passband deviation with mismatch stands in `signoff/pending` with its three
+attempts: the swap gates on the low-threshold NMOS took it from -4.69 to
+-0.317 dB, and the model reads 0.21 dB. Trough settling stands there too,
+with its reason: the inverter outputs of
 nodes 1 and 2 settle too slowly at the trough. After four attempts (more
 units, and a loop that drives y, which winds up on the charge of each role
 swap), the fix needs a unit with well under half of today's C/gm at the
@@ -122,7 +129,7 @@ once (design notes, Matching). All five planted faults were caught
 in the same runs: a C2 unit typed narrow, two sequencer slips and a
 track-and-hold switch on the wrong phase in the filter's sign-off (the last
 by the model's agreement with the transistors, 3.67 to 3.80 dB off), and a dummy
-wired into the core's memory in the core's. The sign-off took 5531397 Newton
+wired into the core's memory in the core's. That sign-off took 5531397 Newton
 iterations, 52 minutes of wall time and 253 CPU-minutes.
 
 The swap proof widens one device of each swapped pair and of each inverter by

@@ -207,22 +207,30 @@ the record, and the model and the filter both carry it.
 
 ## Results
 
-Figures of the CI run (`.ci/run` on a fresh clone, 8 cores) of commit e771169
-on 24 December 2026, with element errors measured on the schematics and node
-2's core extracted. The model bench ran two mismatch samples at each corner,
-and a cell gives the worse of the two.
+The model bench with the swap gates' residues and the held-sample spread
+drawn in ran on commit 84335ee, with the low-threshold swap gates, two
+mismatch samples at each corner (`signoff sim signoff/truswap.toml model
+--corner tt,slow_cold,fast_hot --samples 2 -j 2`, 25 December, element errors
+from the schematics and node 2's core extracted). A cell gives the worse of
+the two samples. The agreement is that of the CI run of commit e771169 (24
+December), before the swap gates changed, and was not run again.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Pooled unit sigma (`unit_sigma`) | at most 1.5 % | 1.182 % | 1.313 % | 1.014 % |
-| 3-sigma deviation, swapping on (`gain_deviation_3sigma`) | at most 0.3 dB | 0.187 dB | 0.208 dB | 0.160 dB |
-| Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.717 | 0.718 | 0.715 |
-| Model against transistors (`model_agreement`) | at most 0.2 dB | 0.163 dB | 0.177 dB | 0.152 dB |
+| 3-sigma deviation, swapping on (`gain_deviation_3sigma`) | at most 0.3 dB | 0.197 dB | 0.211 dB | 0.171 dB |
+| Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.742 | 0.724 | 0.747 |
+| Largest held-sample sigma over the copies | | 0.033 % | 0.019 % | 0.032 % |
+| Largest swap-gate residue of any copy | | 0 | 0 | 0 |
+| Model against transistors (`model_agreement`, run of e771169) | at most 0.2 dB | 0.163 dB | 0.177 dB | 0.152 dB |
 
 The deviation row is met at every corner and the stretch row is missed. The
-deviation takes static element ratios only. It holds every held-sample gain at
-its nominal value and has no term for the swap gates, so it reads the whole
-filter's passband shape under mismatch low.
+held-sample spread adds about 0.01 dB to the deviation at tt and fast_hot.
+With the minimum regular swap gates the same bench read 4.54 to 4.77 dB at
+slow_cold, where the residue deck's copies reached 25.8 to 29.1 % (tree of
+commit 2073c90). The whole filter with mismatch reads -0.317 dB, 3 sigma of
+four samples at slow_cold (`passband_deviation_mismatch`, open, design notes,
+Model).
 
 ## Planted fault
 
