@@ -1449,6 +1449,13 @@ output deck on node 3's own inverter and track-and-hold, took 5531397
 iterations in 120 runs (`.ci/run` on a fresh clone, 24 December, 52 minutes
 and 253 CPU-minutes), 1.093 times that of commit 888b426, within the 1.2
 times (6071638) that the unit's work allows.
+The row `passband_deviation_mismatch` adds the passband deck twice for each
+of its four samples at slow_cold, with and without mismatch: 591000 to
+599000 iterations and 30 to 31 CPU-minutes a sample in its run on commit
+e5d7aa5, about 2.4 million in all, a run of the passband deck more than the
+whole passband bench takes at the three corners and five samples together.
+The swap-gate and held-sample decks add about 7500 iterations to each of the
+model bench's six runs.
 
 On the first 20 us of the passband deck at tt (runs in a scratch copy of the
 tree on 23 December, output compared at the end of every phase over the
