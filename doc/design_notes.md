@@ -1452,8 +1452,8 @@ times (6071638) that the unit's work allows.
 The row `passband_deviation_mismatch` adds the passband deck twice for each
 of its four samples at slow_cold, with and without mismatch: 591000 to
 599000 iterations and 30 to 31 CPU-minutes a sample in its run on commit
-e5d7aa5, about 2.4 million in all, a run of the passband deck more than the
-whole passband bench takes at the three corners and five samples together.
+e5d7aa5, about 2.4 million in all, a little more than the passband bench's
+eight runs (2126832 in the count above).
 The swap-gate and held-sample decks add about 7500 iterations to each of the
 model bench's six runs.
 
