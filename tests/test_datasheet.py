@@ -115,6 +115,24 @@ def test_a_value_at_a_corner_outside_the_row_is_shown(tmp_path):
     assert "| slow_cold | 61.5 uA | at most 80 uA | +18.5 uA | met | schematic |" in text
 
 
+def test_a_statistic_over_samples_reads_its_corner_and_each_sample_folder(tmp_path):
+    run = make_run(tmp_path)
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write('passband_deviation_mismatch,"slow_cold, 3sigma of 2 samples",-0.32,dB,schematic\n')
+        handle.write('passband_deviation_mismatch,"slow_cold, 3sigma of 2 samples",0.27,dB,schematic\n')
+    for sample in (1, 2):
+        folder = run / "spec" / "passband_mismatch" / f"slow_cold_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench passband_mismatch\n")
+    code, text = generate(run, tmp_path)
+    assert code == 0
+    # the two ends of the 3-sigma band are values, not samples
+    assert "| slow_cold | -0.32 dB (worst of 2 values, -0.32 to 0.27) | -0.3 to 0.3 dB | -0.02 dB | missed | schematic |" in text
+    # a sample folder without its netlist leaves the source unknown, which stops the datasheet
+    (run / "spec" / "passband_mismatch" / "slow_cold_sample_2" / "cells.spice").unlink()
+    assert generate(run, tmp_path)[0] == 1
+
+
 def test_every_row_of_the_configuration_is_listed(tmp_path):
     _, rows, _ = datasheet.read_config(datasheet.CONFIG)
     code, text = generate(make_run(tmp_path), tmp_path)

@@ -45,6 +45,11 @@ def test_stale_deck_fails(tmp_path):
     assert swap_gates.main(["--check", "--out", str(out)]) == 1
 
 
+def test_missing_deck_fails(tmp_path, capsys):
+    assert swap_gates.main(["--check", "--out", str(tmp_path)]) == 1
+    assert "is missing" in capsys.readouterr().err
+
+
 def test_device_lines_follow_the_cells():
     cells = ratio_benches.read_cells(SPICE)
     cell_of = {"end": "node_end", "mid": "node_mid_core"}

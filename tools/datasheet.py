@@ -179,7 +179,7 @@ def read_values(run, rows, corners):
             name, where = line["row"], (line["where"] or "").strip()
             if name not in known:
                 raise DatasheetError(f"{path}:{number}: row {name!r} is not in the configuration")
-            corner = where.split()[0] if where else ""
+            corner = corner_of(where)
             if corner not in names:
                 raise DatasheetError(f"{path}:{number}: no corner {corner!r}")
             try:
@@ -207,22 +207,33 @@ def verdict(run):
     return f"The run's verdict was SIGNOFF {word}."
 
 
-def run_folder(run, bench, where):
-    return os.path.join(run, "spec", bench, re.sub(r"[^\w.+-]", "_", where))
+def corner_of(where):
+    """The corner that starts a place: "slow_cold sample 2" or "slow_cold, 3sigma of 4 samples"."""
+    return re.split(r"[\s,]", where)[0] if where else ""
+
+
+def run_folders(run, bench, where):
+    """The folders that made a figure: its own, or each sample's for a statistic over samples."""
+    statistic = re.search(r"\bof (\d+) samples$", where)
+    places = [f"{corner_of(where)} sample {n}" for n in range(1, int(statistic[1]) + 1)] if statistic else [where]
+    return [os.path.join(run, "spec", bench, re.sub(r"[^\w.+-]", "_", place)) for place in places]
 
 
 def source(run, bench, where):
     """What a figure was simulated on: the model, the schematics or an extracted layout."""
     if bench in OWN_SOURCES:
         return OWN_SOURCES[bench]
-    path = os.path.join(run_folder(run, bench, where), "cells.spice")
-    if not os.path.isfile(path):
-        if bench in COMPARED:
-            return COMPARED[bench].format(netlist="transistors")
-        raise DatasheetError(f"{path}: no such file, so the netlist of {bench} at {where} is unknown")
-    with open(path) as handle:
-        extracted = re.findall(r"^\*\s*(\S+), extracted by", handle.read(), re.M)
-    netlist = "schematic" if not extracted else "extracted core" if extracted == ["node_mid_core"] else "extracted " + ", ".join(extracted)
+    found = set()
+    for folder in run_folders(run, bench, where):
+        path = os.path.join(folder, "cells.spice")
+        if not os.path.isfile(path):
+            if bench in COMPARED:
+                return COMPARED[bench].format(netlist="transistors")
+            raise DatasheetError(f"{path}: no such file, so the netlist of {bench} at {where} is unknown")
+        with open(path) as handle:
+            extracted = re.findall(r"^\*\s*(\S+), extracted by", handle.read(), re.M)
+        found.add("schematic" if not extracted else "extracted core" if extracted == ["node_mid_core"] else "extracted " + ", ".join(extracted))
+    netlist = ", ".join(sorted(found))
     return COMPARED.get(bench, "{netlist}").format(netlist=netlist)
 
 
@@ -278,7 +289,7 @@ def results_table(lines):
             continue
         measured = number(line["value"]) + unit
         if line["count"] > 1:
-            what = "samples" if "sample" in line["where"] else "values"
+            what = "samples" if re.search(r"\bsample \d", line["where"]) else "values"
             measured += f" (worst of {line['count']} {what}, {number(line['least'])} to {number(line['greatest'])})"
         margin = "" if line["margin"] is None else f"{line['margin']:+.3g}{unit}"
         text.append(f"| {title} | {line['corner']} | {measured} | {row.limit()} | {margin} | {line['state']} | {', '.join(line['source'])} |")
@@ -403,7 +414,7 @@ def zero_input_section(run, corners, rows, values, run_name, plot=""):
     for corner, _ in corners:
         if not any(where == corner for name in names for _, where in values.get(name, {}).get(corner, [])):
             continue
-        path = os.path.join(run_folder(run, "wakeup", corner), "wave.txt")
+        path = os.path.join(run_folders(run, "wakeup", corner)[0], "wave.txt")
         try:
             time, iout, _ = read_wave(path)
             measured[corner] = zero_input.zero_input_figures(time, iout, zero_input.read_phases())

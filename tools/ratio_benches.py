@@ -8,9 +8,10 @@ schematic. The input modulator's stress testbench is written the same way.
 """
 
 import argparse
-import difflib
 import os
 import sys
+
+import generated
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("node_end", "node_mid", "node_mid_core", "input_modulator", "output_modulator")
@@ -866,20 +867,9 @@ def main(argv=None):
         return 2
     status = 0
     for name, text in decks.items():
-        path = os.path.join(arguments.out, name)
-        if arguments.check:
-            committed = open(path).read() if os.path.exists(path) else ""
-            if committed != text:
-                diff = difflib.unified_diff(committed.splitlines(), text.splitlines(), path, "generated", lineterm="")
-                print("\n".join(list(diff)[:40]), file=sys.stderr)
-                print(f"ratio_benches: {path} differs from the generated deck", file=sys.stderr)
-                status = 1
-        else:
-            os.makedirs(arguments.out, exist_ok=True)
-            with open(path, "w") as handle:
-                handle.write(text)
+        status |= generated.write_or_check(os.path.join(arguments.out, name), text, arguments.check, "ratio_benches",
+                                           "differs from the generated deck, run make ratio")
     return status
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -8,10 +8,10 @@ with a freshly written one.
 """
 
 import argparse
-import difflib
 import os
 import sys
 
+import generated
 from ratio_benches import COPIES, UNIT_A, CellError, Deck, device, group, instances, read_cells, supplies
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -293,20 +293,8 @@ def main(argv=None):
     except CellError as error:
         print(f"swap_gates: {error}", file=sys.stderr)
         return 2
-    path = os.path.join(arguments.out, DECK)
-    if arguments.check:
-        committed = open(path).read() if os.path.exists(path) else ""
-        if committed != text:
-            diff = difflib.unified_diff(committed.splitlines(), text.splitlines(), path, "generated", lineterm="")
-            print("\n".join(list(diff)[:40]), file=sys.stderr)
-            print(f"swap_gates: {path} differs from the generated deck", file=sys.stderr)
-            return 1
-        return 0
-    os.makedirs(arguments.out, exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return 0
-
+    return generated.write_or_check(os.path.join(arguments.out, DECK), text, arguments.check, "swap_gates",
+                                    "differs from the generated deck, run make ratio")
 
 if __name__ == "__main__":
     sys.exit(main())
