@@ -78,8 +78,8 @@ limit of the specification was eased.
      - risks ripple
      - Each memory's held-sample error is printed at every corner; the
        budget is 0.15 %.
-     - ``hold`` bench; met at 0.135 % (node 1, fast_hot) on the node hold
-       deck in the CI run of commit e771169, see the design notes
+     - ``hold`` bench; met at 0.121 % (node 1, fast_hot) on the node hold
+       deck in the CI run of commit f08e481, see the design notes
    * - 9
      - A 45 degree write loop rings and leaves 2.6 % at 400 ns.
      - risks ripple
@@ -294,8 +294,8 @@ three trial units in the model and trough benches) is in the design notes
        ``make size`` prints the write loop's and y's time constants at bias
        and at the trough. The inverters are eight units a device at nodes 1
        and 3 and four at node 2, with role switches sized to their gates and
-       4 by 4 um hold caps; the row reads 2.88 to 3.63 % over the corners
-       against 0.3 % (node 1's hold net, CI run of commit e771169), and the
+       4 by 4 um hold caps; the row reads 3.27 to 3.65 % over the corners
+       against 0.3 % (node 1's hold net, CI run of commit f08e481), and the
        memories settle within 0.21 %. The write switches grew with the
        gates (8.4 um, and 2.52 um in the core) so that the stress bench still
        settles. A loop that drove y (a fourth attempt, six variants at tt,
@@ -356,8 +356,8 @@ three trial units in the model and trough benches) is in the design notes
        node 3's dummies were retrimmed on it to 0.90 and 0.92 um. The whole
        filter's hold run stays as the row ``hold_cross_check``, held to
        1.5 %, the band of its solver spread. In the CI run of commit
-       e771169 held-sample error is met at 0.135 % (node 1, fast_hot) and
-       settling residue at 0.048 % (slow_cold), both with node 2's core
+       f08e481 held-sample error is met at 0.121 % (node 1, fast_hot) and
+       settling residue at 0.019 % (fast_hot), both with node 2's core
        extracted.
      - ``held_sample_error``, ``settling_residue``, ``hold_cross_check``;
        the convergence series in the design notes (``make hold-series``,
@@ -381,8 +381,10 @@ three trial units in the model and trough benches) is in the design notes
        minimum-length PMOS devices give 14 to 17 % from the kit's threshold
        mismatch. The deck now takes node 3's own inverter and
        track-and-hold, and the mirror input, its outputs and the dump are
-       4 um wide at minimum length: the row reads 5.9 / 7.6 / 4.4 %
-       (tt / slow_cold / fast_hot) in the CI run of commit e771169, met.
+       4 um wide at minimum length: the row reads 7.8 / 9.7 / 5.6 %
+       (tt / slow_cold / fast_hot) in the CI run of commit f08e481, met;
+       pooled over eight samples at slow_cold it is 8.5 %, and one of the
+       eight reads 11.2 % (design notes, Matching).
        The datasheet gives the DC gain's 3-sigma range from the input and
        output gain spreads.
      - ``output_gain_spread``, the datasheet's DC gain spread

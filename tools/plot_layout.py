@@ -20,6 +20,10 @@ STYLE = [
     ((68, 20), "#1e88e5", 0.35),  # met1
     ((69, 20), "#fb8c00", 0.35),  # met2
 ]
+# implants drawn as outlines over the rest: (layer, datatype), edge colour
+OUTLINES = [
+    ((125, 44), "#000000"),  # lvtn, over the low-threshold NMOS
+]
 
 
 def main(argv=None):
@@ -40,6 +44,9 @@ def main(argv=None):
     for (layer, datatype), colour, alpha in STYLE:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+    for (layer, datatype), colour in OUTLINES:
+        shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
+        axes.add_collection(PolyCollection(shapes, facecolors="none", edgecolors=colour, linewidths=0.6, linestyles="--"))
     for label in cell.labels:
         axes.annotate(label.text, label.origin, fontsize=5, ha="right", va="center")
     axes.set_xlim(x0, x1)

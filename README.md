@@ -61,81 +61,77 @@ OpenROAD flow on sky130hd (`tools/sequencer_flow.py`).
 ## Results
 
 Figures from the CI run (`.ci/run` on a fresh clone with only the shared
-documents beside it, 8 cores) of commit e771169 on 24 December 2026, worst
-corner unless noted. That run had the minimum regular swap gates. The rows
-marked † were run again with the low-threshold swap gates and the model's
-swap-gate and held-sample terms, and give those runs' figures (design notes,
-Model, and Matching). The whole-filter decks
-take every block from its schematic with estimated wire loads, except node 2's
-drawn core, which they take from its extracted layout. `doc/datasheet.md`
-gives every corner with its margin from the run of e771169.
+documents beside it, 8 cores) of commit f08e481 on 25 December 2026, worst
+corner unless noted. The whole-filter decks take every block from its
+schematic with estimated wire loads, except node 2's drawn core, which they
+take from its extracted layout. `doc/datasheet.md` gives every corner with
+its margin from the same run.
 
 | Row | Limit | Measured | Source | State |
 |---|---|---|---|---|
-| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.15 dB at slow_cold (1.11 tt, 1.02 fast_hot) | transistors, core extracted | met |
-| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.18 dB | transistors, core extracted | met |
-| Attenuation 100 to 450 kHz | at least 26 dB | 30.6 dB at slow_cold | transistors, core extracted | met |
-| THD, 10 kHz at 1 uA peak | at most -40 dB | -48.1 dB at slow_cold | transistors, core extracted | met |
+| Passband ripple, 0 to 50 kHz | at most 1.5 dB | 1.12 dB at slow_cold (1.12 tt, 1.02 fast_hot) | transistors, core extracted | met |
+| Passband ripple, five mismatch samples at tt | at most 1.5 dB | 1.15 dB (1.10 to 1.15) | transistors, core extracted | met |
+| Attenuation 100 to 450 kHz | at least 26 dB | 30.4 dB at tt (30.9 slow_cold, 30.6 fast_hot) | transistors, core extracted | met |
+| THD, 10 kHz at 1 uA peak | at most -40 dB | -47.7 dB at slow_cold | transistors, core extracted | met |
 | Supply current, tt | at most 80 uA | 65.7 uA | transistors, core extracted | met |
 | Power-down current, fast_hot | at most 2 uA | 0.023 uA | transistors, core extracted | met |
 | Wake-up | at most 50 us | 39.0 us at every corner, without mismatch | transistors, core extracted | met |
 | Gain at 25 kHz, tt | -2 to 0 dB | -0.83 dB | transistors, core extracted | met |
-| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.7 dB at fast_hot | transistors, core extracted | met |
+| Gain at 25 kHz over 150 kHz | at least 26 dB | 29.6 dB at fast_hot | transistors, core extracted | met |
 | Write-loop phase margin | at least 45 degrees | 68.3 degrees at slow_cold | transistors | met |
-| Untrimmed 3-sigma passband deviation, swapping on † | at most 0.3 dB | 0.211 dB at slow_cold (0.197 tt, 0.171 fast_hot), model bench on commit 84335ee | model | met |
-| Deviation with swapping over without (stretch) † | at most 0.6 | 0.747 at fast_hot (0.72 to 0.75 over every corner and sample), same run | model | missed (stretch) |
-| Passband deviation with mismatch, whole filter, 3 sigma of four samples at slow_cold (own row) † | within 0.3 dB | -0.317 dB, `passband_mismatch` on commit e5d7aa5 | transistors, core extracted | open |
-| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.177 dB at slow_cold (0.163 tt, 0.152 fast_hot) | model and transistors, core extracted | met |
+| Untrimmed 3-sigma passband deviation, swapping on | at most 0.3 dB | 0.211 dB at slow_cold (0.197 tt, 0.171 fast_hot) | model | met |
+| Deviation with swapping over without (stretch) | at most 0.6 | 0.747 at fast_hot (0.72 to 0.75 over every corner and sample) | model | missed (stretch) |
+| Passband deviation with mismatch, whole filter, 3 sigma of four samples at slow_cold (own row) | within 0.3 dB | -0.317 dB (samples -0.163, +0.033, +0.054, -0.021 dB) | transistors, core extracted | missed, pending |
+| Model against transistors, gain at 25 kHz | at most 0.2 dB | 0.169 dB at slow_cold (0.153 tt, 0.139 fast_hot) | model and transistors, core extracted | met |
 | Sequencer testbench failures | 0 | 0 (40 checks) | RTL and model | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | Routing violations | 0 | 0 | OpenROAD flow | met |
 | Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 19.9 ns, hold 0.19 ns at fast (0.65 ns at slow) | OpenROAD flow | met |
-| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.011 dB at tt | transistors, schematic core | met |
-| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.156 dB at tt | transistors, schematic core | met |
-| Output error when `ready` rises (own row) | at most 10 nA | 5.2 nA at slow_cold | transistors, core extracted | met |
-| Held-sample error, each node alone (own row) | at most 0.15 % | 0.135 % at fast_hot, node 1 | transistors, core extracted | met |
-| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.048 % at slow_cold | transistors, core extracted | met |
+| Swap proof, shifts against the swapped model (own row) | at most 0.05 dB | 0.0042 dB at tt | transistors, schematic core | met |
+| Swap proof, distance from the unswapped model (own row) | at least 0.1 dB | 0.155 dB at tt | transistors, schematic core | met |
+| Output error when `ready` rises (own row) | at most 10 nA | 5.0 nA at slow_cold | transistors, core extracted | met |
+| Held-sample error, each node alone (own row) | at most 0.15 % | 0.121 % at fast_hot (0.119 % slow_cold) | transistors, core extracted | met |
+| Settling residue at 400 ns, each node alone (own row) | at most 0.3 % | 0.019 % at fast_hot | transistors, core extracted | met |
 | Held-sample error in the whole filter, cross-check (own row) | at most 1.5 % | 0.40 % at slow_cold | transistors, core extracted | met |
-| Trough settling of the memories and inverter outputs, nodes 1 and 2 (own row) | at most 0.3 % | 3.63 % at fast_hot (memories within 0.21 %) | transistors, core extracted | open |
+| Trough settling of the memories and inverter outputs, nodes 1 and 2 (own row) | at most 0.3 % | 3.65 % at fast_hot (memories within 0.21 %) | transistors, core extracted | missed, pending |
 | Swap and modulator edges after the write edges (own row) | at least 1 ns | 22.1 ns | transistors | met |
 | Swap gates break before make (own row) | at least 100 ps | 550 ps at fast_hot | transistors | met |
 | Modulators make before break (own row) | at least 100 ps | 700 ps at fast_hot | transistors | met |
 | Element ratios, systematic (own rows) | at most 0.5 % | 0.015 % | transistors | met |
-| Element ratio spread with mismatch (own rows) | at most 10 % | 1.8 % | transistors | met |
+| Element ratio spread with mismatch (own rows) | at most 10 % | 1.8 % at slow_cold | transistors | met |
 | Input modulator gain spread with mismatch (own row) | at most 10 % | 2.1 % at slow_cold | transistors | met |
 | Input modulator's worst copy of 16 with mismatch (own row) | at most 12 % | 5.3 % at slow_cold | transistors | met |
 | Path A cascode margin, quad gates 3 sigma low (own row) | at least 100 mV | 510 mV at slow_cold | transistors | met |
 | Input gain change, quad gates 3 sigma low (own row) | at most 0.5 % | 0.0067 % at slow_cold | transistors | met |
 | Node sources against their units' sum (own rows) | at most 0.5 % | below 1e-8 % | transistors | met |
-| Settling residue, every node switch 3 sigma weak, slow_cold (own row) † | at most 0.3 % | 0.0114 %, `node_stress` on commit 31abf30 | transistors, core extracted | met |
-| Output modulator gain spread with mismatch (own row) | at most 10 % | 7.6 % at slow_cold (5.9 % tt, 4.4 % fast_hot) | transistors | met |
+| Settling residue, every node switch 3 sigma weak, slow_cold (own row) | at most 0.3 % | 0.011 % | transistors, core extracted | met |
+| Output modulator gain spread with mismatch (own row) | at most 10 % | 9.7 % at slow_cold (7.8 % tt, 5.6 % fast_hot) | transistors | met |
 | Pooled sigma of one node unit (own row) | at most 1.5 % | 1.31 % at slow_cold | transistors | met |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS, and its write loop keeps 68.5 to 73.0 degrees of phase margin on the
-extracted netlist (at least 45, `signoff run signoff/node_mid_core.toml` on
-commit 057a3af, with the low-threshold swap gates). The whole filter's
-passband deviation with mismatch stands in `signoff/pending` with its three
-attempts: the swap gates on the low-threshold NMOS took it from -4.69 to
--0.317 dB, and the model reads 0.21 dB. Trough settling stands there too,
-with its reason: the inverter outputs of
-nodes 1 and 2 settle too slowly at the trough. After four attempts (more
-units, and a loop that drives y, which winds up on the charge of each role
-swap), the fix needs a unit with well under half of today's C/gm at the
-trough; the best of three trial units reads 0.55 to 0.76 % at 1.4 times the
-unit current (trough runs on scratch copies of commit 829fa33, schematics),
-and none fits the supply, the sigma budget and the headroom at
-once (design notes, Matching). All five planted faults were caught
-in the same runs: a C2 unit typed narrow, two sequencer slips and a
-track-and-hold switch on the wrong phase in the filter's sign-off (the last
-by the model's agreement with the transistors, 3.67 to 3.80 dB off), and a dummy
-wired into the core's memory in the core's. That sign-off took 5531397 Newton
-iterations, 52 minutes of wall time and 253 CPU-minutes.
+extracted netlist (at least 45, the core's sign-off in the same CI run). Two
+of the project's own rows stand in `signoff/pending`, each as missed with its
+best figure and reason. The whole filter's passband deviation with mismatch
+misses by 0.017 dB after three attempts: the swap gates on the low-threshold
+NMOS took it from -4.69 to -0.317 dB, and the model reads 0.21 dB. Trough
+settling misses because the inverter outputs of nodes 1 and 2 settle too
+slowly at the trough. After four attempts (more units, and a loop that drives
+y, which winds up on the charge of each role swap), the fix needs a unit with
+well under half of today's C/gm at the trough; the best of three trial units
+reads 0.55 to 0.76 % at 1.4 times the unit current (trough runs on scratch
+copies of commit 829fa33, schematics), and none fits the supply, the sigma
+budget and the headroom at once (design notes, Matching). All five planted
+faults were caught in the same runs: a C2 unit typed narrow, two sequencer
+slips and a track-and-hold switch on the wrong phase in the filter's sign-off
+(the last by the model's agreement with the transistors, 3.66 to 3.79 dB
+off), and a dummy wired into the core's memory in the core's. The CI run took
+8014967 Newton iterations, 115 minutes of wall time and 545 CPU-minutes.
 
 The swap proof widens one device of each swapped pair and of each inverter by
 5 % in a second copy of the filter. On transistors the DC and 25 kHz gains
-move by 0.205 and 0.222 dB, where the model predicts 0.215 and 0.219 dB with
-swapping and 0.000 and 0.066 dB without it. The model, its benches and the
+move by 0.211 and 0.220 dB, where the model predicts 0.215 and 0.219 dB with
+swapping and 0.000 and 0.066 dB without it (same CI run). The model, its benches and the
 sources of its element errors are described in `doc/model.md`, and the
 noise estimate (`make noise`, not in CI) in the datasheet.
 
@@ -150,8 +146,8 @@ that everything that failed is on the pending list.
 
 On a fresh machine, run the whole filter at typical and draw its response
 into `build/response_tt.png`. The command installs the Python packages it
-plots with, and runs its two decks side by side (8 minutes and 16 CPU-minutes
-on a fresh clone of commit d20e0ff):
+plots with, and runs its two decks side by side (18 minutes of wall time on a
+fresh clone of commit f08e481):
 
     make response
 

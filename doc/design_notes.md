@@ -774,6 +774,27 @@ one run of the function deck at tt (Cost, below).
   5.87 % at tt, 6.90 and 7.65 % at slow_cold and 4.35 and 4.32 % at
   fast_hot, and the agreement 0.163, 0.177 and 0.152 dB, each under its
   limit (the agreement by 0.023 dB at slow_cold).
+- **Eight samples of the output gain at slow_cold.** In the CI run of commit
+  f08e481 `output_gain_spread` read 7.39 and 9.71 % at slow_cold, up from
+  6.90 and 7.65 %. Node 3's swap gates in the deck moved to the low-threshold
+  NMOS, which changes the deck's device list, so every copy draws anew. Eight
+  fixed-seed samples of each deck at slow_cold (`signoff sim
+  signoff/truswap.toml ratio_output_modulator --corner slow_cold --samples 8
+  -j 2`, 25 December, schematics; the old deck taken from commit e771169 in a
+  scratch copy of commit f08e481):
+
+  | Deck | Samples 1 to 8 | Mean | Largest |
+  |---|---|---|---|
+  | regular swap gates | 6.90, 7.65, 8.72, 9.08, 8.22, 6.04, 9.49, 7.27 % | 7.92 % | 9.49 % |
+  | low-threshold swap gates | 7.39, 9.71, 7.04, 9.05, 6.49, 8.89, 11.22, 7.41 % | 8.40 % | 11.22 % |
+
+  The means differ by 0.5 %, within the 0.7 % error of their difference, so
+  the gates did not widen the spread. Pooled over the 128 copies of each
+  deck the sigma is 8.0 and 8.5 %, under the 10 % bound, but a single
+  16-copy sigma carries about 18 % of error, so one sample in eight read
+  11.2 %, and the row's two samples a corner can land over the bound with
+  the design unchanged. The 8 um mirror trial above is the way to margin,
+  and it costs agreement at tt; it is not yet done.
 - **Node sources against their units.** Each node's PMOS bias source was one
   multi-finger device (70 fingers at nodes 1 and 3, 28 at node 2, widths
   trimmed at tt) and each inverter's source a 4-finger one, where every sink

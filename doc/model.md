@@ -207,13 +207,14 @@ the record, and the model and the filter both carry it.
 
 ## Results
 
-The model bench with the swap gates' residues and the held-sample spread
-drawn in ran on commit 84335ee, with the low-threshold swap gates, two
-mismatch samples at each corner (`signoff sim signoff/truswap.toml model
---corner tt,slow_cold,fast_hot --samples 2 -j 2`, 25 December, element errors
-from the schematics and node 2's core extracted). A cell gives the worse of
-the two samples. The agreement is that of the CI run of commit e771169 (24
-December), before the swap gates changed, and was not run again.
+The figures come from the CI run (`.ci/run` on a fresh clone, 8 cores) of
+commit f08e481 on 25 December 2026, with the low-threshold swap gates: the
+model bench with two mismatch samples at each corner, its element errors from
+the schematics and node 2's core extracted, and the agreement bench at each
+corner. A cell gives the worse of the two samples. The model bench alone
+(`signoff sim signoff/truswap.toml model --corner tt,slow_cold,fast_hot
+--samples 2 -j 2`) gave the same deviation and swap-ratio figures on commit
+84335ee.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -222,15 +223,15 @@ December), before the swap gates changed, and was not run again.
 | Swap ratio (`swap_benefit`, stretch) | at most 0.6 | 0.742 | 0.724 | 0.747 |
 | Largest held-sample sigma over the copies | | 0.033 % | 0.019 % | 0.032 % |
 | Largest swap-gate residue of any copy | | 0 | 0 | 0 |
-| Model against transistors (`model_agreement`, run of e771169) | at most 0.2 dB | 0.163 dB | 0.177 dB | 0.152 dB |
+| Model against transistors (`model_agreement`) | at most 0.2 dB | 0.153 dB | 0.169 dB | 0.139 dB |
 
 The deviation row is met at every corner and the stretch row is missed. The
 held-sample spread adds about 0.01 dB to the deviation at tt and fast_hot.
 With the minimum regular swap gates the same bench read 4.54 to 4.77 dB at
 slow_cold, where the residue deck's copies reached 25.8 to 29.1 % (tree of
 commit 2073c90). The whole filter with mismatch reads -0.317 dB, 3 sigma of
-four samples at slow_cold (`passband_deviation_mismatch`, open, design notes,
-Model).
+four samples at slow_cold in the same CI run (`passband_deviation_mismatch`,
+missed and pending after three attempts, design notes, Model).
 
 ## Planted fault
 
@@ -245,6 +246,9 @@ filter's rises by 3.0 to 3.5 dB. With the patch applied to a copy of the tree
 | tt | -0.503 dB | +2.993 dB | 3.496 dB |
 | slow_cold | -0.551 dB | +3.004 dB | 3.555 dB |
 | fast_hot | -0.635 dB | +2.364 dB | 2.999 dB |
+
+In the CI run of commit f08e481 the sign-off's planted-fault check caught the
+same patch by this row, at 3.66 to 3.79 dB over the three corners.
 
 ## Cost
 
