@@ -201,6 +201,33 @@ def test_draws_spread_by_unit_count():
     assert abs(draws.pair.mean()) < 1e-3
 
 
+def test_group_shares_bound_the_whole_draw():
+    units = {group: np.full((3, 2), 4.0) for group in ("memory", "inverter", "pair", "cross")}
+    units["switched"] = np.full((3, 4), 1.0)
+    reference = model.nominal()
+    shares = model.group_shares(reference, 0.02, units, 0.0005, 2000, 1)
+    assert len(shares) == 6 * 3
+    # swapping moves the inverters' first-order mismatch to the image
+    off = model.group_shares(reference, 0.02, units, 0.0005, 2000, 1, swap=False)
+    assert shares["inverter", 1] < 0.1 * off["inverter", 1]
+    # the held-sample group alone at no spread gives no deviation
+    assert model.group_shares(reference, 0.02, units, 0.0, 500, 1)["hold", 2] == pytest.approx(0.0, abs=1e-9)
+    whole = model.draw(reference, 0.02, units, 2000, 2)
+    whole.hold = np.random.default_rng(2).standard_normal(whole.hold.shape) * 0.0005
+    total = model.deviation_3sigma(whole, reference, True)
+    # variances add at each frequency, and each group peaks at its own frequency: the shares'
+    # sum in power bounds the whole from above, and the largest share from below
+    assert max(shares.values()) < total < 1.05 * math.sqrt(sum(value ** 2 for value in shares.values()))
+
+
+def test_shares_command_prints_every_group_of_every_node():
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "model.py"), "--shares", "1.3", "0.02", "--draws", "300"],
+                            capture_output=True, text=True, check=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("share_")]
+    assert len(lines) == 2 * 6 * 3
+    assert all(math.isfinite(float(line.split("=")[1])) for line in lines)
+
+
 # RATIO-DECK FIGURES
 def test_deck_ratios_read_unit_counts():
     text = (ROOT / "benches" / "ratio_node_end.sp").read_text()

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import dataclasses
 import os
 import re
@@ -338,6 +339,27 @@ def draw(reference, unit_sigma, units, count, seed, pools=None):
     return Errors(**fields, input=reference.input, output=reference.output, coefficients=reference.coefficients)
 
 
+def group_shares(reference, unit_sigma, units, hold_sigma, count, seed, swap=True):
+    """The 3-sigma deviation with one group of one node drawn and every other error held at the reference.
+
+    The ratio groups spread by sigma_unit / root(units) as in draw; the held-sample
+    group by hold_sigma, normally. Returns {(group, node): dB}, nodes from 1.
+    """
+    shares = {}
+    for group in (*units, "hold"):
+        for node in range(NODES):
+            one = {name: np.full_like(size, np.inf) for name, size in units.items()}
+            if group in units:
+                one[group] = np.where(np.arange(NODES)[:, None] == node, units[group], np.inf)
+                draws = draw(reference, unit_sigma, one, count, seed)
+            else:
+                draws = draw(reference, 0.0, one, count, seed)
+                noise = np.random.default_rng(seed).standard_normal((count, Errors.SHAPES["hold"])) * hold_sigma
+                draws.hold[:, node, :] += noise
+            shares[group, node + 1] = deviation_3sigma(draws, reference, swap)
+    return shares
+
+
 # ERROR FILES
 def read_errors(path):
     """An error set from a text file: GROUP NODE DEVICE VALUE a line (node from 1), or
@@ -470,12 +492,26 @@ OUTPUT_NOMINAL = -2 * OUTPUT_GAIN / INPUT_NOMINAL  # path M's pair on y3, times 
 
 
 # REPORT
-def main():
-    errors = nominal()
-    for frequency in (0.0, 25e3, 50e3):
-        print(f"gain_{frequency / 1e3:g}k_db = {response_db(frequency, errors):.6g}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The nominal filter's gains, or each group's share of the 3-sigma deviation.")
+    parser.add_argument("--shares", nargs=2, type=float, metavar=("UNIT_SIGMA_PCT", "HOLD_SIGMA_PCT"),
+                        help="draw each group of each node alone at these sigmas, with the built coefficients")
+    parser.add_argument("--draws", type=int, default=4000)
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    if not arguments.shares:
+        errors = nominal()
+        for frequency in (0.0, 25e3, 50e3):
+            print(f"gain_{frequency / 1e3:g}k_db = {response_db(frequency, errors):.6g}")
+        return 0
+    cells = ratio_benches.read_cells(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+    reference = Errors(coefficients=built_coefficients(cells))
+    unit_sigma, hold_sigma = (value / 100 for value in arguments.shares)
+    for swap in (True, False):
+        shares = group_shares(reference, unit_sigma, unit_counts(cells), hold_sigma, arguments.draws, arguments.seed, swap)
+        for (group, node), value in shares.items():
+            print(f"share_{'on' if swap else 'off'}_{group}_node{node}_db = {value:.4g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -114,7 +114,9 @@ extracted netlist (at least 45, the core's sign-off in the same CI run). Two
 of the project's own rows stand in `signoff/pending`, each as missed with its
 best figure and reason. The whole filter's passband deviation with mismatch
 misses by 0.017 dB after three attempts: the swap gates on the low-threshold
-NMOS took it from -4.69 to -0.317 dB, and the model reads 0.21 dB. Trough
+NMOS took it from -4.69 to -0.317 dB, and the model reads 0.21 dB, half of
+its variance from node 2's two-unit b-c pair, which only more units at node 2
+reach (design notes, Model). Trough
 settling misses because the inverter outputs of nodes 1 and 2 settle too
 slowly at the trough. After four attempts (more units, and a loop that drives
 y, which winds up on the charge of each role swap), the fix needs a unit with

@@ -1261,6 +1261,32 @@ notes. These are the failures met while building them.
   track-and-hold switches on the low-threshold NMOS stay a candidate, to be
   decided with their dummies' trim, the whole filter's hold bench and more
   samples; none of the changes is kept here.
+- **What is left of the deviation is node 2's continuous pair.** The
+  model's shares at slow_cold (`python3 tools/model.py --shares 1.313 0.019`,
+  the unit sigma and held-sample sigma of the model bench in the CI run of
+  commit f08e481, on commit 0210317's cells, 4000 draws, swapping on) give
+  3 sigma per group and node alone:
+
+  | Group and node | 3 sigma alone (dB) | Share of the variance |
+  |---|---|---|
+  | pair, node 2 (XBP, XBQ, 2 units each) | 0.149 | 51 % |
+  | pair, node 3 | 0.084 | 16 % |
+  | memory, node 2 (10 units each) | 0.081 | 15 % |
+  | held-sample gain, node 2 | 0.046 | 5 % |
+  | every other group and node | 0.062 in power | 13 % |
+
+  Their sum in power is 0.209 dB, which bounds the model bench's 0.211 dB.
+  Swapping leaves node 2's pair at 0.149 dB against 0.160 dB without it: it
+  cancels the difference between P and Q, not their common error against the
+  memory, and node 2's b-c pair sets the band edge through that common
+  error. No switch change reaches that term. It falls only with more area in
+  node 2's ratio groups: node 2 at twice its units (memory 20, pair 4 a
+  device, inverter 8, switched parts 2), with the coefficients kept, divides
+  those four shares by the root of two and takes the bound to 0.169 dB, 0.81
+  of today. Applied to the whole filter's -0.317 dB that is about -0.26 dB.
+  It costs 9 uA of supply (node 2's 28 source units and the inverter's 8
+  at J, 74.7 against 80 uA at tt), node 2's core drawn again with its
+  dummies retrimmed, and every node 2 row run again; it is not built here.
 
 ## Sequencer
 

@@ -105,6 +105,17 @@ model.simulate(u, errors, swap=True)        # one input value a phase from ph1, 
 model.errors_from_ratios(figures, coefficients, hold, input_gain, output_gain)
 ```
 
+`group_shares(reference, unit_sigma, units, hold_sigma, count, seed, swap)`
+draws one group of one node at a time, every other error held at the
+reference, and returns each one's 3-sigma deviation. Variances add at each
+frequency but each group peaks at its own, so the shares' sum in power bounds
+the whole draw from above. From the command line, with the built coefficients
+and unit counts, a unit sigma and a held-sample sigma in percent:
+
+```
+python3 tools/model.py --shares 1.313 0.019
+```
+
 `Errors` arrays may carry a leading axis of draws, and `response` then
 returns one row a draw. `read_errors` reads the text format of
 `tests/cases/model/errors.txt`. With swapping the filter is periodic in two
