@@ -1287,6 +1287,17 @@ notes. These are the failures met while building them.
   It costs 9 uA of supply (node 2's 28 source units and the inverter's 8
   at J, 74.7 against 80 uA at tt), node 2's core drawn again with its
   dummies retrimmed, and every node 2 row run again; it is not built here.
+- **Eight samples of the whole filter read within the limit.** The same
+  deck with eight fixed-seed samples at slow_cold (`signoff sim
+  signoff/truswap.toml passband_mismatch --corner slow_cold --samples 8 -j 8`
+  on commit 655fdb8, the circuit of commit f08e481, 25 December, schematics
+  with node 2's core extracted, 4730835 Newton iterations) repeats samples 1
+  to 4 exactly and adds -0.106, -0.020, -0.057 and +0.064 dB at their worst
+  tones. 3 sigma about the mean of the eight is -0.265 to +0.211 dB, within
+  0.3 dB, against -0.317 to +0.268 dB from the first four. The row keeps its
+  four samples, the count it was set with, so it stays missed: the eight say
+  that the miss is sample 1 weighing on a short spread, and the model's
+  0.21 dB agrees with them.
 
 ## Sequencer
 
